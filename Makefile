@@ -1,0 +1,60 @@
+# dilslope-sizer
+
+BLOCKS := dsm_ota
+TCLSH ?= tclsh
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZER_SOURCES := $(wildcard sizer/*.tcl)
+
+.PHONY: all tables size netlist layout views check-predict test unit-tests signoff update-views clean
+.DELETE_ON_ERROR:
+
+all: tables size netlist layout views
+
+include tables/tables.mk
+
+# sizing, netlist and layout rules of one block
+define block_rules
+build/$(1)/predicted.txt build/$(1)/sizes.tcl &: blocks/$(1)/topology.tcl blocks/$(1)/spec.tcl signoff/channel.limits.toml $(SIZER_SOURCES) | tables
+	$(TCLSH) sizer/size.tcl $(1)
+
+build/$(1)/$(1).spice build/$(1)/layout.tcl build/$(1)/trim.txt &: build/$(1)/sizes.tcl blocks/$(1)/topology.tcl $(SIZER_SOURCES)
+	$(TCLSH) sizer/write.tcl $(1)
+
+build/gds/$(1).gds build/lef/$(1).lef &: build/$(1)/layout.tcl
+	mkdir -p build/gds build/lef
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/$(1)/layout.tcl \
+		< /dev/null > build/$(1)/magic.log 2>&1 || { tail -n 30 build/$(1)/magic.log; exit 1; }
+	test -s build/gds/$(1).gds && test -s build/lef/$(1).lef
+endef
+$(foreach block,$(BLOCKS),$(eval $(call block_rules,$(block))))
+
+size: $(foreach block,$(BLOCKS),build/$(block)/predicted.txt)
+netlist: $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
+layout: $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+
+# built views that the committed ones must equal
+views: $(foreach block,$(BLOCKS),build/lef/$(block).lef build/$(block)/$(block).spice)
+
+# copy built views over the committed ones, by hand after a change
+update-views: views
+	for block in $(BLOCKS); do \
+		cp build/$$block/$$block.spice netlist/$$block.spice; \
+		cp build/lef/$$block.lef lef/$$block.lef; \
+	done
+
+check-predict: size netlist
+	for block in $(BLOCKS); do $(TCLSH) sizer/check_predict.tcl $$block || exit 1; done
+
+unit-tests:
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	signoff run signoff/channel.toml
+
+# own tests, the prediction check and signoff, then one summary line
+test: all
+	bash tests/run.sh
+
+clean:
+	rm -rf build

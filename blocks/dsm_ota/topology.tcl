@@ -1,0 +1,104 @@
+# dsm_ota folded-cascode OTA
+
+block dsm_ota
+ports vdd vss ibias inp inn out
+supply vdd
+ground vss
+reference ibias 0.5e-6
+
+# pins held by the integrator loop
+pin vdd 3.3
+pin vss 0.0
+pin inp 1.1
+pin inn 1.1
+pin out 1.65
+
+# input pair and its tail
+device M1 pfet d fl g inp s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
+device M2 pfet d fr g inn s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
+device MTAIL pfet d tail g vbp s vdd b vdd role tail current 11 vds 0.8 vsb 0
+device MB3 pfet d vbp g vbp s vdd b vdd role mirror current 0.5 vds 1.2 vsb 0
+device MB4 pfet d vbnc g vbp s vdd b vdd role mirror current 0.5 vds 2.4 vsb 0
+
+# folding sinks and the bias mirror fed by ibias
+device MS1 nfet d fl g ibias s vss b vss role sink current 7.5 vds 0.4 vsb 0
+device MS2 nfet d fr g ibias s vss b vss role sink current 7.5 vds 0.4 vsb 0
+device MB1 nfet d ibias g ibias s vss b vss role mirror current 1 vds 0.8 vsb 0
+device MB2 nfet d vbp g ibias s vss b vss role mirror current 0.5 vds 2.4 vsb 0
+device MB6 nfet d vbpc g ibias s vss b vss role mirror current 0.5 vds 1.65 vsb 0
+
+# NMOS cascodes
+device MC1 nfet d xl g vbnc s fl b vss role cascode current 2 vds 1.65 vsb 0.4
+device MC2 nfet d out g vbnc s fr b vss role cascode current 2 vds 1.2 vsb 0.4
+
+# wide-swing PMOS cascode mirror
+device MP1 pfet d pl g xl s vdd b vdd role load current 2 vds 0.4 vsb 0
+device MP2 pfet d pr g xl s vdd b vdd role load current 2 vds 0.4 vsb 0
+device MPC1 pfet d xl g vbpc s pl b vdd role cascode current 2 vds 0.8 vsb 0.4
+device MPC2 pfet d out g vbpc s pr b vdd role cascode current 2 vds 1.2 vsb 0.4
+
+# cascode bias diodes
+device MB5 nfet d vbnc g vbnc s vss b vss role bias current 0.5 vds 1.2 vsb 0
+device MB7 pfet d vbpc g vbpc s vdd b vdd role bias current 0.5 vds 1.65 vsb 0
+
+# matched groups, one L and one finger width each
+group pair M1 M2
+group ptail MB3 MB4 MTAIL
+group nbias MB2 MB6 MB1 MS1 MS2
+group ncasc MC1 MC2
+group pload MP1 MP2
+group pcasc MPC1 MPC2
+
+# choices, preferred value first
+choose pair gmid {14 12 16 18 10} L {1 0.75 1.5 2} wf {10 4}
+choose ptail gmid {8 6 10 12} L {2 1 4} wf {2 1 4}
+choose nbias gmid {8 6 10 12} L {2 1.5 4 1} wf {2 1 4}
+choose ncasc gmid {12 10 14 16} L {1 0.75 1.5 2} wf {2 1 4}
+choose pload gmid {8 6 10} L {2 1 4} wf {2 1 4}
+choose pcasc gmid {12 10 14} L {1 0.75 1.5 2} wf {2 1 4}
+
+# Each cascode gate sits one VDS of 0.45 V above its cascode's source level,
+# so the sink and the mirror below keep their headroom.
+bias MB5 vgs {vgs(MC1) + 0.45} L {8 20 4} wf {1 2}
+bias MB7 vgs {vgs(MPC1) + 0.45} L {8 20 4} wf {1 2}
+
+# node voltages, in order
+node ibias {vgs(MB1)}
+node vbp {v(vdd) - vgs(MB3)}
+node vbnc {vgs(MB5)}
+node vbpc {v(vdd) - vgs(MB7)}
+node tail {v(inp) + vgs(M1)}
+node fl {v(vbnc) - vgs(MC1)}
+node fr {v(vbnc) - vgs(MC2)}
+node pl {v(vbpc) + vgs(MPC1)}
+node pr {v(vbpc) + vgs(MPC2)}
+node xl {v(vdd) - vgs(MP1)}
+
+# output resistance and gain
+figure rdown {(gm(MC2) + gmb(MC2)) * ro(MC2) * par(ro(MS2), ro(M2))}
+figure rup {(gm(MPC2) + gmb(MPC2)) * ro(MPC2) * ro(MP2)}
+figure gain_db {20 * log10(gm(M1) * par(fig(rdown), fig(rup)))}
+
+# unity-gain frequency with the 5 pF load
+figure cout {5e-12 + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2)}
+figure ugf_mhz {gm(M1) / (2 * pi() * fig(cout)) / 1e6}
+
+# folding and mirror poles
+figure cfold {cdd(M2) + cgd(M2) + cdd(MS2) + cgd(MS2) + cgg(MC2) - cgd(MC2)}
+figure fold_pole_mhz {(gm(MC2) + gmb(MC2)) / (2 * pi() * fig(cfold)) / 1e6}
+figure cmirror {cgg(MP1) + cgg(MP2) + cdd(MC1) + cgd(MC1) + cdd(MPC1) + cgd(MPC1)}
+figure mirror_pole_mhz {gm(MP1) / (2 * pi() * fig(cmirror)) / 1e6}
+
+# The mirror half of the signal sees a pole and a zero at twice its frequency.
+figure pm_deg {90 - 180 / pi() * (atan(fig(ugf_mhz) / fig(fold_pole_mhz)) + atan(fig(ugf_mhz) / fig(mirror_pole_mhz)) - atan(fig(ugf_mhz) / (2 * fig(mirror_pole_mhz))))}
+
+# supply current, bias input included
+figure idd_ua {(id(MTAIL) + id(MP1) + id(MP2) + id(MB3) + id(MB4) + id(MB7) + fig(reference)) * 1e6}
+
+require fold_pole {fig(fold_pole_mhz)} >= {3 * fig(ugf_mhz)}
+
+# layout rows, bottom to top
+row nfet MS1 MB2 MB6 MB1 MB5 MS2
+row nfet MC1 MC2
+row pfet MTAIL MB3 MB4 M1 M2
+row pfet MP1 MPC1 MB7 MPC2 MP2

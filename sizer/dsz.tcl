@@ -1,0 +1,24 @@
+# Sizer library loader
+
+namespace eval ::dsz {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {toml table topology engine output layout} {
+    source [file join $::dsz::home $part.tcl]
+}
+
+# Print a progress line on standard output
+proc ::dsz::say {text} {
+    puts $text
+    flush stdout
+}
+
+# Move every file of a finished temporary folder into place at once
+proc ::dsz::commit {temporary final} {
+    file mkdir $final
+    foreach path [glob -nocomplain -directory $temporary *] {
+        file rename -force $path [file join $final [file tail $path]]
+    }
+    file delete -force $temporary
+}

@@ -1,0 +1,187 @@
+# Writers of the sizer's outputs
+
+namespace eval ::dsz::output {}
+
+proc ::dsz::output::spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::dsz::output::number {value} {
+    return [format %.6g $value]
+}
+
+# One record line: kind word, then key value pairs
+proc ::dsz::output::record {kind pairs} {
+    set words [list $kind]
+    foreach {key value} $pairs {
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [number $value]
+        }
+        lappend words $key $value
+    }
+    return [join $words " "]
+}
+
+# predicted.txt: provenance of every size, then every corner
+proc ::dsz::output::predicted {path block spec sizes predictions verdicts} {
+    set lines [list "# predicted figures of [dict get $block name], written by sizer/size.tcl"]
+    lappend lines "# size: typical-corner choice of each device and the table rows behind its width"
+    foreach name [dict get $block order] {
+        set device [dict get $block devices $name]
+        set size [dict get $sizes $name]
+        lappend lines [record size [list device $name type [dict get $device type] \
+            role [dict get $device role] sat [dict get $device sat] \
+            L [dict get $size L] wf [dict get $size wf] nf [dict get $size nf] \
+            W [expr {[dict get $size nf] * [dict get $size wf]}] \
+            id [::dsz::engine::current $block $name] via [dict get $size via] \
+            [expr {[dict get $size via] eq "gmid" ? "gmid" : "vgs"}] [dict get $size target] \
+            unit [dict get $size unit] ratio [dict get $size ratio] \
+            exact [dict get $size exact] corner tt vds [dict get $size vds] \
+            vsb [dict get $size vsb] lo [dict get $size lo] hi [dict get $size hi] \
+            weight [dict get $size weight] idw [dict get $size idw] \
+            table [dict get $size table]]]
+    }
+
+    dict for {corner result} $predictions {
+        lappend lines "# corner $corner"
+        foreach name [dict get $block order] {
+            set op [dict get $result ops $name]
+            lappend lines [record op [list corner $corner device $name \
+                role [dict get $block devices $name role] \
+                sat [dict get $block devices $name sat] \
+                id [dict get $op id] gm [dict get $op gm] gmb [dict get $op gmb] \
+                gds [dict get $op gds] vgs [dict get $op vgs] vds [dict get $op vds] \
+                vsb [dict get $op vsb] vdsat [dict get $op vdsat] \
+                headroom [dict get $op headroom]]]
+        }
+        dict for {net volts} [dict get $result volts] {
+            lappend lines [record node [list corner $corner net $net volts $volts]]
+        }
+        dict for {name value} [dict get $result figures] {
+            lappend lines [record figure [list corner $corner name $name value $value]]
+        }
+        dict for {name pair} [dict get $result requires] {
+            lassign $pair left right
+            lappend lines [record require [list corner $corner name $name left $left \
+                right $right verdict [expr {$left >= $right ? "met" : "miss"}]]]
+        }
+    }
+
+    foreach verdict $verdicts {
+        lappend lines [record spec $verdict]
+    }
+    spit $path "[join $lines \n]\n"
+}
+
+# Judge every spec entry at every corner against its limit
+proc ::dsz::output::verdicts {spec predictions} {
+    set verdicts {}
+    dict for {row entry} $spec {
+        if {![dict get $entry predicted]} {
+            lappend verdicts [list row $row figure [dict get $entry figure] \
+                corner all value none limit none verdict unpredicted]
+            continue
+        }
+        dict for {corner result} $predictions {
+            set value [dict get $result figures [dict get $entry figure]]
+            if {[dict exists $entry min]} {
+                set limit [dict get $entry min]
+                set met [expr {$value >= $limit}]
+                set bound min
+            } else {
+                set limit [dict get $entry max]
+                set met [expr {$value <= $limit}]
+                set bound max
+            }
+            lappend verdicts [list row $row figure [dict get $entry figure] \
+                corner $corner value $value $bound $limit \
+                margin [dict get $entry margin] verdict [expr {$met ? "met" : "miss"}]]
+        }
+    }
+    return $verdicts
+}
+
+# sizes.tcl: the chosen sizes, read by the netlist and layout writer
+proc ::dsz::output::sizes {path block sizes} {
+    set lines [list "# sizes of [dict get $block name], written by sizer/size.tcl"]
+    foreach name [dict get $block order] {
+        set size [dict get $sizes $name]
+        lappend lines [list $name [dict create L [dict get $size L] \
+            wf [dict get $size wf] nf [dict get $size nf]]]
+    }
+    spit $path "[join $lines \n]\n"
+}
+
+proc ::dsz::output::read_sizes {path} {
+    if {![file readable $path]} {
+        error "$path: no such file; run make size first"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sizes [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$path:$number: cannot parse '$line'"
+        }
+        lassign $line name size
+        foreach key {L wf nf} {
+            if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
+                error "$path:$number: device $name has no number for '$key'"
+            }
+        }
+        dict set sizes $name $size
+    }
+    return $sizes
+}
+
+# The sized subcircuit, one instance a device, fingers as m
+proc ::dsz::output::netlist {path block sizes} {
+    set name [dict get $block name]
+    set lines [list "* $name, generated by sizer/write.tcl from build/$name/sizes.tcl (make netlist)"]
+    lappend lines ".subckt $name [join [dict get $block ports]]"
+    foreach device [dict get $block order] {
+        set info [dict get $block devices $device]
+        set size [dict get $sizes $device]
+        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s_g5v0d10v5 L=%s W=%s nf=1 m=%d" \
+            $device [dict get $info d] [dict get $info g] [dict get $info s] \
+            [dict get $info b] [dict get $info type] [dict get $size L] \
+            [dict get $size wf] [dict get $size nf]]
+    }
+    lappend lines ".ends $name"
+    spit $path "[join $lines \n]\n"
+}
+
+# The layout writer's device list
+proc ::dsz::output::layout_devices {block sizes} {
+    set devices {}
+    foreach name [dict get $block order] {
+        set info [dict get $block devices $name]
+        set size [dict get $sizes $name]
+        lappend devices [dict create name $name type [dict get $info type] \
+            L [dict get $size L] wf [dict get $size wf] nf [dict get $size nf] \
+            d [dict get $info d] g [dict get $info g] s [dict get $info s] \
+            b [dict get $info b] role [dict get $info role]]
+    }
+    return $devices
+}
+
+proc ::dsz::output::layout_rows {block} {
+    set rows {}
+    foreach row [dict get $block rows] {
+        lappend rows [dict create type [dict get $row type] devices [dict get $row devices]]
+    }
+    return $rows
+}
+
+# trim.txt: a header only for a block without trim
+proc ::dsz::output::trim {path block} {
+    spit $path "# trim table of [dict get $block name], written by sizer/write.tcl\n# code bits ratio\n"
+}

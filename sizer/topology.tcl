@@ -1,0 +1,385 @@
+# Topology and spec readers
+
+namespace eval ::dsz::topo {
+    variable block
+    variable where ""
+    variable roles {input tail sink cascode mirror load switch latch bias}
+    variable types {nfet pfet}
+}
+
+# Evaluate a block file command by command in a safe child, so that an error
+# is reported with the file and the line of the command that raised it
+proc ::dsz::topo::evaluate {path commands} {
+    variable where
+    if {![file readable $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set child [interp create -safe]
+    foreach name $commands {
+        interp alias $child $name {} ::dsz::topo::cmd_$name
+    }
+
+    set buffer ""
+    set start 0
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        if {$buffer eq ""} {
+            set start $number
+        }
+        append buffer $line "\n"
+        if {![info complete $buffer]} {
+            continue
+        }
+        set where "$path:$start"
+        if {[catch {$child eval $buffer} message]} {
+            interp delete $child
+            if {[string match "$path:*" $message]} {
+                error $message
+            }
+            error "$path:$start: $message"
+        }
+        set buffer ""
+    }
+    interp delete $child
+    if {[string trim $buffer] ne ""} {
+        error "$path:$start: command not complete at end of file"
+    }
+}
+
+# Read blocks/BLOCK/topology.tcl into a fresh block dict
+proc ::dsz::topo::load {path} {
+    variable block
+    set block [dict create name "" ports {} pins {} reference {} \
+        devices {} order {} groups {} choices {} nodes {} figures {} \
+        requires {} rows {} supply "" ground "" file $path]
+    evaluate $path {block ports pin supply ground reference device group \
+        choose bias node figure require row}
+    check
+    return $block
+}
+
+# Check cross references once the whole file is read
+proc ::dsz::topo::check {} {
+    variable block
+    set path [dict get $block file]
+    foreach key {name supply ground} {
+        if {[dict get $block $key] eq ""} {
+            error "$path: no '$key' command"
+        }
+    }
+    if {[llength [dict get $block order]] == 0} {
+        error "$path: no devices"
+    }
+
+    # every net must be a port, a node or a pin
+    set known [concat [dict get $block ports] [dict keys [dict get $block nodes]] \
+        [dict keys [dict get $block pins]]]
+    dict for {name device} [dict get $block devices] {
+        foreach terminal {d g s b} {
+            set net [dict get $device $terminal]
+            if {$net ni $known} {
+                error "[dict get $device where]: device $name: net '$net' is neither a port nor a node"
+            }
+        }
+        if {![dict exists $block choices $name] && ![dict exists $device group]
+            && ![dict exists $device vgs_target]} {
+            error "[dict get $device where]: device $name has no choices"
+        }
+    }
+
+    # every device must sit in one row
+    set placed {}
+    foreach row [dict get $block rows] {
+        foreach name [dict get $row devices] {
+            if {$name in $placed} {
+                error "[dict get $row where]: device $name placed twice"
+            }
+            lappend placed $name
+        }
+    }
+    foreach name [dict get $block order] {
+        if {$name ni $placed} {
+            error "$path: device $name is in no row"
+        }
+    }
+}
+
+# Split trailing key value pairs, refusing keys that are not allowed
+proc ::dsz::topo::options {args allowed} {
+    if {[llength $args] % 2} {
+        error "odd number of option words: $args"
+    }
+    foreach {key value} $args {
+        if {$key ni $allowed} {
+            error "unknown option '$key' (allowed: [join $allowed {, }])"
+        }
+    }
+    return $args
+}
+
+proc ::dsz::topo::cmd_block {name} {
+    variable block
+    dict set block name $name
+}
+
+proc ::dsz::topo::cmd_ports {args} {
+    variable block
+    dict set block ports $args
+}
+
+proc ::dsz::topo::cmd_pin {net volts} {
+    variable block
+    if {![string is double -strict $volts]} {
+        error "pin $net: voltage '$volts' is not a number"
+    }
+    dict set block pins $net $volts
+}
+
+proc ::dsz::topo::cmd_supply {net} {
+    variable block
+    dict set block supply $net
+}
+
+proc ::dsz::topo::cmd_ground {net} {
+    variable block
+    dict set block ground $net
+}
+
+proc ::dsz::topo::cmd_reference {net amps} {
+    variable block
+    if {![string is double -strict $amps] || $amps <= 0} {
+        error "reference $net: current '$amps' is not a positive number"
+    }
+    dict set block reference [dict create net $net current $amps]
+}
+
+# device NAME TYPE d D g G s S b B role ROLE current RATIO vds V vsb V
+proc ::dsz::topo::cmd_device {name type args} {
+    variable block
+    variable roles
+    variable types
+    variable where
+    if {$type ni $types} {
+        error "device $name: unknown type '$type'"
+    }
+    if {[dict exists $block devices $name]} {
+        error "device $name declared twice"
+    }
+    set given [options $args {d g s b role current vds vsb sat}]
+    foreach key {d g s b role current vds vsb} {
+        if {![dict exists $given $key]} {
+            error "device $name: missing '$key'"
+        }
+    }
+    set role [dict get $given role]
+    if {$role ni $roles} {
+        error "device $name: unknown role '$role'"
+    }
+    foreach key {current vds vsb} {
+        if {![string is double -strict [dict get $given $key]]} {
+            error "device $name: $key '[dict get $given $key]' is not a number"
+        }
+    }
+    set saturated [expr {$role ni {switch latch}}]
+    if {[dict exists $given sat]} {
+        set saturated [dict get $given sat]
+    }
+    set device [dict merge $given [dict create name $name type $type \
+        sat $saturated where $where]]
+    dict set block devices $name $device
+    dict lappend block order $name
+}
+
+# group NAME DEVICE...: one L and one finger width, currents as finger counts
+proc ::dsz::topo::cmd_group {name args} {
+    variable block
+    variable where
+    if {[llength $args] < 2} {
+        error "group $name needs two devices at least"
+    }
+    set type ""
+    foreach member $args {
+        if {![dict exists $block devices $member]} {
+            error "group $name: unknown device '$member'"
+        }
+        if {[dict exists $block devices $member group]} {
+            error "group $name: device $member is already in group [dict get $block devices $member group]"
+        }
+        set memberType [dict get $block devices $member type]
+        if {$type ne "" && $memberType ne $type} {
+            error "group $name mixes nfet and pfet"
+        }
+        set type $memberType
+    }
+
+    # the device of least current is the unit that sets the finger current
+    set unit [lindex $args 0]
+    foreach member $args {
+        if {[dict get $block devices $member current] < [dict get $block devices $unit current]} {
+            set unit $member
+        }
+    }
+    foreach member $args {
+        dict set block devices $member group $name
+    }
+    dict set block groups $name [dict create members $args unit $unit where $where]
+}
+
+# choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}
+proc ::dsz::topo::cmd_choose {target args} {
+    variable block
+    variable where
+    set given [options $args {gmid L wf}]
+    foreach key {gmid L wf} {
+        if {![dict exists $given $key] || [llength [dict get $given $key]] == 0} {
+            error "choose $target: missing '$key'"
+        }
+        foreach value [dict get $given $key] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "choose $target: $key value '$value' is not a positive number"
+            }
+        }
+    }
+    if {[dict exists $block groups $target]} {
+        set members [dict get $block groups $target members]
+    } elseif {[dict exists $block devices $target]} {
+        if {[dict exists $block devices $target group]} {
+            error "choose $target: device is in group [dict get $block devices $target group]; choose for the group"
+        }
+        set members [list $target]
+    } else {
+        error "choose: unknown device or group '$target'"
+    }
+    dict set block choices $target [dict merge $given [dict create members $members where $where]]
+}
+
+# bias DEVICE vgs EXPR L {...} wf {...}: a diode sized for a gate voltage at tt
+proc ::dsz::topo::cmd_bias {name args} {
+    variable block
+    if {![dict exists $block devices $name]} {
+        error "bias: unknown device '$name'"
+    }
+    set given [options $args {vgs L wf}]
+    foreach key {vgs L wf} {
+        if {![dict exists $given $key]} {
+            error "bias $name: missing '$key'"
+        }
+    }
+    dict set block devices $name vgs_target [dict get $given vgs]
+    dict set block devices $name bias_L [dict get $given L]
+    dict set block devices $name bias_wf [dict get $given wf]
+}
+
+proc ::dsz::topo::cmd_node {net formula} {
+    variable block
+    dict set block nodes $net $formula
+}
+
+proc ::dsz::topo::cmd_figure {name formula} {
+    variable block
+    dict set block figures $name $formula
+}
+
+# require NAME LEFT >= RIGHT
+proc ::dsz::topo::cmd_require {name left relation right} {
+    variable block
+    if {$relation ne ">="} {
+        error "require $name: only '>=' is allowed"
+    }
+    dict set block requires $name [dict create left $left right $right]
+}
+
+proc ::dsz::topo::cmd_row {type args} {
+    variable block
+    variable types
+    variable where
+    if {$type ni $types} {
+        error "row: unknown type '$type'"
+    }
+    foreach name $args {
+        if {![dict exists $block devices $name]} {
+            error "row: unknown device '$name'"
+        }
+        if {[dict get $block devices $name type] ne $type} {
+            error "row: device $name is not an $type"
+        }
+    }
+    dict lappend block rows [dict create type $type devices $args where $where]
+}
+
+# Read blocks/BLOCK/spec.tcl: entry ROW figure NAME min|max LIMIT margin M
+proc ::dsz::topo::load_spec {path} {
+    variable spec
+    set spec [dict create]
+    evaluate $path {entry}
+    return $spec
+}
+
+proc ::dsz::topo::cmd_entry {row args} {
+    variable spec
+    variable where
+    set given [options $args {figure min max margin predicted}]
+    if {![dict exists $given figure]} {
+        error "entry $row: missing 'figure'"
+    }
+    if {[dict exists $given min] == [dict exists $given max]} {
+        error "entry $row: give exactly one of 'min' and 'max'"
+    }
+    if {![dict exists $given margin]} {
+        error "entry $row: missing 'margin'"
+    }
+    foreach key {min max margin} {
+        if {[dict exists $given $key] && ![string is double -strict [dict get $given $key]]} {
+            error "entry $row: $key '[dict get $given $key]' is not a number"
+        }
+    }
+    if {[dict get $given margin] < 0} {
+        error "entry $row: margin must not be negative"
+    }
+    if {[dict exists $spec $row]} {
+        error "entry $row given twice"
+    }
+    dict set spec $row [dict merge [dict create predicted 1] $given [dict create where $where]]
+}
+
+# Compare spec entries with the locked rows of one cell
+proc ::dsz::topo::check_spec {spec limits cell} {
+    set problems {}
+    set rows {}
+    foreach row [::dsz::toml::array $limits spec] {
+        if {![dict exists $row cell] || [dict get $row cell] ne $cell} {
+            continue
+        }
+        set name [dict get $row name]
+        lappend rows $name
+        if {![dict exists $spec $name]} {
+            lappend problems "locked row $name of $cell has no spec entry"
+            continue
+        }
+        set entry [dict get $spec $name]
+        set figure [lindex [split [dict get $row figure] .] end]
+        if {[dict get $entry figure] ne $figure} {
+            lappend problems "[dict get $entry where]: $name figure [dict get $entry figure] differs from the lock's $figure"
+        }
+        foreach bound {min max} {
+            set locked [dict exists $row $bound]
+            set mine [dict exists $entry $bound]
+            if {$locked != $mine} {
+                lappend problems "[dict get $entry where]: $name bound '$bound' differs from the lock"
+            } elseif {$locked && [dict get $row $bound] != [dict get $entry $bound]} {
+                lappend problems "[dict get $entry where]: $name $bound [dict get $entry $bound] differs from the lock's [dict get $row $bound]"
+            }
+        }
+    }
+    dict for {name entry} $spec {
+        if {$name ni $rows} {
+            lappend problems "[dict get $entry where]: $name is not a locked row of $cell"
+        }
+    }
+    return $problems
+}

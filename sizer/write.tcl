@@ -1,0 +1,35 @@
+# Write the sized netlist, trim table and layout script of one block
+
+source [file join [file dirname [info script]] dsz.tcl]
+
+set block_name [lindex $argv 0]
+if {$block_name eq "" || [llength $argv] != 1} {
+    puts stderr "usage: tclsh sizer/write.tcl BLOCK"
+    exit 2
+}
+
+if {[catch {
+    set block [::dsz::topo::load blocks/$block_name/topology.tcl]
+    set final [file join build $block_name]
+    set sizes [::dsz::output::read_sizes [file join $final sizes.tcl]]
+    foreach name [dict get $block order] {
+        if {![dict exists $sizes $name]} {
+            error "[file join $final sizes.tcl]: no size for device $name"
+        }
+    }
+
+    # write into a temporary folder, then move in
+    set temporary [file join build .$block_name.write]
+    file delete -force $temporary
+    file mkdir $temporary
+    ::dsz::output::netlist [file join $temporary $block_name.spice] $block $sizes
+    ::dsz::output::trim [file join $temporary trim.txt] $block
+    ::dsz::layout::write [file join $temporary layout.tcl] $block_name \
+        [dict get $block ports] [::dsz::output::layout_devices $block $sizes] \
+        [::dsz::output::layout_rows $block]
+    ::dsz::commit $temporary $final
+    ::dsz::say "write $block_name: netlist, trim table and layout script in $final"
+} message]} {
+    puts stderr "write $block_name: $message"
+    exit 1
+}

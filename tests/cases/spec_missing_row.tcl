@@ -1,0 +1,5 @@
+# test spec entries
+entry ota_gain figure gain_db min 70 margin 6
+entry ota_ugf figure ugf_mhz min 1.0 margin 0.15
+entry ota_supply figure idd_ua max 10 margin 1.0
+entry integrator_noise figure vn_1k_nv max 100 margin 0 predicted 0

@@ -1,0 +1,105 @@
+# Topology, spec and limits readers
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+foreach part {toml topology} {
+    source sizer/$part.tcl
+}
+set cases tests/cases/topology
+set limits [::dsz::toml::read signoff/channel.limits.toml]
+
+proc load_error {path} {
+    if {![catch {::dsz::topo::load $path} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+puts "topology reader"
+
+test topology-good {a good block loads with its group unit} -body {
+    set block [::dsz::topo::load $cases/good.tcl]
+    list [dict get $block name] [dict get $block groups sink unit] [dict get $block order]
+} -result {pairtest MN1 {MN1 MN2}}
+
+test topology-unknown-net {a net that is no port, node or pin names file and line} -body {
+    load_error $cases/unknown_net.tcl
+} -match glob -result {*unknown_net.tcl:12: device MN2: net 'nowhere' is neither a port nor a node}
+
+test topology-unknown-type {an unknown device type names file and line} -body {
+    load_error $cases/unknown_type.tcl
+} -match glob -result {*unknown_type.tcl:12: device MN2: unknown type 'xfet'}
+
+test topology-unknown-device {a group naming an unknown device stops} -body {
+    load_error $cases/unknown_device.tcl
+} -match glob -result {*unknown_device.tcl:13: group sink: unknown device 'MN3'}
+
+test topology-unplaced {a device in no row stops} -body {
+    load_error $cases/unplaced.tcl
+} -match glob -result {*unplaced.tcl: device MN2 is in no row}
+
+test topology-garbled {an unbalanced brace stops with the line where the command began} -body {
+    load_error $cases/garbled.tcl
+} -match glob -result {*garbled.tcl:12: command not complete at end of file}
+
+test topology-bad-choice {a choice that is not a number stops} -body {
+    load_error $cases/bad_choice.tcl
+} -match glob -result {*bad_choice.tcl:14: choose sink: gmid value 'eight' is not a positive number}
+
+test topology-missing {a missing file stops} -body {
+    load_error $cases/absent.tcl
+} -match glob -result {*absent.tcl: no such file}
+
+puts "spec against the lock"
+
+test spec-good {the OTA entries equal the locked rows} -body {
+    ::dsz::topo::check_spec [::dsz::topo::load_spec tests/cases/spec_good.tcl] $limits dsm_ota
+} -result {}
+
+test spec-project {the project's own spec equals the locked rows} -body {
+    ::dsz::topo::check_spec [::dsz::topo::load_spec blocks/dsm_ota/spec.tcl] $limits dsm_ota
+} -result {}
+
+test spec-limit-differs {a limit just off the lock is refused} -body {
+    ::dsz::topo::check_spec [::dsz::topo::load_spec tests/cases/spec_limit_differs.tcl] $limits dsm_ota
+} -match glob -result {*ota_gain min 69.9 differs from the lock's 70*}
+
+test spec-missing-row {a locked row with no entry is refused} -body {
+    ::dsz::topo::check_spec [::dsz::topo::load_spec tests/cases/spec_missing_row.tcl] $limits dsm_ota
+} -result {{locked row ota_pm of dsm_ota has no spec entry}}
+
+test spec-foreign-row {an entry for another cell's row is refused} -body {
+    join [::dsz::topo::check_spec [::dsz::topo::load_spec tests/cases/spec_foreign_row.tcl] $limits dsm_ota]
+} -match glob -result {*comparator_rise is not a locked row of dsm_ota}
+
+test spec-bound-swapped {a max row written as min is refused} -body {
+    ::dsz::topo::check_spec [::dsz::topo::load_spec tests/cases/spec_bound_swapped.tcl] $limits dsm_ota
+} -match glob -result {*ota_supply bound 'min' differs from the lock*}
+
+puts "limits reader"
+
+test toml-corners {the five signoff corners are read in order} -body {
+    set names {}
+    foreach corner [::dsz::toml::array $limits corner] {
+        lappend names [dict get $corner name]
+    }
+    set names
+} -result {tt ss_cold ss_hot ff_cold ff_hot}
+
+test toml-garbled {a line that is no key, value or header names file and line} -setup {
+    set path [makeFile "kind = \"analog\"\nthis is not toml\n" garbled.toml]
+} -body {
+    catch {::dsz::toml::read $path} message
+    set message
+} -match glob -result {*garbled.toml:2: cannot parse 'this is not toml'} -cleanup {
+    removeFile garbled.toml
+}
+
+test toml-missing {a missing limits file stops} -body {
+    catch {::dsz::toml::read tests/cases/absent.toml} message
+    set message
+} -match glob -result {*absent.toml: no such file}
+
+cleanupTests
