@@ -8,7 +8,8 @@ namespace eval ::dsz::engine {
     variable headroom_limit 0.100
     variable headroom_margin 0.050
     variable margin_cap 0.25
-    variable iterations 12
+    variable bias_tolerance 0.050
+    variable iterations 40
 }
 
 proc ::tcl::mathfunc::pi {} {
@@ -23,21 +24,29 @@ proc ::tcl::mathfunc::par {args} {
     return [expr {1.0 / $sum}]
 }
 
-# Open the table of one device type at one corner, once
-proc ::dsz::engine::table {corner type} {
+# Open the table of one device type at one corner, once. A stack of k
+# series units reads the stack table, where k takes the place of L.
+proc ::dsz::engine::table {corner type {stack 1}} {
     variable tables
-    variable tabledir
-    set key $corner/$type
+    set key $corner/$type/$stack
     if {![dict exists $tables $key]} {
-        set path [file join $tabledir $corner ${type}_g5v0d10v5.tbl]
-        dict set tables $key [::dsz::table::open $path]
+        dict set tables $key [::dsz::table::open [table_path $corner $type $stack]]
     }
     return [dict get $tables $key]
 }
 
-proc ::dsz::engine::table_path {corner type} {
+proc ::dsz::engine::table_path {corner type {stack 1}} {
     variable tabledir
-    return [file join $tabledir $corner ${type}_g5v0d10v5.tbl]
+    set kind [expr {$stack > 1 ? "stack.tbl" : "tbl"}]
+    return [file join $tabledir $corner ${type}_g5v0d10v5.$kind]
+}
+
+# Table handle and length key of a sized device
+proc ::dsz::engine::size_table {corner device size} {
+    set stack [expr {[dict exists $size stack] ? [dict get $size stack] : 1}]
+    set handle [table $corner [dict get $device type] $stack]
+    set length [expr {$stack > 1 ? $stack : [dict get $size L]}]
+    return [list $handle $length]
 }
 
 # Turn a formula into an expr string over the current state
@@ -101,11 +110,14 @@ proc ::dsz::engine::current {block name} {
 
 # Operating point of one device from its table at a given VDS and VSB
 proc ::dsz::engine::device_op {corner device size vds vsb amps} {
-    set handle [table $corner [dict get $device type]]
+    lassign [size_table $corner $device $size] handle length
     set width [expr {[dict get $size nf] * [dict get $size wf]}]
     set idw [expr {$amps / $width}]
-    set point [::dsz::table::vgs_for_idw $handle [dict get $size L] \
-        [dict get $size wf] $vsb $vds $idw]
+    set point [::dsz::table::vgs_for_idw $handle $length [dict get $size wf] $vsb $vds $idw]
+    return [op_from_point $point $amps $width $vds $vsb]
+}
+
+proc ::dsz::engine::op_from_point {point amps width vds vsb} {
     set gm [expr {[dict get $point gm_id] * $amps}]
     return [dict create id $amps gm $gm \
         gmb [expr {[dict get $point gmb_id] * $amps}] \
@@ -116,6 +128,15 @@ proc ::dsz::engine::device_op {corner device size vds vsb amps} {
         cgd [expr {[dict get $point cgd_w] * $width}] \
         cdd [expr {[dict get $point cdd_w] * $width}] \
         width $width headroom [expr {$vds - [dict get $point vdsat]}]]
+}
+
+# Operating point at a given gate voltage, for mirror outputs
+proc ::dsz::engine::device_op_at {corner device size vds vsb vgs} {
+    lassign [size_table $corner $device $size] handle length
+    set width [expr {[dict get $size nf] * [dict get $size wf]}]
+    set point [::dsz::table::at $handle $length [dict get $size wf] $vsb $vds $vgs]
+    dict set point vgs $vgs
+    return [op_from_point $point [expr {[dict get $point id_w] * $width}] $width $vds $vsb]
 }
 
 # Drain-source and source-bulk voltage magnitudes from node voltages
@@ -176,13 +197,24 @@ proc ::dsz::engine::size {block design} {
             set device [dict get $block devices $name]
             set pick [dict get $design $name]
             set vgs [evaluate [dict get $device vgs_target] "[dict get $device where]: device $name vgs target"]
-            set handle [table tt [dict get $device type]]
-            set found [rows_at_vgs $handle [dict get $pick L] [dict get $pick wf] \
+            set stack [dict get $pick stack]
+            set handle [table tt [dict get $device type] $stack]
+            if {$stack > 1} {
+                set length $stack
+                set unitLength [::dsz::table::info $handle unit_l]
+            } else {
+                set length [dict get $pick L]
+                set unitLength $length
+            }
+            set found [rows_at_vgs $handle $length [dict get $pick wf] \
                 [dict get $device vsb] [dict get $device vds] $vgs]
             set amps [current $block $name]
             set exact [expr {$amps / [dict get $found id_w]}]
             set fingers [expr {max(1, round($exact / [dict get $pick wf]))}]
-            dict set sizes $name [dict create L [dict get $pick L] wf [dict get $pick wf] \
+            set realized [::dsz::table::vgs_for_idw $handle $length [dict get $pick wf] \
+                [dict get $device vsb] [dict get $device vds] [expr {$amps / ($fingers * [dict get $pick wf])}]]
+            dict set sizes $name [dict create L $unitLength stack $stack wf [dict get $pick wf] \
+                vgs_error [expr {[dict get $realized vgs] - $vgs}] \
                 nf $fingers via vgs target $vgs unit $name unit_fingers $fingers ratio 1.0 \
                 exact $exact lo [dict get $found lo] hi [dict get $found hi] \
                 weight [dict get $found weight] idw [dict get $found id_w] \
@@ -229,54 +261,97 @@ proc ::dsz::engine::set_state {value} {
     set state $value
 }
 
-# Predict one corner: settle node voltages, then figures and requirements
+# Node voltages in declared order
+proc ::dsz::engine::nodes {block} {
+    variable state
+    dict for {net formula} [dict get $block nodes] {
+        dict set state volts $net [evaluate $formula "node $net"]
+    }
+}
+
+# Operating point of a device from its flow: a mirror output takes the gate
+# voltage of its diode, other flows give the current, and a device with no
+# flow carries its ideal ratio of the reference
+proc ::dsz::engine::flow_op {block corner name device size vds vsb} {
+    if {![dict exists $block flows $name]} {
+        return [device_op $corner $device $size $vds $vsb [current $block $name]]
+    }
+    set formula [dict get $block flows $name]
+    if {[regexp {^\s*mirror\(\s*([A-Za-z_]\w*)\s*\)\s*$} $formula -> diode]} {
+        return [device_op_at $corner $device $size $vds $vsb [q vgs $diode]]
+    }
+    set amps [evaluate $formula "flow $name"]
+    if {$amps <= 0} {
+        error "corner $corner: flow of $name gives [format %.3g $amps] A"
+    }
+    return [device_op $corner $device $size $vds $vsb $amps]
+}
+
+# Predict one corner: settle currents and node voltages, then figures and
+# requirements
 proc ::dsz::engine::predict {block sizes corner} {
     variable state
     variable iterations
 
-    # start from the sizing voltages
+    # start from the ideal currents at the sizing voltages
     set bias [dict create]
+    set ops [dict create]
     foreach name [dict get $block order] {
         set device [dict get $block devices $name]
         dict set bias $name [list [dict get $device vds] [dict get $device vsb]]
+        dict set ops $name [device_op $corner $device [dict get $sizes $name] \
+            [dict get $device vds] [dict get $device vsb] [current $block $name]]
     }
+    set state [dict create ops $ops volts [dict get $block pins] \
+        figures [dict create reference [dict get $block reference current]]]
+    nodes $block
 
     set settled 0
     for {set pass 0} {$pass < $iterations} {incr pass} {
-        set ops [dict create]
-        foreach name [dict get $block order] {
-            lassign [dict get $bias $name] vds vsb
-            dict set ops $name [device_op $corner [dict get $block devices $name] \
-                [dict get $sizes $name] $vds $vsb [current $block $name]]
-        }
-        set state [dict create ops $ops volts [dict get $block pins] \
-            figures [dict create reference [dict get $block reference current]]]
-        dict for {net formula} [dict get $block nodes] {
-            dict set state volts $net [evaluate $formula "node $net"]
-        }
-
         # new bias from the node voltages, damped to avoid ringing
+        set wanted [dict create]
+        foreach name [dict get $block order] {
+            dict set wanted $name [terminal_volts [dict get $block devices $name] [dict get $state volts]]
+        }
+        set wanted [clamp $block $corner $wanted]
         set change 0.0
         foreach name [dict get $block order] {
-            lassign [terminal_volts [dict get $block devices $name] [dict get $state volts]] vds vsb
+            lassign [dict get $wanted $name] vds vsb
             lassign [dict get $bias $name] oldVds oldVsb
             foreach {new old} [list $vds $oldVds $vsb $oldVsb] {
                 set change [expr {max($change, abs($new - $old))}]
             }
-            if {$vds < 0.01 || $vds > 3.0 || $vsb < 0.0 || $vsb > 2.8} {
-                error "corner $corner: device $name at VDS [format %.3f $vds] VSB [format %.3f $vsb] lies outside the table"
-            }
-            dict set bias $name [list [expr {0.5 * ($vds + $oldVds)}] [expr {0.5 * ($vsb + $oldVsb)}]]
+            dict set bias $name [list [expr {0.3 * $oldVds + 0.7 * $vds}] [expr {0.3 * $oldVsb + 0.7 * $vsb}]]
         }
+
+        # currents in declared order, each from its flow
+        foreach name [dict get $block order] {
+            set device [dict get $block devices $name]
+            lassign [dict get $bias $name] vds vsb
+            set old [dict get $state ops $name id]
+            set op [flow_op $block $corner $name $device [dict get $sizes $name] $vds $vsb]
+            dict set state ops $name $op
+            set change [expr {max($change, abs([dict get $op id] - $old) / $old)}]
+        }
+        nodes $block
         if {$change < 1e-4} {
             set settled 1
             break
         }
     }
     if {!$settled} {
-        error "corner $corner: node voltages did not settle in $iterations passes"
+        error "corner $corner: currents and node voltages did not settle in $iterations passes"
     }
 
+    variable outside
+    dict for {name pair} $outside {
+        set op [dict get $state ops $name]
+        dict set op vds [lindex $pair 0]
+        dict set op vsb [lindex $pair 1]
+        dict set op headroom [expr {[lindex $pair 0] - [dict get $op vdsat]}]
+        dict set op outside 1
+        dict set state ops $name $op
+    }
     dict for {name formula} [dict get $block figures] {
         dict set state figures $name [evaluate $formula "figure $name"]
     }
@@ -290,11 +365,43 @@ proc ::dsz::engine::predict {block sizes corner} {
     return $state
 }
 
+# Hold every device's VDS and VSB inside the table. A device pushed out is
+# looked up at the edge, and its headroom keeps the true VDS, so that the
+# search sees how far out it is and the final prediction reports it.
+proc ::dsz::engine::clamp {block corner bias} {
+    variable state
+    variable outside
+    set outside [dict create]
+    dict for {name pair} $bias {
+        lassign $pair vds vsb
+        set device [dict get $block devices $name]
+        set handle [table $corner [dict get $device type]]
+        set vdsAxis [::dsz::table::info $handle vds]
+        set vsbAxis [::dsz::table::info $handle vsb]
+        set heldVds [expr {min(max($vds, [lindex $vdsAxis 0]), [lindex $vdsAxis end])}]
+        set heldVsb [expr {min(max($vsb, [lindex $vsbAxis 0]), [lindex $vsbAxis end])}]
+        if {$heldVds != $vds || $heldVsb != $vsb} {
+            dict set outside $name [list $vds $vsb]
+        }
+        dict set bias $name [list $heldVds $heldVsb]
+    }
+    return $bias
+}
+
 # Margins of one design over every corner, as fractions of the limit
-proc ::dsz::engine::margins {block spec predictions} {
+proc ::dsz::engine::margins {block spec predictions sizes} {
     variable headroom_limit
     variable headroom_margin
+    variable bias_tolerance
     set margins {}
+
+    # whole fingers move a bias diode's gate voltage off its target
+    dict for {name size} $sizes {
+        if {[dict exists $size vgs_error]} {
+            set fraction [expr {($bias_tolerance - abs([dict get $size vgs_error])) / $bias_tolerance}]
+            lappend margins [list $fraction "bias $name gate voltage"]
+        }
+    }
     dict for {corner result} $predictions {
         dict for {row entry} $spec {
             if {![dict get $entry predicted]} {
@@ -325,32 +432,42 @@ proc ::dsz::engine::margins {block spec predictions} {
     return $margins
 }
 
-# Score a design: worst margin, capped, then less gate area
+# Score a design: least total shortfall below the margins, then the worst
+# margin up to a cap, then less gate area
 proc ::dsz::engine::score {block spec corners design} {
     variable margin_cap
     if {[catch {size $block $design} sizes]} {
-        return [list -1e9 0 $sizes]
+        return [list -1e9 -1e9 0 $sizes]
     }
     set predictions [dict create]
     foreach corner $corners {
         if {[catch {predict $block $sizes $corner} result]} {
-            return [list -1e8 0 $result]
+            return [list -1e8 -1e8 0 $result]
         }
         dict set predictions $corner $result
     }
-    set worst [lindex [lsort -real -index 0 [margins $block $spec $predictions]] 0]
+    set margins [lsort -real -index 0 [margins $block $spec $predictions $sizes]]
+    set shortfall 0.0
+    foreach margin $margins {
+        set shortfall [expr {$shortfall + min(0.0, [lindex $margin 0])}]
+    }
+    set worst [lindex $margins 0]
     set area 0.0
     dict for {name size} $sizes {
-        set area [expr {$area + [dict get $size nf] * [dict get $size wf] * [dict get $size L]}]
+        set units [expr {[dict exists $size stack] ? [dict get $size stack] : 1}]
+        set area [expr {$area + [dict get $size nf] * [dict get $size wf] * [dict get $size L] * $units}]
     }
-    return [list [expr {min([lindex $worst 0], $margin_cap)}] $area [lindex $worst 1]]
+    return [list $shortfall [expr {min([lindex $worst 0], $margin_cap)}] $area [lindex $worst 1]]
 }
 
 proc ::dsz::engine::better {first second} {
-    lassign $first scoreA areaA
-    lassign $second scoreB areaB
-    if {abs($scoreA - $scoreB) > 1e-9} {
-        return [expr {$scoreA > $scoreB}]
+    lassign $first shortA worstA areaA
+    lassign $second shortB worstB areaB
+    if {abs($shortA - $shortB) > 1e-9} {
+        return [expr {$shortA > $shortB}]
+    }
+    if {abs($worstA - $worstB) > 1e-9} {
+        return [expr {$worstA > $worstB}]
     }
     return [expr {$areaA < $areaB}]
 }
@@ -368,6 +485,7 @@ proc ::dsz::engine::variables {block} {
         if {[dict exists $device vgs_target]} {
             lappend variables [list $name L [dict get $device bias_L]]
             lappend variables [list $name wf [dict get $device bias_wf]]
+            lappend variables [list $name stack [dict get $device bias_stack]]
         }
     }
     return $variables
@@ -400,7 +518,7 @@ proc ::dsz::engine::search {block spec corners {passes 3} {log ""}} {
             }
         }
         if {$log ne ""} {
-            {*}$log "pass $pass: worst margin [format %.3f [lindex $best 0]] ([lindex $best 2]), area [format %.1f [lindex $best 1]] um2"
+            {*}$log "pass $pass: shortfall [format %.3f [lindex $best 0]], worst margin [format %.3f [lindex $best 1]] ([lindex $best 3]), area [format %.1f [lindex $best 2]] um2"
         }
         if {!$moved} {
             break

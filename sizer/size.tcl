@@ -41,7 +41,7 @@ if {[catch {
     # search the choices
     lassign [::dsz::engine::search $block $spec $corners 3 ::dsz::say] design best
     if {[lindex $best 0] <= -1e7} {
-        error "no choice of the topology sizes the block: [lindex $best 2]"
+        error "no choice of the topology sizes the block: [lindex $best 3]"
     }
     set sizes [::dsz::engine::size $block $design]
     set predictions [dict create]
@@ -72,7 +72,7 @@ if {[catch {
             ::dsz::say "not predicted: [dict get $verdict row] [dict get $verdict figure]"
         }
     }
-    ::dsz::say "size $block_name: worst design margin [format %.3f [lindex $best 0]] ([lindex $best 2]), $misses predicted misses, outputs in $final"
+    ::dsz::say "size $block_name: worst design margin [format %.3f [lindex $best 1]] ([lindex $best 3]), $misses predicted misses, outputs in $final"
 } message]} {
     puts stderr "size $block_name: $message"
     exit 1

@@ -56,9 +56,9 @@ proc ::dsz::topo::load {path} {
     variable block
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
-        requires {} rows {} supply "" ground "" file $path]
+        flows {} requires {} rows {} supply "" ground "" file $path]
     evaluate $path {block ports pin supply ground reference device group \
-        choose bias node figure require row}
+        choose bias flow node figure require row}
     check
     return $block
 }
@@ -264,15 +264,51 @@ proc ::dsz::topo::cmd_bias {name args} {
     if {![dict exists $block devices $name]} {
         error "bias: unknown device '$name'"
     }
-    set given [options $args {vgs L wf}]
+    set given [options $args {vgs L wf stack}]
     foreach key {vgs L wf} {
         if {![dict exists $given $key]} {
             error "bias $name: missing '$key'"
         }
     }
+    set stacks {1}
+    if {[dict exists $given stack]} {
+        set stacks [dict get $given stack]
+    }
+    foreach count $stacks {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "bias $name: stack count '$count' is not a whole number above zero"
+        }
+    }
+    dict set block devices $name bias_stack $stacks
     dict set block devices $name vgs_target [dict get $given vgs]
     dict set block devices $name bias_L [dict get $given L]
     dict set block devices $name bias_wf [dict get $given wf]
+}
+
+# flow DEVICE FORMULA: the device's current at a corner, mirror(DIODE) for a
+# mirror output that shares its diode's gate voltage
+proc ::dsz::topo::cmd_flow {name formula} {
+    variable block
+    if {![dict exists $block devices $name]} {
+        error "flow: unknown device '$name'"
+    }
+    if {[dict exists $block flows $name]} {
+        error "flow of $name given twice"
+    }
+    if {[regexp {^\s*mirror\(\s*([A-Za-z_]\w*)\s*\)\s*$} $formula -> diode]} {
+        if {![dict exists $block devices $diode]} {
+            error "flow $name: unknown diode '$diode'"
+        }
+        set device [dict get $block devices $name]
+        set source [dict get $block devices $diode]
+        if {[dict get $source d] ne [dict get $source g]} {
+            error "flow $name: $diode is not diode-connected"
+        }
+        if {[dict get $device g] ne [dict get $source g] || [dict get $device s] ne [dict get $source s]} {
+            error "flow $name: gate and source differ from those of $diode"
+        }
+    }
+    dict set block flows $name $formula
 }
 
 proc ::dsz::topo::cmd_node {net formula} {

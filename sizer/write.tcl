@@ -26,7 +26,7 @@ if {[catch {
     ::dsz::output::trim [file join $temporary trim.txt] $block
     ::dsz::layout::write [file join $temporary layout.tcl] $block_name \
         [dict get $block ports] [::dsz::output::layout_devices $block $sizes] \
-        [::dsz::output::layout_rows $block]
+        [::dsz::output::layout_rows $block $sizes]
     ::dsz::commit $temporary $final
     ::dsz::say "write $block_name: netlist, trim table and layout script in $final"
 } message]} {

@@ -59,8 +59,28 @@ choose pcasc gmid {12 10 14} L {1 0.75 1.5 2} wf {2 1 4}
 
 # Each cascode gate sits one VDS of 0.45 V above its cascode's source level,
 # so the sink and the mirror below keep their headroom.
-bias MB5 vgs {vgs(MC1) + 0.45} L {8 20 4} wf {1 2}
-bias MB7 vgs {vgs(MPC1) + 0.45} L {8 20 4} wf {1 2}
+bias MB5 vgs {vgs(MC1) + 0.45} L {8 20 4} wf {1 2} stack {1 2 4 8}
+bias MB7 vgs {vgs(MPC1) + 0.45} L {8 20 4} wf {1 2} stack {1 2 4 8}
+
+# currents at a corner: mirror outputs follow their diode's gate voltage,
+# and each cascode carries its sink's current less the pair's
+flow MB2 {mirror(MB1)}
+flow MB6 {mirror(MB1)}
+flow MS1 {mirror(MB1)}
+flow MS2 {mirror(MB1)}
+flow MB3 {id(MB2)}
+flow MB4 {mirror(MB3)}
+flow MTAIL {mirror(MB3)}
+flow M1 {id(MTAIL) / 2}
+flow M2 {id(MTAIL) / 2}
+flow MC1 {id(MS1) - id(M1)}
+flow MC2 {id(MS2) - id(M2)}
+flow MP1 {id(MC1)}
+flow MPC1 {id(MC1)}
+flow MP2 {id(MC2)}
+flow MPC2 {id(MC2)}
+flow MB5 {id(MB4)}
+flow MB7 {id(MB6)}
 
 # node voltages, in order
 node ibias {vgs(MB1)}

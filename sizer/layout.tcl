@@ -1,0 +1,848 @@
+# Magic layout script writer
+
+namespace eval ::dsz::layout {
+    namespace export write run
+
+    variable generator [dict create \
+        nfet sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+        pfet sky130::sky130_fd_pr__pfet_g5v0d10v5]
+    variable diffusionLayer [dict create nfet mvndiff pfet mvpdiff]
+    variable tapLayers [dict create \
+        nfet {diffusion mvpsd contact mvpsc} \
+        pfet {diffusion mvnsd contact mvnsc}]
+
+    # Kit generator geometry, nm
+    variable lengthMinimum 500
+    variable widthMinimum 420
+    variable fingerExtra 290
+    variable contactInset 145
+    variable stripHalfWidth 115
+    variable gateContactOffset [dict create nfet 275 pfet 320]
+    variable gatePadHalfHeight 115
+
+    # The generator places an instance by its bounding box, which for the pfet
+    # includes the n-well it paints 0.18 um around the diffusion and gate poly.
+    variable bboxMargin [dict create \
+        nfet {side 0 bottom 130 top 165} \
+        pfet {side 180 bottom 310 top 180}]
+
+    # Wiring, nm
+    variable via1Half 130
+    variable via2Half 140
+    variable metal1PadHalf 230
+    variable metal2Half 240
+    variable metal3Half 240
+    variable gateViaRise 215
+    variable sourceBarDrop 450
+    variable slotPitch 800
+    variable trackPitch 800
+    variable trackMargin 600
+    variable trackMinimumLength 2000
+    variable cellMinimumWidth 3680
+    variable cellGap 800
+    variable columnOffset 1240
+
+    # A via pad standing proud of its bar leaves a metal1 notch under 0.14 um
+    # beside the next source strip, so bars are exactly as tall as the pads.
+    variable barHalf 230
+
+    # Guard rings and spacing, nm
+    variable ringWidth 410
+    variable ringContactInset 120
+    variable ringMetalInset 40
+    variable ringGap 1000
+    variable wellMargin 500
+    variable rowGap 1000
+    variable groupGap 3500
+
+    # Helpers at the head of every written script
+    variable prelude {
+proc rect {layer left bottom right top} {
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    foreach {layer half} {m1 @M1@ m2 @M2@ via1 @V1@} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc via2 {x y} {
+    foreach {layer half} {m2 @M2@ m3 @M3@ via2 @V2@} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Compare a generated device with the writer's own geometry
+proc check_device {instance layer expected_bbox expected_diffusion} {
+    select cell $instance
+    set bbox {}
+    foreach value [box values] {
+        lappend bbox [magic::i2u $value]
+    }
+    set search {}
+    foreach value $expected_diffusion offset {-0.1 -0.1 0.1 0.1} {
+        lappend search [expr {$value + $offset}]um
+    }
+    select clear
+    box values {*}$search
+    select area $layer
+    set diffusion {}
+    foreach value [select bbox] {
+        lappend diffusion [magic::i2u $value]
+    }
+    select clear
+    foreach name {bbox diffusion} expected [list $expected_bbox $expected_diffusion] {
+        set actual [set $name]
+        if {[llength $actual] != 4} {
+            error "$instance: no $name found"
+        }
+        foreach a $actual e $expected {
+            if {abs($a - $e) > 0.001} {
+                error "$instance: $name is $actual, expected $expected"
+            }
+        }
+    }
+}
+}
+}
+
+# Write the Magic script for one cell
+proc ::dsz::layout::write {path cell ports devices rows} {
+    set plan [Plan $cell $ports $devices $rows]
+    set text [Script $plan]
+
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+    return $plan
+}
+
+# Run Magic on a written script from the project root
+proc ::dsz::layout::run {script cell {root .}} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        Fail "PDK_ROOT is not set"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file readable $rcfile]} {
+        Fail "no Magic startup file at $rcfile"
+    }
+    if {[auto_execok magic] eq ""} {
+        Fail "magic is not on PATH"
+    }
+    if {![file readable $script]} {
+        Fail "no layout script at $script"
+    }
+    set script [file normalize $script]
+    set here [pwd]
+    cd $root
+    try {
+        set outputs [list build/gds/$cell.gds build/lef/$cell.lef]
+        file delete -force {*}$outputs
+        set start [clock milliseconds]
+        set failed [catch {
+            exec -ignorestderr magic -dnull -noconsole -rcfile $rcfile $script \
+                << {} 2>@1
+        } log]
+        set elapsed [expr {[clock milliseconds] - $start}]
+        if {$failed} {
+            Fail "magic failed on $script\n[join [lrange [split $log \n] end-25 end] \n]"
+        }
+        foreach output $outputs {
+            if {![file exists $output] || [file size $output] == 0} {
+                Fail "magic wrote no $output from $script"
+            }
+        }
+    } finally {
+        cd $here
+    }
+    return $elapsed
+}
+
+proc ::dsz::layout::Fail {message} {
+    return -code error -errorcode {DSZ LAYOUT} "layout: $message"
+}
+
+proc ::dsz::layout::Nanometres {value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        Fail "$what must be a positive number of um, got \"$value\""
+    }
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($nm - $value * 1000.0) > 0.01 || $nm % 10 != 0} {
+        Fail "$what of $value um is not on the 10 nm grid"
+    }
+    return $nm
+}
+
+proc ::dsz::layout::Um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc ::dsz::layout::Identifier {name what} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        Fail "$what \"$name\" is not a plain identifier"
+    }
+}
+
+# Check devices, rows and ports
+proc ::dsz::layout::Inputs {cell ports devices rows} {
+    variable lengthMinimum
+    variable widthMinimum
+
+    Identifier $cell "cell name"
+    if {[llength $ports] == 0} {
+        Fail "cell $cell has no ports"
+    }
+    foreach port $ports {
+        Identifier $port "port name"
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        Fail "port list \"$ports\" names a port twice"
+    }
+    if {"vss" ni $ports} {
+        Fail "vss must be a port, because it is the substrate"
+    }
+
+    # Read devices
+    set table [dict create]
+    set index 0
+    foreach device $devices {
+        if {[catch {dict size $device}]} {
+            Fail "device entry $index is not a dictionary: $device"
+        }
+        foreach key {name type L wf nf d g s b} {
+            if {![dict exists $device $key]} {
+                Fail "device entry $index has no key $key"
+            }
+        }
+        set name [dict get $device name]
+        Identifier $name "device name"
+        if {[dict exists $table $name]} {
+            Fail "device $name is given twice"
+        }
+        set type [dict get $device type]
+        if {$type ni {nfet pfet}} {
+            Fail "device $name has unknown type \"$type\" (nfet or pfet)"
+        }
+        set length [Nanometres [dict get $device L] "L of $name"]
+        set width [Nanometres [dict get $device wf] "wf of $name"]
+        if {$length < $lengthMinimum} {
+            Fail "L of $name is [Um $length] um, under the kit minimum of [Um $lengthMinimum] um"
+        }
+        if {$width < $widthMinimum} {
+            Fail "wf of $name is [Um $width] um, under the kit minimum of [Um $widthMinimum] um"
+        }
+        set fingers [dict get $device nf]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            Fail "nf of $name must be a whole number of at least 1, got \"$fingers\""
+        }
+        set entry [dict create name $name type $type length $length width $width fingers $fingers]
+        foreach terminal {d g s b} {
+            set net [dict get $device $terminal]
+            Identifier $net "net on $terminal of $name"
+            dict set entry $terminal $net
+        }
+        if {$type eq "nfet" && [dict get $entry b] ne "vss"} {
+            Fail "nfet $name has its body on [dict get $entry b], but every nfet body is the substrate vss"
+        }
+        dict set table $name $entry
+        incr index
+    }
+    if {[dict size $table] == 0} {
+        Fail "cell $cell has no devices"
+    }
+
+    # Read rows
+    set placed [dict create]
+    set rowList {}
+    set index 0
+    foreach row $rows {
+        if {[catch {dict size $row}]} {
+            Fail "row $index is not a dictionary: $row"
+        }
+        foreach key {type devices} {
+            if {![dict exists $row $key]} {
+                Fail "row $index has no key $key"
+            }
+        }
+        set type [dict get $row type]
+        if {$type ni {nfet pfet}} {
+            Fail "row $index has unknown type \"$type\" (nfet or pfet)"
+        }
+        if {[llength [dict get $row devices]] == 0} {
+            Fail "row $index has no devices"
+        }
+        foreach name [dict get $row devices] {
+            if {![dict exists $table $name]} {
+                Fail "row $index names unknown device \"$name\""
+            }
+            if {[dict exists $placed $name]} {
+                Fail "device $name is placed in rows [dict get $placed $name] and $index"
+            }
+            if {[dict get $table $name type] ne $type} {
+                Fail "device $name is a [dict get $table $name type] in $type row $index"
+            }
+            dict set placed $name $index
+        }
+        lappend rowList [dict create type $type devices [dict get $row devices]]
+        incr index
+    }
+    dict for {name entry} $table {
+        if {![dict exists $placed $name]} {
+            Fail "device $name is in no row"
+        }
+    }
+
+    # Count terminals on every net
+    set uses [dict create]
+    dict for {name entry} $table {
+        foreach terminal {d g s b} {
+            dict lappend uses [dict get $entry $terminal] $name.$terminal
+        }
+    }
+    dict for {net terminals} $uses {
+        if {[llength $terminals] == 1 && $net ni $ports} {
+            Fail "net $net is used only by [lindex $terminals 0] and is not a port"
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $uses $port]} {
+            Fail "port $port is connected to no device"
+        }
+    }
+
+    return [dict create cell $cell ports $ports devices $table rows $rowList]
+}
+
+# Group neighbouring rows of one type inside one guard ring
+proc ::dsz::layout::Groups {rows table} {
+    set groups {}
+    set first 0
+    for {set index 1} {$index <= [llength $rows]} {incr index} {
+        set type [dict get [lindex $rows $first] type]
+        if {$index < [llength $rows] && [dict get [lindex $rows $index] type] eq $type} {
+            continue
+        }
+        set last [expr {$index - 1}]
+        set net vss
+        if {$type eq "pfet"} {
+            set bodies {}
+            foreach row [lrange $rows $first $last] {
+                foreach name [dict get $row devices] {
+                    lappend bodies [dict get $table $name b]
+                }
+            }
+            set bodies [lsort -unique $bodies]
+            if {[llength $bodies] != 1} {
+                Fail "pfet rows $first to $last share one n-well but have bodies on [join $bodies {, }]"
+            }
+            set net [lindex $bodies 0]
+        }
+        lappend groups [dict create type $type first $first last $last net $net]
+        set first $index
+    }
+    return $groups
+}
+
+# Place device cells along each row
+proc ::dsz::layout::PlaceColumns {tableName rows} {
+    upvar 1 $tableName table
+    variable fingerExtra
+    variable cellMinimumWidth
+    variable cellGap
+    variable ringWidth
+    variable ringGap
+
+    set start [expr {$ringWidth + $ringGap}]
+    set widest 0
+    set rowIndex 0
+    foreach row $rows {
+        set x $start
+        foreach name [dict get $row devices] {
+            set entry [dict get $table $name]
+            set diffusionWidth [expr {[dict get $entry fingers] * ([dict get $entry length] + $fingerExtra) + $fingerExtra}]
+            set cellWidth [expr {max($diffusionWidth, $cellMinimumWidth)}]
+            dict set table $name row $rowIndex
+            dict set table $name left $x
+            dict set table $name right [expr {$x + $cellWidth}]
+            dict set table $name diffusionLeft [expr {$x + ($cellWidth - $diffusionWidth) / 2}]
+            dict set table $name diffusionWidth $diffusionWidth
+            set x [expr {$x + $cellWidth + $cellGap}]
+        }
+        set widest [expr {max($widest, $x - $cellGap - $start)}]
+        incr rowIndex
+    }
+    return [expr {$start + $widest + $ringGap + $ringWidth}]
+}
+
+# Choose the channel of every terminal and ring tie
+proc ::dsz::layout::Channels {table rows groups} {
+    set straps {}
+    set presence [dict create]
+
+    # Send gates up and sources down
+    dict for {name entry} $table {
+        set row [dict get $entry row]
+        lappend straps [dict create owner $name terminal g net [dict get $entry g] channel [expr {$row + 1}] up 1]
+        lappend straps [dict create owner $name terminal s net [dict get $entry s] channel $row up 0]
+        dict set presence [dict get $entry g] [expr {$row + 1}] 1
+        dict set presence [dict get $entry s] $row 1
+    }
+
+    # Send drains where their net already is
+    foreach row $rows {
+        foreach name [dict get $row devices] {
+            set entry [dict get $table $name]
+            set net [dict get $entry d]
+            set below [dict get $entry row]
+            set above [expr {$below + 1}]
+            if {[dict exists $presence $net $above]} {
+                set up 1
+            } elseif {[dict exists $presence $net $below]} {
+                set up 0
+            } else {
+                set up [expr {[dict get $entry type] eq "nfet"}]
+            }
+            set channel [expr {$up ? $above : $below}]
+            lappend straps [dict create owner $name terminal d net $net channel $channel up $up]
+            dict set presence $net $channel 1
+        }
+    }
+
+    # Tie rings beside their groups
+    set index 0
+    foreach group $groups {
+        set net [dict get $group net]
+        set below [dict get $group first]
+        set above [expr {[dict get $group last] + 1}]
+        if {[dict exists $presence $net $above] && ![dict exists $presence $net $below]} {
+            set channel $above
+            set up 1
+        } else {
+            set channel $below
+            set up 0
+        }
+        lappend straps [dict create owner ring$index group $index terminal ring net $net channel $channel up $up]
+        dict set presence $net $channel 1
+        incr index
+    }
+    return $straps
+}
+
+# Give each strap a slot on the strap grid
+proc ::dsz::layout::Slots {straps table ringRight} {
+    variable metal2Half
+    variable slotPitch
+
+    # Straps going up take even slots and straps going down odd ones, so the
+    # two rows beside a channel never put a strap in the same place.
+    set used [dict create]
+    set placed {}
+    foreach strap $straps {
+        set owner [dict get $strap owner]
+        if {[dict get $strap terminal] eq "ring"} {
+            set low $metal2Half
+            set high [expr {$ringRight - $metal2Half}]
+        } else {
+            set low [expr {[dict get $table $owner left] + $metal2Half}]
+            set high [expr {[dict get $table $owner right] - $metal2Half}]
+        }
+        set parity [expr {[dict get $strap up] ? 0 : 1}]
+        set channel [dict get $strap channel]
+        set slot [expr {($low + $slotPitch - 1) / $slotPitch}]
+        if {$slot % 2 != $parity} {
+            incr slot
+        }
+        while {$slot * $slotPitch <= $high && [dict exists $used $channel $slot]} {
+            incr slot 2
+        }
+        if {$slot * $slotPitch > $high} {
+            Fail "no free strap slot for $owner.[dict get $strap terminal] in channel $channel"
+        }
+        dict set used $channel $slot 1
+        dict set strap x [expr {$slot * $slotPitch}]
+        lappend placed $strap
+    }
+    return $placed
+}
+
+# Order the nets of each channel, ports first
+proc ::dsz::layout::ChannelNets {straps ports channelCount} {
+    set channelNets [dict create]
+    for {set channel 0} {$channel < $channelCount} {incr channel} {
+        set nets {}
+        foreach strap $straps {
+            if {[dict get $strap channel] == $channel} {
+                lappend nets [dict get $strap net]
+            }
+        }
+        set nets [lsort -unique $nets]
+        set ordered {}
+        foreach port $ports {
+            if {$port in $nets} {
+                lappend ordered $port
+            }
+        }
+        foreach net $nets {
+            if {$net ni $ports} {
+                lappend ordered $net
+            }
+        }
+        dict set channelNets $channel $ordered
+    }
+    return $channelNets
+}
+
+# Stack channels, rings and rows from the bottom
+proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
+    upvar 1 $tableName table
+    variable gateContactOffset
+    variable gateViaRise
+    variable metal2Half
+    variable sourceBarDrop
+    variable trackPitch
+    variable trackMargin
+    variable ringWidth
+    variable ringGap
+    variable rowGap
+    variable groupGap
+
+    set groupOfRow [dict create]
+    set index 0
+    foreach group $groups {
+        for {set row [dict get $group first]} {$row <= [dict get $group last]} {incr row} {
+            dict set groupOfRow $row $index
+        }
+        incr index
+    }
+
+    set rowCount [llength $rows]
+    set y 0
+    set trackY [dict create]
+    set rowPlaces {}
+    set ringPlaces [dict create]
+    for {set channel 0} {$channel <= $rowCount} {incr channel} {
+
+        # Channel below the row
+        set nets [dict get $channelNets $channel]
+        if {$channel == 0 || $channel == $rowCount} {
+            set minimum 0
+        } elseif {[dict get $groupOfRow [expr {$channel - 1}]] != [dict get $groupOfRow $channel]} {
+            set minimum $groupGap
+        } else {
+            set minimum $rowGap
+        }
+        set needed [expr {[llength $nets] ? 2 * $trackMargin + ([llength $nets] - 1) * $trackPitch : 0}]
+        set index 0
+        foreach net $nets {
+            dict set trackY $channel $net [expr {$y + $trackMargin + $index * $trackPitch}]
+            incr index
+        }
+        set y [expr {$y + max($minimum, $needed)}]
+        if {$channel == $rowCount} {
+            break
+        }
+
+        # Ring bottom, row, ring top
+        set row $channel
+        set group [dict get $groupOfRow $row]
+        if {[dict get [lindex $groups $group] first] == $row} {
+            dict set ringPlaces $group bottom $y
+            set y [expr {$y + $ringWidth + $ringGap}]
+        }
+        set halfWidest 0
+        foreach name [dict get [lindex $rows $row] devices] {
+            set halfWidest [expr {max($halfWidest, [dict get $table $name width] / 2)}]
+        }
+        set gateOffset [dict get $gateContactOffset [dict get [lindex $rows $row] type]]
+        set centre [expr {$y + $halfWidest + $sourceBarDrop + $metal2Half}]
+        set top [expr {$centre + $halfWidest + $gateOffset + $gateViaRise + $metal2Half}]
+        lappend rowPlaces [dict create bottom $y centre $centre top $top]
+        foreach name [dict get [lindex $rows $row] devices] {
+            dict set table $name centre $centre
+        }
+        set y $top
+        if {[dict get [lindex $groups $group] last] == $row} {
+            set y [expr {$y + $ringGap + $ringWidth}]
+            dict set ringPlaces $group top $y
+        }
+    }
+    return [dict create trackY $trackY rowPlaces $rowPlaces ringPlaces $ringPlaces top $y]
+}
+
+# Terminal heights of a placed device: gate via, drain bar, source via
+proc ::dsz::layout::Terminals {entry} {
+    variable gateContactOffset
+    variable gateViaRise
+    variable sourceBarDrop
+    set centre [dict get $entry centre]
+    set half [expr {[dict get $entry width] / 2}]
+    set gate [expr {$centre + $half + [dict get $gateContactOffset [dict get $entry type]] + $gateViaRise}]
+    set source [expr {$centre - $half - $sourceBarDrop}]
+    return [dict create g $gate d $centre s $source]
+}
+
+# Lay out the whole cell
+proc ::dsz::layout::Plan {cell ports devices rows} {
+    variable columnOffset
+    variable slotPitch
+    variable trackMinimumLength
+    variable ringWidth
+
+    set inputs [Inputs $cell $ports $devices $rows]
+    set table [dict get $inputs devices]
+    set rows [dict get $inputs rows]
+    set groups [Groups $rows $table]
+
+    set ringRight [PlaceColumns table $rows]
+    set straps [Slots [Channels $table $rows $groups] $table $ringRight]
+    set channelNets [ChannelNets $straps $ports [expr {[llength $rows] + 1}]]
+    set stack [StackRows table $rows $groups $channelNets]
+    set trackY [dict get $stack trackY]
+
+    # Give nets that span channels a side column
+    set spans [dict create]
+    dict for {channel nets} $trackY {
+        dict for {net y} $nets {
+            dict lappend spans $net $y
+        }
+    }
+    set columns [dict create]
+    set index 0
+    foreach net [lsort [dict keys $spans]] {
+        set levels [lsort -integer [dict get $spans $net]]
+        if {[llength $levels] > 1} {
+            set x [expr {-($columnOffset + $index * $slotPitch)}]
+            dict set columns $net [dict create x $x bottom [lindex $levels 0] top [lindex $levels end]]
+            incr index
+        }
+    }
+
+    # Set track ends
+    set tracks {}
+    dict for {channel nets} $trackY {
+        dict for {net y} $nets {
+            set xs {}
+            foreach strap $straps {
+                if {[dict get $strap channel] == $channel && [dict get $strap net] eq $net} {
+                    lappend xs [dict get $strap x]
+                }
+            }
+            if {[dict exists $columns $net]} {
+                lappend xs [dict get $columns $net x]
+            }
+            set left [tcl::mathfunc::min {*}$xs]
+            set right [expr {max([tcl::mathfunc::max {*}$xs], $left + $trackMinimumLength)}]
+            lappend tracks [dict create channel $channel net $net y $y left $left right $right]
+        }
+    }
+
+    # Place rings
+    set rings {}
+    set index 0
+    foreach group $groups {
+        lappend rings [dict merge $group [dict create left 0 right $ringRight \
+            bottom [dict get $stack ringPlaces $index bottom] \
+            top [dict get $stack ringPlaces $index top]]]
+        incr index
+    }
+
+    # Fix strap ends
+    set finished {}
+    foreach strap $straps {
+        dict set strap trackY [dict get $trackY [dict get $strap channel] [dict get $strap net]]
+        if {[dict get $strap terminal] eq "ring"} {
+            set ring [lindex $rings [dict get $strap group]]
+            if {[dict get $strap up]} {
+                dict set strap startY [expr {[dict get $ring top] - $ringWidth / 2}]
+            } else {
+                dict set strap startY [expr {[dict get $ring bottom] + $ringWidth / 2}]
+            }
+        } else {
+            set terminals [Terminals [dict get $table [dict get $strap owner]]]
+            dict set strap startY [dict get $terminals [dict get $strap terminal]]
+        }
+        lappend finished $strap
+    }
+
+    return [dict create cell $cell ports $ports devices $table rows $rows \
+        rowPlaces [dict get $stack rowPlaces] rings $rings straps $finished \
+        tracks $tracks columns $columns]
+}
+
+proc ::dsz::layout::Rect {layer left bottom right top} {
+    return "rect $layer [Um $left] [Um $bottom] [Um $right] [Um $top]"
+}
+
+# Emit the Magic script
+proc ::dsz::layout::Script {plan} {
+    variable generator
+    variable diffusionLayer
+    variable tapLayers
+    variable fingerExtra
+    variable contactInset
+    variable stripHalfWidth
+    variable gateContactOffset
+    variable gatePadHalfHeight
+    variable bboxMargin
+    variable via1Half
+    variable via2Half
+    variable metal1PadHalf
+    variable metal2Half
+    variable metal3Half
+    variable sourceBarDrop
+    variable barHalf
+    variable ringWidth
+    variable ringContactInset
+    variable ringMetalInset
+    variable wellMargin
+    variable prelude
+
+    set cell [dict get $plan cell]
+    set lines [list "load $cell" "box 0 0 0 0" "" "# $cell layout, written by dilslope-sizer" ""]
+    lappend lines [string map [list \
+        @M1@ [Um $metal1PadHalf] @M2@ [Um $metal2Half] @M3@ [Um $metal3Half] \
+        @V1@ [Um $via1Half] @V2@ [Um $via2Half]] [string trim $prelude]] ""
+
+    # Magic ends a startup script at its first error and still exits 0, so
+    # the drawing runs under catch and leaves with exit 1 on any error.
+    lappend lines "if \{\[catch \{" ""
+    lappend lines "file delete -force build/gds/$cell.gds build/lef/$cell.lef" ""
+
+    # Bottom gate contacts are left out so that source strips reach a bar
+    # below the device.
+    lappend lines "# Place devices"
+    dict for {name entry} [dict get $plan devices] {
+        set type [dict get $entry type]
+        set half [expr {[dict get $entry width] / 2}]
+        set centre [dict get $entry centre]
+        set diffusionLeft [dict get $entry diffusionLeft]
+        set diffusionRight [expr {$diffusionLeft + [dict get $entry diffusionWidth]}]
+        set margin [dict get $bboxMargin $type]
+        set left [expr {$diffusionLeft - [dict get $margin side]}]
+        set bottom [expr {$centre - $half - [dict get $margin bottom]}]
+        set right [expr {$diffusionRight + [dict get $margin side]}]
+        set top [expr {$centre + $half + [dict get $gateContactOffset $type] + [dict get $margin top]}]
+        lappend lines "box values [Um $left]um [Um $bottom]um [Um $left]um [Um $bottom]um"
+        lappend lines "magic::gencell [dict get $generator $type] $name w [Um [dict get $entry width]] l [Um [dict get $entry length]] nf [dict get $entry fingers] m 1 guard 0 topc 1 botc 0"
+        lappend lines "check_device $name [dict get $diffusionLayer $type] {[Um $left] [Um $bottom] [Um $right] [Um $top]} {[Um $diffusionLeft] [Um [expr {$centre - $half}]] [Um $diffusionRight] [Um [expr {$centre + $half}]]}"
+    }
+    lappend lines ""
+
+    lappend lines "# Join gates, drains and sources"
+    dict for {name entry} [dict get $plan devices] {
+        set half [expr {[dict get $entry width] / 2}]
+        set centre [dict get $entry centre]
+        set left [dict get $entry left]
+        set right [dict get $entry right]
+        set pitch [expr {[dict get $entry length] + $fingerExtra}]
+        set gate [expr {$centre + $half + [dict get $gateContactOffset [dict get $entry type]]}]
+        set sourceBar [expr {$centre - $half - $sourceBarDrop}]
+        lappend lines [Rect m1 $left [expr {$gate - $gatePadHalfHeight}] $right [expr {$gate + $gatePadHalfHeight}]]
+        lappend lines [Rect m1 $left [expr {$sourceBar - $barHalf}] $right [expr {$sourceBar + $barHalf}]]
+        lappend lines [Rect m2 $left [expr {$centre - $metal2Half}] $right [expr {$centre + $metal2Half}]]
+        for {set strip 0} {$strip <= [dict get $entry fingers]} {incr strip} {
+            set x [expr {[dict get $entry diffusionLeft] + $contactInset + $strip * $pitch}]
+            if {$strip % 2 == 0} {
+                lappend lines "via1 [Um $x] [Um $centre]"
+            } else {
+                lappend lines [Rect m1 [expr {$x - $stripHalfWidth}] $sourceBar [expr {$x + $stripHalfWidth}] [expr {$centre - $half}]]
+            }
+        }
+    }
+    lappend lines ""
+
+    lappend lines "# Draw guard rings"
+    foreach ring [dict get $plan rings] {
+        set left [dict get $ring left]
+        set right [dict get $ring right]
+        set bottom [dict get $ring bottom]
+        set top [dict get $ring top]
+        set layers [dict get $tapLayers [dict get $ring type]]
+        if {[dict get $ring type] eq "pfet"} {
+            lappend lines [Rect nwell [expr {$left - $wellMargin}] [expr {$bottom - $wellMargin}] [expr {$right + $wellMargin}] [expr {$top + $wellMargin}]]
+        }
+        set sides [list \
+            [list $left $bottom $right [expr {$bottom + $ringWidth}]] \
+            [list $left [expr {$top - $ringWidth}] $right $top] \
+            [list $left $bottom [expr {$left + $ringWidth}] $top] \
+            [list [expr {$right - $ringWidth}] $bottom $right $top]]
+        foreach side $sides {
+            lassign $side x0 y0 x1 y1
+            lappend lines [Rect [dict get $layers diffusion] $x0 $y0 $x1 $y1]
+            foreach layer {li m1} {
+                lappend lines [Rect $layer [expr {$x0 + $ringMetalInset}] [expr {$y0 + $ringMetalInset}] [expr {$x1 - $ringMetalInset}] [expr {$y1 - $ringMetalInset}]]
+            }
+        }
+        foreach side $sides {
+            lassign $side x0 y0 x1 y1
+            foreach layer [list [dict get $layers contact] mcon] {
+                lappend lines [Rect $layer [expr {$x0 + $ringContactInset}] [expr {$y0 + $ringContactInset}] [expr {$x1 - $ringContactInset}] [expr {$y1 - $ringContactInset}]]
+            }
+        }
+    }
+    lappend lines ""
+
+    lappend lines "# Strap terminals to tracks"
+    foreach strap [dict get $plan straps] {
+        set x [dict get $strap x]
+        set start [dict get $strap startY]
+        set end [dict get $strap trackY]
+        lappend lines [Rect m2 [expr {$x - $metal2Half}] [expr {min($start, $end)}] [expr {$x + $metal2Half}] [expr {max($start, $end)}]]
+        if {[dict get $strap terminal] ne "d"} {
+            lappend lines "via1 [Um $x] [Um $start]"
+        }
+        lappend lines "via2 [Um $x] [Um $end]"
+    }
+    lappend lines ""
+
+    lappend lines "# Draw tracks and side columns"
+    foreach track [dict get $plan tracks] {
+        set y [dict get $track y]
+        lappend lines [Rect m3 [expr {[dict get $track left] - $metal3Half}] [expr {$y - $metal3Half}] [expr {[dict get $track right] + $metal3Half}] [expr {$y + $metal3Half}]]
+    }
+    dict for {net column} [dict get $plan columns] {
+        set x [dict get $column x]
+        lappend lines [Rect m2 [expr {$x - $metal2Half}] [expr {[dict get $column bottom] - $metal2Half}] [expr {$x + $metal2Half}] [expr {[dict get $column top] + $metal2Half}]]
+        foreach track [dict get $plan tracks] {
+            if {[dict get $track net] eq $net} {
+                lappend lines "via2 [Um $x] [Um [dict get $track y]]"
+            }
+        }
+    }
+    lappend lines ""
+
+    lappend lines "# Label ports on the lowest track"
+    set index 1
+    foreach port [dict get $plan ports] {
+        set chosen {}
+        foreach track [dict get $plan tracks] {
+            if {[dict get $track net] eq $port && ($chosen eq {} || [dict get $track channel] < [dict get $chosen channel])} {
+                set chosen $track
+            }
+        }
+        set x [dict get $chosen left]
+        set y [dict get $chosen y]
+        lappend lines "box values [Um [expr {$x - $metal3Half}]]um [Um [expr {$y - $metal3Half}]]um [Um [expr {$x + $metal3Half}]]um [Um [expr {$y + $metal3Half}]]um"
+        lappend lines "label $port c metal3" "port make $index"
+        switch -- $port {
+            vdd {lappend lines "port use power"}
+            vss {lappend lines "port use ground"}
+        }
+        lappend lines "port class inout"
+        incr index
+    }
+    lappend lines ""
+
+    lappend lines "# Write GDS and LEF" "select clear" "file mkdir build/gds build/lef"
+    lappend lines "gds write build/gds/$cell.gds" "lef write build/lef/$cell.lef"
+    lappend lines "" "\} message\]\} \{"
+    lappend lines "    puts stderr \"layout of $cell failed: \$message\"" "    exit 1" "\}"
+    lappend lines "quit -noprompt"
+    return [join $lines \n]\n
+}

@@ -1,0 +1,149 @@
+# gm/ID table build for one corner and device
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tables pack.tcl]
+source [file join $root sizer table.tcl]
+
+set corners {
+    tt      {tt 27}
+    ss_cold {ss -40}
+    ss_hot  {ss 125}
+    ff_cold {ff -40}
+    ff_hot  {ff 125}
+    sf      {sf 27}
+    fs      {fs 27}
+}
+set devices {nfet_g5v0d10v5 1 pfet_g5v0d10v5 -1}
+set library sky130A/libs.tech/combined/sky130.lib.spice
+
+proc usage {} {
+    puts stderr "usage: tclsh tables/build.tcl ?-tiny? ?-out DIR? CORNER DEVICE"
+    exit 2
+}
+
+# Read the command line
+set tiny 0
+set out {}
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option]
+    switch -- $option {
+        -tiny {set tiny 1}
+        -out {set argv [lassign $argv out]}
+        default usage
+    }
+}
+if {[llength $argv] != 2} usage
+lassign $argv corner device
+if {![dict exists $corners $corner]} {
+    puts stderr "tables: unknown corner $corner (known: [dict keys $corners])"
+    exit 1
+}
+if {![dict exists $devices $device]} {
+    puts stderr "tables: unknown device $device (known: [dict keys $devices])"
+    exit 1
+}
+lassign [dict get $corners $corner] section temp
+if {$out eq {}} {
+    set out [file join $root build tables $corner]
+}
+set name $corner-$device
+if {$tiny} {
+    append name -tiny
+}
+set run [file join $root build tables run $name]
+set label "tables $corner $device"
+
+# Check the kit and the simulator
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
+    puts stderr "$label: PDK_ROOT is not set"
+    exit 1
+}
+set libraryPath [file join $env(PDK_ROOT) $library]
+if {![file readable $libraryPath]} {
+    puts stderr "$label: no model library \$PDK_ROOT/$library"
+    exit 1
+}
+if {[auto_execok ngspice] eq {}} {
+    puts stderr "$label: ngspice is not on PATH"
+    exit 1
+}
+
+# Write the run folder's setup
+file delete -force $run
+file mkdir $run $out
+set kit "sky130_fd_pr__$device"
+set chan [open [file join $run setup.spice] w]
+puts $chan "* $corner $device"
+puts $chan ".lib \"$libraryPath\" $section"
+puts $chan ".temp $temp"
+puts $chan ".param pol = [dict get $devices $device]"
+puts $chan ".subckt kitfet d g s b l=1 w=1 ad=0 as=0 pd=0 ps=0"
+puts $chan "xkit d g s b $kit l={l} w={w} nf=1 ad={ad} as={as} pd={pd} ps={ps}"
+puts $chan ".ends"
+close $chan
+
+# Run ngspice with one thread
+set env(OMP_NUM_THREADS) 1
+set command [list ngspice -b -D device=$device]
+if {$tiny} {
+    lappend command -D tiny
+}
+lappend command [file join $root tables sweep.sp]
+puts "$label: ngspice $section at $temp C in [file join build tables run $name]"
+set start [clock milliseconds]
+set log [file join $run ngspice.log]
+if {[catch {cd $run; exec {*}$command >& $log} message]} {
+    puts stderr "$label: ngspice failed ($message), see $log"
+    exit 1
+}
+cd $root
+if {[catch {::dsz::pack::checkLog $log} message]} {
+    puts stderr "$label: $message"
+    exit 1
+}
+puts "$label: ngspice took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+
+# Pack the tables
+set start [clock milliseconds]
+set grid [::dsz::pack::grid $tiny]
+set meta [dict create device $device corner $corner section $section temp $temp \
+    deck tables/sweep.sp library $library]
+set paths {}
+foreach suffix {tbl stack.tbl noise.tbl stack.noise.tbl} {
+    lappend paths [file join $out $device.$suffix.partial]
+}
+if {[catch {
+    ::dsz::pack::sweeps [file join $run sweep.raw] $grid $device $meta \
+        [lindex $paths 0] [lindex $paths 1]
+    ::dsz::pack::noise [file join $run noise.raw] $grid $device $meta \
+        [lindex $paths 2] [lindex $paths 3]
+} message]} {
+    file delete {*}$paths
+    puts stderr "$label: $message"
+    exit 1
+}
+
+# Read every table back
+foreach path $paths {
+    if {[catch {
+        set handle [::dsz::table::open $path]
+        set column [lindex [::dsz::table::info $handle columns] 0]
+        ::dsz::table::curve $handle \
+            [lindex [::dsz::table::info $handle l] end] [lindex [::dsz::table::info $handle wf] end] \
+            [lindex [::dsz::table::info $handle vsb] end] [lindex [::dsz::table::info $handle vds] end] $column
+        ::dsz::table::close $handle
+    } message]} {
+        file delete {*}$paths
+        puts stderr "$label: written table does not read back: $message"
+        exit 1
+    }
+}
+
+# Put the tables in place together
+foreach path $paths {
+    set final [file rootname $path]
+    file rename -force $path $final
+    puts "$label: wrote [string map [list $root/ {}] $final] ([file size $final] bytes)"
+}
+puts "$label: packing took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+file delete -force $run
