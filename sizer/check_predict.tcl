@@ -234,6 +234,12 @@ proc ::dsz::check::write_header {path block corner library netlist devices} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+
+    # Run ngspice as sign-off does for sky130, because only the kit's hsa
+    # behaviour gives the models their substrate current.
+    set channel [open [file join [file dirname $path] .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
 }
 
 # Read one ngspice log of the check deck
@@ -402,6 +408,7 @@ proc ::dsz::check::launch {} {
     variable jobs
     while {$running < $jobs && [llength $queue] > 0} {
         set queue [lassign $queue name folder deck]
+        set ::dsz::check::folders($name) [file normalize $folder]
         set log [open [file join $folder ngspice.log] w]
 
         # Start ngspice from the run folder, so that the deck finds its header
@@ -434,10 +441,23 @@ proc ::dsz::check::collect {name pipe log} {
     set failure ""
     if {[catch {close $pipe} message]} {
         set failure "ngspice failed: $message"
+    } elseif {![hsa_noted $::dsz::check::folders($name)]} {
+        set failure "ngspice did not run in the kit's hsa behaviour"
     }
     incr running -1
     finish $name $failure
     launch
+}
+
+# True when ngspice's output or notes show the hsa compatibility mode
+proc ::dsz::check::hsa_noted {folder} {
+    foreach name {ngspice.log ngspice.err} {
+        if {![catch {slurp [file join $folder $name]} text]
+            && [regexp {Compatibility modes selected: hs a} $text]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc ::dsz::check::finish {name failure} {

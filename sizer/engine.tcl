@@ -4,10 +4,10 @@ namespace eval ::dsz::engine {
     variable tables [dict create]
     variable tabledir build/tables
     variable state
-    variable quantities {gm gmb gds ro id vgs vds vsb vdsat vth cgg cgd cdd width}
+    variable quantities {gm gmb gds gsub ro id vgs vds vsb vdsat vth cgg cgd cdd width}
     variable headroom_limit 0.100
     variable headroom_margin 0.050
-    variable margin_cap 0.25
+    variable margin_cap 0.10
     variable bias_tolerance 0.050
     variable iterations 40
 }
@@ -119,7 +119,14 @@ proc ::dsz::engine::device_op {corner device size vds vsb amps} {
 
 proc ::dsz::engine::op_from_point {point amps width vds vsb} {
     set gm [expr {[dict get $point gm_id] * $amps}]
-    return [dict create id $amps gm $gm \
+
+    # Stack tables carry no substrate column. Stacks bias quiet nodes only,
+    # where the substrate current of a long unit is negligible.
+    set gsub 0.0
+    if {[dict exists $point gsub_w]} {
+        set gsub [expr {max(0.0, [dict get $point gsub_w]) * $width}]
+    }
+    return [dict create id $amps gm $gm gsub $gsub \
         gmb [expr {[dict get $point gmb_id] * $amps}] \
         gds [expr {$gm / [dict get $point gm_gds]}] \
         vgs [dict get $point vgs] vth [dict get $point vth] \

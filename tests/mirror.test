@@ -15,8 +15,14 @@ proc simulate {corner section temp} {
     puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section"
     puts $channel ".temp $temp"
     close $channel
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
     file copy tests/cases/mirror/pmos_mirror.sp $folder/
     set output [exec sh -c "cd $folder && ngspice -b pmos_mirror.sp 2>&1"]
+    if {![regexp {Compatibility modes selected: hs a} $output]} {
+        error "mirror deck at $corner did not run in the kit's hsa behaviour"
+    }
     if {![regexp -line {^iout = ([-0-9.e+]+)} $output -> current]
         || ![regexp -line {^vsg = ([-0-9.e+]+)} $output -> vsg]} {
         error "mirror deck at $corner printed no result:\n$output"

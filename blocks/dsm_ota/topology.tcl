@@ -95,9 +95,14 @@ node pr {v(vbpc) + vgs(MPC2)}
 node xl {v(vdd) - vgs(MP1)}
 
 # output resistance and gain
-figure rdown {(gm(MC2) + gmb(MC2)) * ro(MC2) * par(ro(MS2), ro(M2))}
-figure rup {(gm(MPC2) + gmb(MPC2)) * ro(MPC2) * ro(MP2)}
-figure gain_db {20 * log10(gm(M1) * par(fig(rdown), fig(rup)))}
+# Impact ionization drives a substrate current from each drain to its bulk,
+# so its conductance gsub shunts the folding node and the output directly
+# instead of being divided by a cascode's gain.
+figure rfold {1 / (gds(MS2) + gds(M2) + gsub(MS2) + gsub(M2))}
+figure rmirror {1 / (gds(MP2) + gsub(MP2))}
+figure gdown {1 / ((gm(MC2) + gmb(MC2)) * ro(MC2) * fig(rfold) + ro(MC2) + fig(rfold)) + gsub(MC2)}
+figure gup {1 / ((gm(MPC2) + gmb(MPC2)) * ro(MPC2) * fig(rmirror) + ro(MPC2) + fig(rmirror)) + gsub(MPC2)}
+figure gain_db {20 * log10(gm(M1) / (fig(gdown) + fig(gup)))}
 
 # unity-gain frequency with the 5 pF load
 figure cout {5e-12 + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2)}
