@@ -69,6 +69,14 @@ proc ::dsz::engine::evaluate {formula what} {
     return $value
 }
 
+# File and line of a formula, for messages
+proc ::dsz::engine::place {block key} {
+    if {[dict exists $block places $key]} {
+        return "[dict get $block places $key]:"
+    }
+    return ""
+}
+
 # Device quantity at the current state
 proc ::dsz::engine::q {quantity name} {
     variable state
@@ -172,9 +180,11 @@ proc ::dsz::engine::size {block design} {
         }
         set device [dict get $block devices $unit]
         set handle [table tt [dict get $device type]]
-        set found [::dsz::table::vgs_for_gmid $handle [dict get $pick L] \
-            [dict get $pick wf] [dict get $device vsb] [dict get $device vds] \
-            [dict get $pick gmid]]
+        if {[catch {::dsz::table::vgs_for_gmid $handle [dict get $pick L] \
+                [dict get $pick wf] [dict get $device vsb] [dict get $device vds] \
+                [dict get $pick gmid]} found]} {
+            error "[dict get $choice where]: choose $target: $found"
+        }
         set amps [current $block $unit]
         set exact [expr {$amps / [dict get $found id_w]}]
         set unitFingers [expr {max(1, round($exact / [dict get $pick wf]))}]
@@ -272,7 +282,7 @@ proc ::dsz::engine::set_state {value} {
 proc ::dsz::engine::nodes {block} {
     variable state
     dict for {net formula} [dict get $block nodes] {
-        dict set state volts $net [evaluate $formula "node $net"]
+        dict set state volts $net [evaluate $formula "[place $block node:$net] node $net"]
     }
 }
 
@@ -287,7 +297,7 @@ proc ::dsz::engine::flow_op {block corner name device size vds vsb} {
     if {[regexp {^\s*mirror\(\s*([A-Za-z_]\w*)\s*\)\s*$} $formula -> diode]} {
         return [device_op_at $corner $device $size $vds $vsb [q vgs $diode]]
     }
-    set amps [evaluate $formula "flow $name"]
+    set amps [evaluate $formula "[place $block flow:$name] flow $name"]
     if {$amps <= 0} {
         error "corner $corner: flow of $name gives [format %.3g $amps] A"
     }
@@ -360,12 +370,12 @@ proc ::dsz::engine::predict {block sizes corner} {
         dict set state ops $name $op
     }
     dict for {name formula} [dict get $block figures] {
-        dict set state figures $name [evaluate $formula "figure $name"]
+        dict set state figures $name [evaluate $formula "[place $block figure:$name] figure $name"]
     }
     set checks [dict create]
     dict for {name require} [dict get $block requires] {
-        set left [evaluate [dict get $require left] "require $name"]
-        set right [evaluate [dict get $require right] "require $name"]
+        set left [evaluate [dict get $require left] "[place $block require:$name] require $name"]
+        set right [evaluate [dict get $require right] "[place $block require:$name] require $name"]
         dict set checks $name [list $left $right]
     }
     dict set state requires $checks

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] dsz.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/size.tcl BLOCK \[--tables DIR\] \[--out DIR\] \[--limits FILE\]"
+    puts stderr "usage: tclsh sizer/size.tcl BLOCK \[--tables DIR\] \[--out DIR\] \[--limits FILE\] \[--blocks DIR\] \[--passes N\]"
     exit 2
 }
 
@@ -14,19 +14,26 @@ if {$block_name eq "" || [string match -* $block_name]} {
 }
 set out build
 set limits_path signoff/channel.limits.toml
+set blocks blocks
+set passes 3
 foreach {option value} [lrange $argv 1 end] {
     switch -- $option {
         --tables { set ::dsz::engine::tabledir $value }
         --out { set out $value }
         --limits { set limits_path $value }
+        --blocks { set blocks $value }
+        --passes { set passes $value }
         default { usage }
     }
+}
+if {![string is integer -strict $passes] || $passes < 1} {
+    usage
 }
 
 if {[catch {
     # read the inputs
-    set block [::dsz::topo::load blocks/$block_name/topology.tcl]
-    set spec [::dsz::topo::load_spec blocks/$block_name/spec.tcl]
+    set block [::dsz::topo::load [file join $blocks $block_name topology.tcl]]
+    set spec [::dsz::topo::load_spec [file join $blocks $block_name spec.tcl]]
     set limits [::dsz::toml::read $limits_path]
     set problems [::dsz::topo::check_spec $spec $limits $block_name]
     if {[llength $problems]} {
@@ -39,7 +46,7 @@ if {[catch {
     ::dsz::say "size $block_name: [llength [dict get $block order]] devices, corners [join $corners {, }]"
 
     # search the choices
-    lassign [::dsz::engine::search $block $spec $corners 3 ::dsz::say] design best
+    lassign [::dsz::engine::search $block $spec $corners $passes ::dsz::say] design best
     if {[lindex $best 0] <= -1e7} {
         error "no choice of the topology sizes the block: [lindex $best 3]"
     }

@@ -56,7 +56,7 @@ proc ::dsz::topo::load {path} {
     variable block
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
-        flows {} requires {} rows {} supply "" ground "" file $path]
+        flows {} requires {} rows {} supply "" ground "" file $path places {}]
     evaluate $path {block ports pin supply ground reference device group \
         choose bias flow node figure require row}
     check
@@ -289,6 +289,7 @@ proc ::dsz::topo::cmd_bias {name args} {
 # mirror output that shares its diode's gate voltage
 proc ::dsz::topo::cmd_flow {name formula} {
     variable block
+    variable where
     if {![dict exists $block devices $name]} {
         error "flow: unknown device '$name'"
     }
@@ -309,25 +310,32 @@ proc ::dsz::topo::cmd_flow {name formula} {
         }
     }
     dict set block flows $name $formula
+    dict set block places flow:$name $where
 }
 
 proc ::dsz::topo::cmd_node {net formula} {
     variable block
+    variable where
     dict set block nodes $net $formula
+    dict set block places node:$net $where
 }
 
 proc ::dsz::topo::cmd_figure {name formula} {
     variable block
+    variable where
     dict set block figures $name $formula
+    dict set block places figure:$name $where
 }
 
 # require NAME LEFT >= RIGHT
 proc ::dsz::topo::cmd_require {name left relation right} {
     variable block
+    variable where
     if {$relation ne ">="} {
         error "require $name: only '>=' is allowed"
     }
     dict set block requires $name [dict create left $left right $right]
+    dict set block places require:$name $where
 }
 
 proc ::dsz::topo::cmd_row {type args} {

@@ -3,14 +3,23 @@
 source [file join [file dirname [info script]] dsz.tcl]
 
 set block_name [lindex $argv 0]
-if {$block_name eq "" || [llength $argv] != 1} {
-    puts stderr "usage: tclsh sizer/write.tcl BLOCK"
+set out build
+set blocks blocks
+foreach {option value} [lrange $argv 1 end] {
+    switch -- $option {
+        --out { set out $value }
+        --blocks { set blocks $value }
+        default { set block_name "" }
+    }
+}
+if {$block_name eq "" || [string match -* $block_name] || [llength $argv] % 2 != 1} {
+    puts stderr "usage: tclsh sizer/write.tcl BLOCK \[--out DIR\] \[--blocks DIR\]"
     exit 2
 }
 
 if {[catch {
-    set block [::dsz::topo::load blocks/$block_name/topology.tcl]
-    set final [file join build $block_name]
+    set block [::dsz::topo::load [file join $blocks $block_name topology.tcl]]
+    set final [file join $out $block_name]
     set sizes [::dsz::output::read_sizes [file join $final sizes.tcl]]
     foreach name [dict get $block order] {
         if {![dict exists $sizes $name]} {
@@ -19,7 +28,7 @@ if {[catch {
     }
 
     # write into a temporary folder, then move in
-    set temporary [file join build .$block_name.write]
+    set temporary [file join $out .$block_name.write]
     file delete -force $temporary
     file mkdir $temporary
     ::dsz::output::netlist [file join $temporary $block_name.spice] $block $sizes
