@@ -32,26 +32,26 @@ First review
      - high
      - The tables stopped at VSB = 1.2 V, while the C_F and vmid switches work at 1.65 V to 2.45 V.
      - The tables run VSB to 2.8 V and VDS down to 0.01 V. Switches that swing past about 1.9 V become transmission gates.
-     - tests/table.test reads the VSB and VDS axes of every built table
+     - tests/built_tables.test reads the VDS, VSB, L and finger-width axes of all 14 built tables
      - tables done; switches open, with dsm_channel
    * - R4
      - medium
      - Comparing gm of every device fails on a closed chopper switch, and a cascode gain without gmb reads 0.75 of the simulated one.
-     - check-predict compares gm only for devices marked saturated, and switches on on-resistance. Cascode output resistance uses gm + gmb, and the tables record gmb/ID.
+     - check-predict compares gm only for devices marked saturated, and switches on on-resistance. Cascode output resistance uses gm + gmb, and the tables record gmb/ID. The tables also record the substrate conductance gsub of the kit's hsa behaviour, which shunts the output directly and took 30 dB off the gain at ss_cold until the prediction carried it.
      - make check-predict on dsm_ota at all five corners, tests/check_predict.test
-     - saturated devices and gmb done; switches open, with the choppers
+     - saturated devices, gmb and gsub done; switches open, with the choppers
    * - R5
      - high
      - A gm/ID of 16 at 125 °C needs about 2 mm of PMOS a side, which loads the folding nodes so that the reset loop had about 13° of margin.
      - The pair's gm/ID choices stop at 18 at the typical corner, the folding pole must lie three times above the unity-gain frequency at every corner, and a 4 pF load stays on the OTA output in the channel.
-     - the sizer's require rule fold_pole at every corner; ota_ac at ss_cold and ff_cold in signoff
+     - the sizer's require rule fold_pole at every corner; tests/poles.test holds the predicted folding pole within 25% of a simulation of the node; ota_ac at ss_cold and ff_cold in signoff
      - OTA done; the channel's load and integrator_pm open
    * - R6
      - high
      - Weak-inversion mirrors of 100 µm² give 3.1% sigma, and a trim at 27 °C drifts with gm/ID over temperature.
      - Mirrors near gm/ID = 5 as stacks of long units, trim legs from a scaled-down branch, and a trim study over temperature.
      - iref_trim with 40 samples at all five corners
-     - stack table done; the rest open, with dsm_iref
+     - stack table done and used by the OTA's cascode bias diodes; the rest open, with dsm_iref
    * - R7
      - high
      - Tables at one finger width mis-size ratioed PMOS mirrors, because narrow fingers carry more current per width.

@@ -449,8 +449,8 @@ proc ::dsz::engine::margins {block spec predictions sizes} {
     return $margins
 }
 
-# Score a design: least total shortfall below the margins, then the worst
-# margin up to a cap, then less gate area
+# Score a design: total shortfall below the margins, the worst margin for
+# the log, and the gate area
 proc ::dsz::engine::score {block spec corners design} {
     variable margin_cap
     if {[catch {size $block $design} sizes]} {
@@ -477,14 +477,13 @@ proc ::dsz::engine::score {block spec corners design} {
     return [list $shortfall [expr {min([lindex $worst 0], $margin_cap)}] $area [lindex $worst 1]]
 }
 
+# The spec entries carry their own design margins, so once nothing falls
+# short the search only saves gate area
 proc ::dsz::engine::better {first second} {
     lassign $first shortA worstA areaA
     lassign $second shortB worstB areaB
     if {abs($shortA - $shortB) > 1e-9} {
         return [expr {$shortA > $shortB}]
-    }
-    if {abs($worstA - $worstB) > 1e-9} {
-        return [expr {$worstA > $worstB}]
     }
     return [expr {$areaA < $areaB}]
 }

@@ -77,9 +77,32 @@ puts $chan "* $corner $device"
 puts $chan ".lib \"$libraryPath\" $section"
 puts $chan ".temp $temp"
 puts $chan ".param pol = [dict get $devices $device]"
-puts $chan ".subckt kitfet d g s b l=1 w=1 ad=0 as=0 pd=0 ps=0"
-puts $chan "xkit d g s b $kit l={l} w={w} nf=1 ad={ad} as={as} pd={pd} ps={ps}"
-puts $chan ".ends"
+
+# Write one subckt for every finger geometry of the full grid, with literal sizes.
+# In hsa mode a size given by an expression can round below a bin edge of the
+# kit's models and select the bin that a netlist with literal sizes does not use
+# (at L 2 um the PMOS bin below the edge has no substrate current at all).
+set fullGrid [::dsz::pack::grid 0]
+foreach l [dict get $fullGrid l] {
+    foreach wf [dict get $fullGrid wf] {
+
+        # Magic's sky130 generator draws 0.29 um of source and drain diffusion beside
+        # the gate of a g5v0d10v5 finger (found by a one-device extraction).
+        set area [format %.6g [expr {0.29 * $wf}]]
+        set perimeter [format %.6g [expr {2 * ($wf + 0.29)}]]
+        puts $chan ".subckt finger_l[string map {. p} $l]_w$wf d g s b"
+        puts $chan "xf d g s b $kit l=$l w=$wf nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+        puts $chan ".ends"
+    }
+}
+close $chan
+
+# Select the kit's hsa behaviour, as sign-off does, because only then do the
+# BSIM4 cards give the substrate current behind gsub_w.
+set chan [open [file join $run .spiceinit] w]
+puts $chan "set ngbehavior=hsa"
+puts $chan "set ng_nomodcheck"
+puts $chan "set num_threads=1"
 close $chan
 
 # Run ngspice with one thread

@@ -1,8 +1,10 @@
 # gm/ID table packer
 
 namespace eval ::dsz::pack {
-    variable fingerColumns {id_w gm_id gmb_id gm_gds vth vdsat cgg_w cgd_w cdd_w}
-    variable fingerUnits {A/um 1/V 1/V 1 V V F/um F/um F/um}
+    variable stackColumns {id_w gm_id gmb_id gm_gds vth vdsat cgg_w cgd_w cdd_w}
+    variable stackUnits {A/um 1/V 1/V 1 V V F/um F/um F/um}
+    variable fingerColumns [concat $stackColumns gsub_w]
+    variable fingerUnits [concat $stackUnits S/um]
     variable noiseColumns {sid_th_w sid_fl_w}
     variable noiseUnits {A2/Hz/um A2/Hz/um}
     variable quantities {gm gds gmbs id vth vdsat cgg cgd cdd cgdo cgso capbd}
@@ -12,13 +14,13 @@ namespace eval ::dsz::pack {
 proc ::dsz::pack::grid {tiny} {
     if {$tiny} {
         set step 300
-        set grid [dict create vds {0.2 1.2} vsb {0 0.8} l {1 2} wf {1 10} k {1 2} kwf {1}]
+        set grid [dict create vds {0.2 1.2 3.0} vsb {0 0.8} l {1 2} wf {1 10} k {2 4} kwf {1}]
     } else {
         set step 25
         set grid [dict create \
             vds {0.01 0.05 0.1 0.2 0.4 0.8 1.2 1.65 2.4 3.0} \
             vsb {0 0.4 0.8 1.2 1.65 2.2 2.8} \
-            l {0.5 0.75 1 1.5 2 4 8 20} wf {1 2 4 10} k {1 2 4 8} kwf {1 2}]
+            l {0.5 0.75 1 1.5 2 4 8 20} wf {1 2 4 10} k {2 4 8} kwf {1 2}]
     }
     set vgs {}
     for {set millivolts 0} {$millivolts <= 3300} {incr millivolts $step} {
@@ -34,20 +36,20 @@ proc ::dsz::pack::grid {tiny} {
     dict set grid noise_vsb 0
     dict set grid frequency 1000
     dict set grid unit_l 20
+    dict set grid substep 0.005
     return $grid
 }
 
-# Refuse an ngspice log that reports a problem or stops early
+# Refuse an ngspice log that reports a problem, stops early or ran without hsa
 proc ::dsz::pack::checkLog {path} {
     set chan [open $path r]
     set finished 0
+    set behaviour 0
     set lineNumber 0
     while {[gets $chan line] >= 0} {
         incr lineNumber
-
-        # The kit's PMOS bin around L = 2 um, W = 1 um carries a negative Eta0 at tt
-        # and ff. BSIM4 warns and simulates the card as written, so only that warning passes.
-        if {[regexp {^Warning: Eta0 = \S+ is negative\.$} $line]} {
+        if {$line eq "Note: Compatibility modes selected: hs a"} {
+            set behaviour 1
             continue
         }
         if {[regexp -nocase {error|warning} $line]} {
@@ -59,6 +61,9 @@ proc ::dsz::pack::checkLog {path} {
         }
     }
     close $chan
+    if {!$behaviour} {
+        error "$path: ngspice did not report 'Compatibility modes selected: hs a', so it ran without the kit's hsa behaviour"
+    }
     if {!$finished} {
         error "$path: ngspice stopped before the end of its control script"
     }
@@ -198,12 +203,16 @@ proc ::dsz::pack::instance {length width} {
     return "xl[string map {. p} $length]w$width"
 }
 
+proc ::dsz::pack::twin {length width} {
+    return "xt[string map {. p} $length]w$width"
+}
+
 proc ::dsz::pack::unit {count width number} {
     return "xk${count}w${width}u$number"
 }
 
 proc ::dsz::pack::deviceVector {device inst quantity} {
-    return "@m.$inst.xf.xkit.msky130_fd_pr__$device\[$quantity\]"
+    return "@m.$inst.xf.msky130_fd_pr__$device\[$quantity\]"
 }
 
 # Pick out the twelve operating-point vectors of one instance
@@ -214,6 +223,13 @@ proc ::dsz::pack::operatingPoint {plot device inst where} {
         dict set result $quantity [vector $plot [deviceVector $device $inst $quantity] $where]
     }
     return $result
+}
+
+# Add the substrate currents of a single finger and of its twin
+proc ::dsz::pack::substrate {op plot device length width where} {
+    dict set op isub [vector $plot [deviceVector $device [instance $length $width] isub] $where]
+    dict set op twin_isub [vector $plot [deviceVector $device [twin $length $width] isub] $where]
+    return $op
 }
 
 # Turn a list of doubles into float32, refusing values that are not finite
@@ -235,11 +251,13 @@ proc ::dsz::pack::float32 {values where} {
 
 # Columns of one finger over one VGS sweep. Cgg/W and Cgd/W include the gate
 # overlaps and Cdd/W the drain junction, so each is the whole capacitance it names.
-proc ::dsz::pack::fingerColumns {op width where} {
+# The substrate conductance is the difference to the twin over the drain step.
+proc ::dsz::pack::fingerColumns {op width step where} {
     foreach gm [dict get $op gm] gds [dict get $op gds] gmbs [dict get $op gmbs] \
             id [dict get $op id] vth [dict get $op vth] vdsat [dict get $op vdsat] \
             cgg [dict get $op cgg] cgd [dict get $op cgd] cdd [dict get $op cdd] \
-            cgdo [dict get $op cgdo] cgso [dict get $op cgso] capbd [dict get $op capbd] {
+            cgdo [dict get $op cgdo] cgso [dict get $op cgso] capbd [dict get $op capbd] \
+            isub [dict get $op isub] twinIsub [dict get $op twin_isub] {
         set id [expr {abs($id)}]
         if {$id <= 0.0 || $gds <= 0.0} {
             error "$where: drain current $id A or gds $gds S is not positive"
@@ -253,6 +271,7 @@ proc ::dsz::pack::fingerColumns {op width where} {
         lappend row(cgg_w) [expr {($cgg + $cgdo + $cgso) / $width}]
         lappend row(cgd_w) [expr {(abs($cgd) + $cgdo) / $width}]
         lappend row(cdd_w) [expr {($cdd + $capbd) / $width}]
+        lappend row(gsub_w) [expr {(abs($twinIsub) - abs($isub)) / $step / $width}]
     }
     variable fingerColumns
     set block {}
@@ -311,9 +330,9 @@ proc ::dsz::pack::stackColumns {ops width where} {
         lappend row(cgd_w) [expr {(abs($cgd) + $cgdo) / $width}]
         lappend row(cdd_w) [expr {($cdd + $capbd) / $width}]
     }
-    variable fingerColumns
+    variable stackColumns
     set block {}
-    foreach column $fingerColumns {
+    foreach column $stackColumns {
         append block [float32 $row($column) "$where, $column"]
     }
     return $block
@@ -373,6 +392,9 @@ proc ::dsz::pack::writeTable {path meta axes columns units blocks} {
 proc ::dsz::pack::sweeps {raw grid device meta fingerPath stackPath} {
     variable fingerColumns
     variable fingerUnits
+    variable stackColumns
+    variable stackUnits
+    set step [dict get $grid substep]
     set vgsAxis [dict get $grid vgs]
     set vdsAxis [dict get $grid vds]
     set vsbAxis [dict get $grid vsb]
@@ -409,12 +431,20 @@ proc ::dsz::pack::sweeps {raw grid device meta fingerPath stackPath} {
         }
         dict set seen [list $vsb $vds] 1
 
+        # twins' drain step
+        foreach main [vector $plot v(ds) $where] stepped [vector $plot v(dst) $where] {
+            if {abs($stepped - $main - $step) > 1e-9} {
+                error "$where: twin drain at $stepped V and main drain at $main V are not $step V apart"
+            }
+        }
+
         # fingers
         foreach l [dict get $grid l] {
             foreach wf [dict get $grid wf] {
                 set inst [instance $l $wf]
                 set op [operatingPoint $plot $device $inst $where]
-                if {[catch {fingerColumns $op $wf "$where, $inst"} block]} {
+                set op [substrate $op $plot $device $l $wf $where]
+                if {[catch {fingerColumns $op $wf $step "$where, $inst"} block]} {
                     error [explain [list $op] "$where, $inst" $block]
                 }
                 dict set fingerBlocks [list $l $wf $vsb $vds] $block
@@ -457,12 +487,12 @@ proc ::dsz::pack::sweeps {raw grid device meta fingerPath stackPath} {
     dict set axes l [dict create unit count values [dict get $grid k]]
     dict set axes wf values [dict get $grid kwf]
     writeTable $stackPath [dict merge $meta [list kind stack unit_l [dict get $grid unit_l]]] \
-        $axes $fingerColumns $fingerUnits $stackBlocks
+        $axes $stackColumns $stackUnits $stackBlocks
 }
 
 # One noise contribution of one instance, in V/sqrt(Hz)
 proc ::dsz::pack::noiseDensity {plot device inst source where} {
-    set name "onoise.m.$inst.xf.xkit.msky130_fd_pr__$device.$source"
+    set name "onoise.m.$inst.xf.msky130_fd_pr__$device.$source"
     set density [vector $plot $name $where]
     if {[string match {*[NI]*} $density]} {
         error "$where: $name is $density"

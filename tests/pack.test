@@ -87,7 +87,8 @@ proc deviceNames {inst} {
     return $names
 }
 
-# A small DC sweep raw file over the given VSB values at one VDS
+# A small DC sweep raw file over the given VSB values at one VDS, with the
+# substrate currents of the finger and its twin
 proc sweepRaw {path vsbValues {options {}}} {
     set units [dict create \
         xl1w1 {gm 1e-4 gds 1e-6 gmbs 2e-5 id 1e-5 vth 0.8 vdsat 0.2 cgg 3e-15 cgd -1e-17 cdd 2e-17 cgdo 2e-16 cgso 2e-16 capbd 5e-16} \
@@ -99,9 +100,17 @@ proc sweepRaw {path vsbValues {options {}}} {
     if {[dict exists $options nan]} {
         dict set units xk2w1u2 gm NaN
     }
+    set substrate {xl1w1 2e-9 xt1w1 3e-9}
+    if {[dict exists $options isub]} {
+        set substrate [dict get $options isub]
+    }
+    set step 0.005
+    if {[dict exists $options step]} {
+        set step [dict get $options step]
+    }
     set plots {}
     foreach vsb $vsbValues {
-        set names {v(v-sweep) v(ds) v(sb)}
+        set names {v(v-sweep) v(ds) v(dst) v(sb)}
         set row {}
         dict for {inst values} $units {
             if {[dict exists $options drop] && $inst eq [dict get $options drop]} {
@@ -112,16 +121,23 @@ proc sweepRaw {path vsbValues {options {}}} {
                 lappend row [dict get $values $quantity]
             }
         }
+        dict for {inst value} $substrate {
+            if {[dict exists $options drop] && $inst eq [dict get $options drop]} {
+                continue
+            }
+            lappend names "i([::dsz::pack::deviceVector $::device $inst isub])"
+            lappend row $value
+        }
         set rows {}
         foreach vgs [expr {[dict exists $options vgs] ? [dict get $options vgs] : {0.0 0.3}}] {
-            lappend rows [list $vgs 0.2 $vsb {*}$row]
+            lappend rows [list $vgs 0.2 [expr {0.2 + $step}] $vsb {*}$row]
         }
         lappend plots [list "DC transfer characteristic" $names $rows]
     }
     writeRaw $path $plots
 }
 
-set grid [dict create vgs {0.0 0.3} vds {0.2} vsb {0 0.8} l {1} wf {1} k {2} kwf {1} unit_l 20]
+set grid [dict create vgs {0.0 0.3} vds {0.2} vsb {0 0.8} l {1} wf {1} k {2} kwf {1} unit_l 20 substep 0.005]
 set meta [dict create device $device corner tt section tt temp 27 deck tables/sweep.sp \
     library sky130A/libs.tech/combined/sky130.lib.spice]
 
@@ -184,25 +200,39 @@ proc logResult {text} {
     return "clean"
 }
 
-test pack-log-1 {a clean log that reaches the end} -body {
-    logResult "Circuit: x\nNo. of Data Rows : 133\nsweep finished\n"
+set hsa "Note: Compatibility modes selected: hs a\n"
+
+test pack-log-1 {a clean log in hsa mode that reaches the end} -body {
+    logResult "${hsa}Circuit: x\noption SCALE: Scale is set to 1e-06 for instance and model parameters\nNo. of Data Rows : 133\nsweep finished\n"
 } -result clean
 
 test pack-log-2 {an error line fails with its line number} -body {
-    logResult "Circuit: x\nError: unknown subckt: kitfet\nsweep finished\n"
-} -match glob -result "*ngspice.log:2: Error: unknown subckt: kitfet"
+    logResult "${hsa}Circuit: x\nError: unknown subckt: finger_l2_w4\nsweep finished\n"
+} -match glob -result "*ngspice.log:3: Error: unknown subckt: finger_l2_w4"
 
-test pack-log-3 {the kit's Eta0 warning passes} -body {
-    logResult "Warning: Eta0 = -7.23487e-08 is negative.\nsweep finished\n"
-} -result clean
+test pack-log-3 {a kit model warning fails too} -body {
+    logResult "${hsa}Warning: Eta0 = -7.23487e-08 is negative.\nsweep finished\n"
+} -match glob -result "*ngspice.log:2: Warning: Eta0 = -7.23487e-08 is negative."
 
 test pack-log-4 {any other warning fails} -body {
-    logResult "Warning: singular matrix\nsweep finished\n"
-} -match glob -result "*ngspice.log:1: Warning: singular matrix"
+    logResult "${hsa}Warning: singular matrix\nsweep finished\n"
+} -match glob -result "*ngspice.log:2: Warning: singular matrix"
 
 test pack-log-5 {a log that stops early fails} -body {
-    logResult "Circuit: x\n"
+    logResult "${hsa}Circuit: x\n"
 } -match glob -result "*ngspice.log: ngspice stopped before the end of its control script"
+
+test pack-log-6 {a whole log without the hsa line fails} -body {
+    logResult "Circuit: x\nNo. of Data Rows : 133\nsweep finished\n"
+} -match glob -result "*ngspice.log: ngspice did not report 'Compatibility modes selected: hs a', so it ran without the kit's hsa behaviour"
+
+test pack-log-7 {a log of a run without any compatibility mode fails} -body {
+    logResult "Note: No compatibility mode selected!\nCircuit: x\nsweep finished\n"
+} -match glob -result "*ngspice.log: ngspice did not report 'Compatibility modes selected: hs a'*"
+
+test pack-log-8 {hs mode alone is not hsa} -body {
+    logResult "Note: Compatibility modes selected: hs\nCircuit: x\nsweep finished\n"
+} -match glob -result "*ngspice.log: ngspice did not report 'Compatibility modes selected: hs a'*"
 
 progress "packing sweeps"
 
@@ -216,8 +246,8 @@ test pack-sweeps-1 {finger columns from one operating point} -body {
     list [near [dict get $point id_w] 1e-5] [near [dict get $point gm_id] 10.0] \
         [near [dict get $point gmb_id] 2.0] [near [dict get $point gm_gds] 100.0] \
         [near [dict get $point cgg_w] 3.4e-15] [near [dict get $point cgd_w] 2.1e-16] \
-        [near [dict get $point cdd_w] 5.2e-16]
-} -result {1 1 1 1 1 1 1}
+        [near [dict get $point cdd_w] 5.2e-16] [near [dict get $point gsub_w] 2e-7]
+} -result {1 1 1 1 1 1 1 1}
 
 # Series pair seen from its ends, solved by hand for the bottom unit 1 and top unit 2
 proc pair {gm1 gds1 gmb1 gm2 gds2 gmb2} {
@@ -276,7 +306,7 @@ test pack-sweeps-4 {a sweep off the grid} -body {
 
 test pack-sweeps-5 {a missing instance} -body {
     packError {0 0.8} {drop xk2w1u2}
-} -match glob -result "*sweep.raw: plot 1: no vector @m.xk2w1u2.xf.xkit.msky130_fd_pr__nfet_g5v0d10v5\\\[gm\\\]"
+} -match glob -result "*sweep.raw: plot 1: no vector @m.xk2w1u2.xf.msky130_fd_pr__nfet_g5v0d10v5\\\[gm\\\]"
 
 test pack-sweeps-6 {VGS rows that are not the grid's} -body {
     packError {0 0.8} {vgs {0.0 0.25}}
@@ -289,6 +319,45 @@ test pack-sweeps-7 {a zero drain current cannot give gm/ID} -body {
 test pack-sweeps-8 {a NaN from the simulator} -body {
     packError {0 0.8} {nan 1}
 } -match glob -result "*sweep.raw: plot 1, stack k 2 WF 1: unit 2 gm is NaN at point 0"
+
+# Substrate conductance of the finger from a raw file with the given currents and step
+proc substrateResult {options} {
+    set raw [file join $::scratch sweep.raw]
+    set path [file join $::scratch substrate.tbl]
+    sweepRaw $raw {0 0.8} $options
+    if {[catch {::dsz::pack::sweeps $raw $::grid $::device $::meta \
+            $path [file join $::scratch stack.tbl]} message]} {
+        return $message
+    }
+    set handle [::dsz::table::open $path]
+    set value [dict get [::dsz::table::at $handle 1 1 0 0.2 0.3] gsub_w]
+    ::dsz::table::close $handle
+    return $value
+}
+
+test pack-gsub-1 {PMOS substrate currents are negative and give the same conductance} -body {
+    near [substrateResult {isub {xl1w1 -2e-9 xt1w1 -3e-9}}] 2e-7
+} -result 1
+
+test pack-gsub-2 {a twin current below the main one keeps its sign} -body {
+    near [substrateResult {isub {xl1w1 3e-9 xt1w1 2e-9}}] -2e-7
+} -result 1
+
+test pack-gsub-3 {a twin step just inside the tolerance packs} -body {
+    near [substrateResult {step 0.0050000005}] 2e-7
+} -result 1
+
+test pack-gsub-4 {a twin step just past the tolerance is refused} -body {
+    substrateResult {step 0.005000002}
+} -match glob -result "*sweep.raw: plot 1: twin drain at 0.205000002* V and main drain at 0.2 V are not 0.005 V apart"
+
+test pack-gsub-5 {a raw file without the twin is refused} -body {
+    substrateResult {drop xt1w1}
+} -match glob -result "*sweep.raw: plot 1: no vector @m.xt1w1.xf.msky130_fd_pr__nfet_g5v0d10v5\\\[isub\\\]"
+
+test pack-gsub-6 {a NaN twin current names the vector} -body {
+    substrateResult {isub {xl1w1 2e-9 xt1w1 NaN}}
+} -match glob -result "*sweep.raw: plot 1, xl1w1: unit 1 twin_isub is NaN at point 0"
 
 test pack-float-1 {the largest float32 value passes} -body {
     binary scan [::dsz::pack::float32 {1.0 2.9e38 -2.9e38} here] r* values
@@ -306,12 +375,12 @@ test pack-float-3 {a negative value just past float32 is refused} -body {
 } -result 1
 
 test pack-noise-1 {a NaN noise density is refused} -body {
-    set name "onoise.m.xl1w1.xf.xkit.msky130_fd_pr__nfet_g5v0d10v5.1overf"
+    set name "onoise.m.xl1w1.xf.msky130_fd_pr__nfet_g5v0d10v5.1overf"
     binary scan [binary format w 0x7ff8000000000000] q nan
     set plot [dict create index [dict create $name 0] values [list $nan] variables 1 points 1]
     catch {::dsz::pack::noiseDensity $plot nfet_g5v0d10v5 xl1w1 1overf here} message
     set message
-} -result "here: onoise.m.xl1w1.xf.xkit.msky130_fd_pr__nfet_g5v0d10v5.1overf is NaN"
+} -result "here: onoise.m.xl1w1.xf.msky130_fd_pr__nfet_g5v0d10v5.1overf is NaN"
 
 progress "running the build script"
 

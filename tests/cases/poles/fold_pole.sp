@@ -22,12 +22,15 @@ Itest vss xdut.fr dc 0 ac 1u
 
 .control
 set num_threads=1
+* Take the pole from the single-pole roll-off at 100 MHz, above the doublet
+* that the cascode bias node adds near 10 MHz and would pull a -3 dB point
+* down.
 ac dec 100 1e3 1e10
 let zdb = vdb(xdut.fr)
 meas ac zlow find zdb at=1e3
-let corner = zlow - 3
-meas ac pole_hz when zdb=corner
-let pole_mhz = pole_hz/1e6
+meas ac zhigh find zdb at=1e8
+let drop = zlow - zhigh
+let pole_mhz = 100/sqrt(10^(drop/10) - 1)
 echo "pole_mhz = $&pole_mhz"
 .endc
 

@@ -41,6 +41,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` means
 
 After a change that moves a size, run `make update-views` and commit netlist/ and lef/, because signoff's rebuilt check holds the committed views equal to the built ones.
 
+## Tables
+
+`make tables` runs tables/sweep.sp once for each device and corner (14 ngspice runs, one thread and one run folder each) and packs the result into build/tables/CORNER/DEVICE.tbl. A table has a plain-text header that names the device, corner, model section, temperature and deck, and a float32 body that the sizer reads by seeking. The axes are VGS from 0 to 3.3 V in 25 mV steps, ten VDS values from 0.01 V to 3.0 V, seven VSB values up to 2.8 V, L from 0.5 µm to 20 µm and finger widths of 1, 2, 4 and 10 µm. PMOS axes are magnitudes. DEVICE.stack.tbl holds stacks of 2, 4 and 8 series units of L = 20 µm (a single unit is the finger table at L = 20 µm), and DEVICE.noise.tbl the drain-current noise densities at 1 kHz.
+
+Every ngspice run of the project uses the PDK's `set ngbehavior=hsa`, as signoff does. Only in that mode do the models carry impact-ionization substrate current, whose drain-to-bulk conductance (column gsub_w) shunts a cascode's output directly.
+
 ## Sizing a block
 
 A block has two files under blocks/BLOCK/. spec.tcl repeats every locked row of the block from signoff/channel.limits.toml with a design margin, and a test refuses an entry whose limit differs from the lock. topology.tcl declares the ports, the devices with their terminals, role, current ratio and sizing bias, the matched groups, the choices of gm/ID, L and finger width, the node voltages and the figures. Then run:
@@ -49,7 +55,19 @@ A block has two files under blocks/BLOCK/. spec.tcl repeats every locked row of 
 tclsh sizer/size.tcl dsm_ota
 ```
 
-The sizer searches the choices at the typical corner, predicts every signoff corner from that corner's tables, and prints each predicted miss. It writes its outputs only when all of them are complete, so a failed run leaves the previous outputs in place.
+The topology commands are these:
+
+| command | meaning |
+|---|---|
+| `device NAME nfet\|pfet d D g G s S b B role ROLE current RATIO vds V vsb V` | a device, its current as a ratio of the reference, and the grid VDS and VSB at which it is sized |
+| `group NAME DEVICE...` | devices that share one L and one finger width, whose currents become finger counts |
+| `choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}` | the choices that the search may make, preferred first |
+| `bias DEVICE vgs EXPR L {...} wf {...} stack {...}` | a diode sized for a gate voltage at the typical corner, optionally as a stack of 20 µm units |
+| `flow DEVICE EXPR` | the device's current at a corner, such as `mirror(MB1)` for a mirror output or `id(MS1) - id(M1)` for a cascode |
+| `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)` and `v(vbnc)` |
+| `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
+
+The sizer searches the choices at the typical corner, predicts every signoff corner from that corner's tables, and prints each predicted miss. Mirror outputs take their diode's gate voltage at their own VDS, so the systematic error of a mirror is part of the prediction. The search first removes every shortfall below the spec entries' margins, the 150 mV headroom target and the design rules, then takes the least gate area. It writes its outputs only when all of them are complete, so a failed run leaves the previous outputs in place.
 
 Each line of predicted.txt is a record kind followed by key and value pairs:
 
@@ -61,6 +79,10 @@ Each line of predicted.txt is a record kind followed by key and value pairs:
 | figure | a block figure at one corner |
 | require | a design rule of the topology at one corner, such as the folding pole at three times the unity-gain frequency |
 | spec | a spec entry at one corner with its verdict |
+
+## Prediction check
+
+`make check-predict` runs benches/ota_check.sp on the sized netlist at the five signoff corners. It compares gm of every saturated device, and the DC gain (as a ratio of linear gains) and unity-gain frequency, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
 
 ## Repository
 
