@@ -36,11 +36,17 @@ namespace eval ::dsz::layout {
     variable sourceBarDrop 450
     variable slotPitch 800
     variable trackPitch 800
-    variable trackMargin 600
+    variable trackMargin 300
     variable trackMinimumLength 2000
     variable cellMinimumWidth 3680
     variable cellGap 800
     variable columnOffset 1240
+    variable barSpace 170
+    variable riserOffset 500
+
+    # Rows without max_width are tried at this many fold limits, evenly spaced
+    # from the widest device to the longest row, and the smallest cell is kept.
+    variable foldTrials 9
 
     # A via pad standing proud of its bar leaves a metal1 notch under 0.14 um
     # beside the next source strip, so bars are exactly as tall as the pads.
@@ -50,10 +56,14 @@ namespace eval ::dsz::layout {
     variable ringWidth 410
     variable ringContactInset 120
     variable ringMetalInset 40
-    variable ringGap 1000
+    variable ringGap 600
     variable wellMargin 500
-    variable rowGap 1000
+    variable rowGap 400
     variable groupGap 3500
+
+    # Magic's latch-up rules (LU.2, LU.3) want every diffusion within 15 um of
+    # a tap of the other type, so rings of tall groups get tap bars across.
+    variable tapReach 14000
 
     # Helpers at the head of every written script
     variable prelude {
@@ -277,6 +287,10 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         if {[llength [dict get $row devices]] == 0} {
             Fail "row $index has no devices"
         }
+        set limit {}
+        if {[dict exists $row max_width]} {
+            set limit [Nanometres [dict get $row max_width] "max_width of row $index"]
+        }
         foreach name [dict get $row devices] {
             if {![dict exists $table $name]} {
                 Fail "row $index names unknown device \"$name\""
@@ -289,7 +303,7 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
             }
             dict set placed $name $index
         }
-        lappend rowList [dict create type $type devices [dict get $row devices]]
+        lappend rowList [dict create type $type devices [dict get $row devices] limit $limit]
         incr index
     }
     dict for {name entry} $table {
@@ -316,7 +330,81 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         }
     }
 
-    return [dict create cell $cell ports $ports devices $table rows $rowList]
+    return [dict create cell $cell ports $ports devices $table rows $rowList uses $uses]
+}
+
+# Drawn widths of a device cell and of its diffusion
+proc ::dsz::layout::CellWidths {entry} {
+    variable fingerExtra
+    variable cellMinimumWidth
+    set diffusion [expr {[dict get $entry fingers] * ([dict get $entry length] + $fingerExtra) + $fingerExtra}]
+    return [list [expr {max($diffusion, $cellMinimumWidth)}] $diffusion]
+}
+
+# Two devices are in series when a net that is no port joins only them
+proc ::dsz::layout::Series {first second uses ports} {
+    foreach a {d s} {
+        foreach b {d s} {
+            set net [dict get $first $a]
+            if {$net eq [dict get $second $b] && $net ni $ports
+                    && [llength [dict get $uses $net]] == 2} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Split rows longer than their limit into rows of the same type, in order
+proc ::dsz::layout::Fold {table rows uses ports default} {
+    variable cellGap
+
+    set folded {}
+    foreach row $rows {
+        set limit [dict get $row limit]
+        if {$limit eq ""} {
+            set limit $default
+        }
+
+        # Cut the row into series chains
+        set chains {}
+        set chain {}
+        foreach name [dict get $row devices] {
+            if {[llength $chain] && ![Series [dict get $table [lindex $chain end]] [dict get $table $name] $uses $ports]} {
+                lappend chains $chain
+                set chain {}
+            }
+            lappend chain $name
+        }
+        lappend chains $chain
+
+        # Fill rows in order, giving a chain that fits one a fresh row
+        set pieces {}
+        set piece {}
+        set length 0
+        foreach chain $chains {
+            set widths [lmap name $chain {lindex [CellWidths [dict get $table $name]] 0}]
+            set chainLength [expr {[tcl::mathop::+ {*}$widths] + ([llength $chain] - 1) * $cellGap}]
+            if {[llength $piece] && $length + $cellGap + $chainLength > $limit && $chainLength <= $limit} {
+                lappend pieces $piece
+                set piece {}
+            }
+            foreach name $chain width $widths {
+                if {[llength $piece] && $length + $cellGap + $width > $limit} {
+                    lappend pieces $piece
+                    set piece {}
+                }
+                set length [expr {[llength $piece] ? $length + $cellGap + $width : $width}]
+                lappend piece $name
+            }
+        }
+        lappend pieces $piece
+
+        foreach piece $pieces {
+            lappend folded [dict create type [dict get $row type] devices $piece]
+        }
+    }
+    return $folded
 }
 
 # Group neighbouring rows of one type inside one guard ring
@@ -352,32 +440,94 @@ proc ::dsz::layout::Groups {rows table} {
 # Place device cells along each row
 proc ::dsz::layout::PlaceColumns {tableName rows} {
     upvar 1 $tableName table
-    variable fingerExtra
-    variable cellMinimumWidth
     variable cellGap
     variable ringWidth
     variable ringGap
 
     set start [expr {$ringWidth + $ringGap}]
-    set widest 0
     set rowIndex 0
     foreach row $rows {
         set x $start
         foreach name [dict get $row devices] {
-            set entry [dict get $table $name]
-            set diffusionWidth [expr {[dict get $entry fingers] * ([dict get $entry length] + $fingerExtra) + $fingerExtra}]
-            set cellWidth [expr {max($diffusionWidth, $cellMinimumWidth)}]
+            lassign [CellWidths [dict get $table $name]] cellWidth diffusionWidth
             dict set table $name row $rowIndex
             dict set table $name left $x
             dict set table $name right [expr {$x + $cellWidth}]
             dict set table $name diffusionLeft [expr {$x + ($cellWidth - $diffusionWidth) / 2}]
             dict set table $name diffusionWidth $diffusionWidth
+            dict set table $name barLeft $x
+            dict set table $name barRight [expr {$x + $cellWidth}]
+            dict set table $name joined {}
             set x [expr {$x + $cellWidth + $cellGap}]
         }
-        set widest [expr {max($widest, $x - $cellGap - $start)}]
         incr rowIndex
     }
-    return [expr {$start + $widest + $ringGap + $ringWidth}]
+}
+
+# Close each ring round its own widest row, risers included
+proc ::dsz::layout::RingRights {table rows groups} {
+    variable metal1PadHalf
+    variable ringWidth
+    variable ringGap
+
+    set ringRights {}
+    foreach group $groups {
+        set widest 0
+        foreach row [lrange $rows [dict get $group first] [dict get $group last]] {
+            foreach name [dict get $row devices] {
+                set widest [expr {max($widest, [dict get $table $name right])}]
+                if {[dict exists $table $name riser]} {
+                    set widest [expr {max($widest, [dict get $table $name riser] + $metal1PadHalf)}]
+                }
+            }
+        }
+        lappend ringRights [expr {$widest + $ringGap + $ringWidth}]
+    }
+    return $ringRights
+}
+
+# Join series neighbours without tracks
+proc ::dsz::layout::Bridges {tableName rows uses ports} {
+    upvar 1 $tableName table
+    variable contactInset
+    variable stripHalfWidth
+    variable barSpace
+    variable riserOffset
+
+    foreach row $rows {
+
+        # Run a source bar under the first drain strip of the next device
+        foreach left [lrange [dict get $row devices] 0 end-1] right [lrange [dict get $row devices] 1 end] {
+            set net [dict get $table $left s]
+            if {$net ne [dict get $table $right d] || $net in $ports || [llength [dict get $uses $net]] != 2} {
+                continue
+            }
+            set strip [expr {[dict get $table $right diffusionLeft] + $contactInset}]
+            dict set table $left barRight [expr {$strip + $stripHalfWidth}]
+            dict set table $right barLeft [expr {$strip + $stripHalfWidth + $barSpace}]
+            dict set table $right drainStrip $strip
+            dict set table $right bridgeFrom $left
+            dict set table $left joined [linsert [dict get $table $left joined] end s]
+            dict set table $right joined [linsert [dict get $table $right joined] end d]
+        }
+
+        # Take the last source up past the row end when its net lies above.
+        # Its riser passes beside the row, so the ring makes room for it.
+        set last [lindex [dict get $row devices] end]
+        set entry [dict get $table $last]
+        set above 1
+        foreach use [dict get $uses [dict get $entry s]] {
+            lassign [split $use .] name terminal
+            if {$use ne "$last.s" && [dict get $table $name row] <= [dict get $entry row]} {
+                set above 0
+            }
+        }
+        if {$above} {
+            set x [expr {[dict get $entry right] + $riserOffset}]
+            dict set table $last riser $x
+            dict set table $last barRight $x
+        }
+    }
 }
 
 # Choose the channel of every terminal and ring tie
@@ -389,22 +539,38 @@ proc ::dsz::layout::Channels {table rows groups} {
     dict for {name entry} $table {
         set row [dict get $entry row]
         lappend straps [dict create owner $name terminal g net [dict get $entry g] channel [expr {$row + 1}] up 1]
-        lappend straps [dict create owner $name terminal s net [dict get $entry s] channel $row up 0]
         dict set presence [dict get $entry g] [expr {$row + 1}] 1
-        dict set presence [dict get $entry s] $row 1
+        if {[dict exists $entry riser]} {
+            lappend straps [dict create owner $name terminal s net [dict get $entry s] channel [expr {$row + 1}] up 1 x [dict get $entry riser]]
+            dict set presence [dict get $entry s] [expr {$row + 1}] 1
+        } elseif {"s" ni [dict get $entry joined]} {
+            lappend straps [dict create owner $name terminal s net [dict get $entry s] channel $row up 0]
+            dict set presence [dict get $entry s] $row 1
+        }
     }
 
-    # Send drains where their net already is
+    # Send drains where their net already is, or towards it
     foreach row $rows {
         foreach name [dict get $row devices] {
             set entry [dict get $table $name]
+            if {"d" in [dict get $entry joined]} {
+                continue
+            }
             set net [dict get $entry d]
             set below [dict get $entry row]
             set above [expr {$below + 1}]
-            if {[dict exists $presence $net $above]} {
+            set elsewhere {}
+            if {[dict exists $presence $net]} {
+                set elsewhere [lsort -integer [dict keys [dict get $presence $net]]]
+            }
+            if {$above in $elsewhere} {
                 set up 1
-            } elseif {[dict exists $presence $net $below]} {
+            } elseif {$below in $elsewhere} {
                 set up 0
+            } elseif {[llength $elsewhere] && [lindex $elsewhere end] < $below} {
+                set up 0
+            } elseif {[llength $elsewhere] && [lindex $elsewhere 0] > $above} {
+                set up 1
             } else {
                 set up [expr {[dict get $entry type] eq "nfet"}]
             }
@@ -435,7 +601,7 @@ proc ::dsz::layout::Channels {table rows groups} {
 }
 
 # Give each strap a slot on the strap grid
-proc ::dsz::layout::Slots {straps table ringRight} {
+proc ::dsz::layout::Slots {straps table ringRights} {
     variable metal2Half
     variable slotPitch
 
@@ -443,14 +609,34 @@ proc ::dsz::layout::Slots {straps table ringRight} {
     # two rows beside a channel never put a strap in the same place.
     set used [dict create]
     set placed {}
+
+    # Block the slots beside risers
     foreach strap $straps {
+        if {[dict exists $strap x]} {
+            set x [dict get $strap x]
+            for {set slot [expr {$x / $slotPitch}]} {$slot <= $x / $slotPitch + 1} {incr slot} {
+                if {abs($slot * $slotPitch - $x) < $slotPitch} {
+                    dict set used [dict get $strap channel] $slot 1
+                }
+            }
+            lappend placed $strap
+        }
+    }
+
+    foreach strap $straps {
+        if {[dict exists $strap x]} {
+            continue
+        }
         set owner [dict get $strap owner]
         if {[dict get $strap terminal] eq "ring"} {
             set low $metal2Half
-            set high [expr {$ringRight - $metal2Half}]
+            set high [expr {[lindex $ringRights [dict get $strap group]] - $metal2Half}]
         } else {
             set low [expr {[dict get $table $owner left] + $metal2Half}]
             set high [expr {[dict get $table $owner right] - $metal2Half}]
+            if {[dict get $strap terminal] eq "s"} {
+                set low [expr {max($low, [dict get $table $owner barLeft] + $metal2Half)}]
+            }
         }
         set parity [expr {[dict get $strap up] ? 0 : 1}]
         set channel [dict get $strap channel]
@@ -498,6 +684,15 @@ proc ::dsz::layout::ChannelNets {straps ports channelCount} {
     return $channelNets
 }
 
+# Half the widest diffusion of a row
+proc ::dsz::layout::HalfWidest {table row} {
+    set half 0
+    foreach name [dict get $row devices] {
+        set half [expr {max($half, [dict get $table $name width] / 2)}]
+    }
+    return $half
+}
+
 # Stack channels, rings and rows from the bottom
 proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
     upvar 1 $tableName table
@@ -511,6 +706,7 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
     variable ringGap
     variable rowGap
     variable groupGap
+    variable tapReach
 
     set groupOfRow [dict create]
     set index 0
@@ -530,20 +726,37 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
 
         # Channel below the row
         set nets [dict get $channelNets $channel]
+        set inside 0
         if {$channel == 0 || $channel == $rowCount} {
             set minimum 0
         } elseif {[dict get $groupOfRow [expr {$channel - 1}]] != [dict get $groupOfRow $channel]} {
             set minimum $groupGap
         } else {
             set minimum $rowGap
+            set inside 1
         }
         set needed [expr {[llength $nets] ? 2 * $trackMargin + ([llength $nets] - 1) * $trackPitch : 0}]
+        set height [expr {max($minimum, $needed)}]
+
+        # Add a tap bar where the next row would sit out of reach of the last tap
+        if {$inside} {
+            set halfWidest [HalfWidest $table [lindex $rows $channel]]
+            set diffusionTop [expr {$y + $height + 2 * $halfWidest + $sourceBarDrop + $metal2Half}]
+            if {$diffusionTop - $lastTap > $tapReach} {
+                set height [expr {max($height, 2 * $ringGap + $ringWidth)}]
+                set barBottom [expr {$y + ($height - $ringWidth) / 20 * 10}]
+                set group [dict get $groupOfRow $channel]
+                dict set ringPlaces $group bars [linsert [dict get $ringPlaces $group bars] end $barBottom]
+                set lastTap [expr {$barBottom + $ringWidth}]
+            }
+        }
+
         set index 0
         foreach net $nets {
             dict set trackY $channel $net [expr {$y + $trackMargin + $index * $trackPitch}]
             incr index
         }
-        set y [expr {$y + max($minimum, $needed)}]
+        set y [expr {$y + $height}]
         if {$channel == $rowCount} {
             break
         }
@@ -553,12 +766,11 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
         set group [dict get $groupOfRow $row]
         if {[dict get [lindex $groups $group] first] == $row} {
             dict set ringPlaces $group bottom $y
+            dict set ringPlaces $group bars {}
             set y [expr {$y + $ringWidth + $ringGap}]
+            set lastTap [expr {$y - $ringGap}]
         }
-        set halfWidest 0
-        foreach name [dict get [lindex $rows $row] devices] {
-            set halfWidest [expr {max($halfWidest, [dict get $table $name width] / 2)}]
-        }
+        set halfWidest [HalfWidest $table [lindex $rows $row]]
         set gateOffset [dict get $gateContactOffset [dict get [lindex $rows $row] type]]
         set centre [expr {$y + $halfWidest + $sourceBarDrop + $metal2Half}]
         set top [expr {$centre + $halfWidest + $gateOffset + $gateViaRise + $metal2Half}]
@@ -587,20 +799,99 @@ proc ::dsz::layout::Terminals {entry} {
     return [dict create g $gate d $centre s $source]
 }
 
-# Lay out the whole cell
+# Lay out the whole cell, trying several fold limits for rows without one
 proc ::dsz::layout::Plan {cell ports devices rows} {
+    variable cellGap
+    variable foldTrials
+
+    set inputs [Inputs $cell $ports $devices $rows]
+    set table [dict get $inputs devices]
+
+    # Span the trials from the widest device to the longest row
+    set widest 0
+    set longest {}
+    foreach row [dict get $inputs rows] {
+        if {[dict get $row limit] ne ""} {
+            continue
+        }
+        set length [expr {-$cellGap}]
+        foreach name [dict get $row devices] {
+            set width [lindex [CellWidths [dict get $table $name]] 0]
+            set widest [expr {max($widest, $width)}]
+            incr length [expr {$width + $cellGap}]
+        }
+        set longest [expr {$longest eq "" ? $length : max($longest, $length)}]
+    }
+    set limits [list $longest]
+    if {$longest ne "" && $longest > $widest} {
+        set limits {}
+        for {set trial 0} {$trial < $foldTrials} {incr trial} {
+            lappend limits [expr {$widest + ($longest - $widest) * $trial / ($foldTrials - 1) / 10 * 10}]
+        }
+    }
+
+    return [Smallest [lmap limit $limits {Build $inputs $limit}]]
+}
+
+# Pick the plan of the smallest cell, the later one on a tie
+proc ::dsz::layout::Smallest {plans} {
+    set best {}
+    foreach plan $plans {
+        set area [Area $plan]
+        if {$best eq {} || $area <= $bestArea} {
+            set best $plan
+            set bestArea $area
+        }
+    }
+    return $best
+}
+
+# Bounding box area of a plan, wells included
+proc ::dsz::layout::Area {plan} {
+    variable metal2Half
+    variable metal3Half
+    variable wellMargin
+
+    set left 0
+    set right 0
+    set bottom 0
+    set top 0
+    foreach ring [dict get $plan rings] {
+        set margin [expr {[dict get $ring type] eq "pfet" ? $wellMargin : 0}]
+        set left [expr {min($left, [dict get $ring left] - $margin)}]
+        set right [expr {max($right, [dict get $ring right] + $margin)}]
+        set bottom [expr {min($bottom, [dict get $ring bottom] - $margin)}]
+        set top [expr {max($top, [dict get $ring top] + $margin)}]
+    }
+    foreach track [dict get $plan tracks] {
+        set left [expr {min($left, [dict get $track left] - $metal3Half)}]
+        set right [expr {max($right, [dict get $track right] + $metal3Half)}]
+        set bottom [expr {min($bottom, [dict get $track y] - $metal3Half)}]
+        set top [expr {max($top, [dict get $track y] + $metal3Half)}]
+    }
+    dict for {net column} [dict get $plan columns] {
+        set left [expr {min($left, [dict get $column x] - $metal2Half)}]
+    }
+    return [expr {wide($right - $left) * ($top - $bottom)}]
+}
+
+# Lay out the cell with one fold limit for rows that give none
+proc ::dsz::layout::Build {inputs limit} {
     variable columnOffset
     variable slotPitch
     variable trackMinimumLength
     variable ringWidth
 
-    set inputs [Inputs $cell $ports $devices $rows]
+    set cell [dict get $inputs cell]
+    set ports [dict get $inputs ports]
     set table [dict get $inputs devices]
-    set rows [dict get $inputs rows]
+    set rows [Fold $table [dict get $inputs rows] [dict get $inputs uses] $ports $limit]
     set groups [Groups $rows $table]
 
-    set ringRight [PlaceColumns table $rows]
-    set straps [Slots [Channels $table $rows $groups] $table $ringRight]
+    PlaceColumns table $rows
+    Bridges table $rows [dict get $inputs uses] $ports
+    set ringRights [RingRights $table $rows $groups]
+    set straps [Slots [Channels $table $rows $groups] $table $ringRights]
     set channelNets [ChannelNets $straps $ports [expr {[llength $rows] + 1}]]
     set stack [StackRows table $rows $groups $channelNets]
     set trackY [dict get $stack trackY]
@@ -646,9 +937,10 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
     set rings {}
     set index 0
     foreach group $groups {
-        lappend rings [dict merge $group [dict create left 0 right $ringRight \
+        lappend rings [dict merge $group [dict create left 0 right [lindex $ringRights $index] \
             bottom [dict get $stack ringPlaces $index bottom] \
-            top [dict get $stack ringPlaces $index top]]]
+            top [dict get $stack ringPlaces $index top] \
+            bars [dict get $stack ringPlaces $index bars]]]
         incr index
     }
 
@@ -672,7 +964,7 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
 
     return [dict create cell $cell ports $ports devices $table rows $rows \
         rowPlaces [dict get $stack rowPlaces] rings $rings straps $finished \
-        tracks $tracks columns $columns]
+        tracks $tracks columns $columns limit $limit]
 }
 
 proc ::dsz::layout::Rect {layer left bottom right top} {
@@ -744,7 +1036,13 @@ proc ::dsz::layout::Script {plan} {
         set gate [expr {$centre + $half + [dict get $gateContactOffset [dict get $entry type]]}]
         set sourceBar [expr {$centre - $half - $sourceBarDrop}]
         lappend lines [Rect m1 $left [expr {$gate - $gatePadHalfHeight}] $right [expr {$gate + $gatePadHalfHeight}]]
-        lappend lines [Rect m1 $left [expr {$sourceBar - $barHalf}] $right [expr {$sourceBar + $barHalf}]]
+        lappend lines [Rect m1 [dict get $entry barLeft] [expr {$sourceBar - $barHalf}] [dict get $entry barRight] [expr {$sourceBar + $barHalf}]]
+        if {[dict exists $entry drainStrip]} {
+            set x [dict get $entry drainStrip]
+            set from [dict get $plan devices [dict get $entry bridgeFrom]]
+            set fromBar [expr {$centre - [dict get $from width] / 2 - $sourceBarDrop}]
+            lappend lines [Rect m1 [expr {$x - $stripHalfWidth}] [expr {min($fromBar, $centre - $half)}] [expr {$x + $stripHalfWidth}] [expr {max($fromBar, $centre - $half)}]]
+        }
         lappend lines [Rect m2 $left [expr {$centre - $metal2Half}] $right [expr {$centre + $metal2Half}]]
         for {set strip 0} {$strip <= [dict get $entry fingers]} {incr strip} {
             set x [expr {[dict get $entry diffusionLeft] + $contactInset + $strip * $pitch}]
@@ -772,6 +1070,9 @@ proc ::dsz::layout::Script {plan} {
             [list $left [expr {$top - $ringWidth}] $right $top] \
             [list $left $bottom [expr {$left + $ringWidth}] $top] \
             [list [expr {$right - $ringWidth}] $bottom $right $top]]
+        foreach bar [dict get $ring bars] {
+            lappend sides [list $left $bar $right [expr {$bar + $ringWidth}]]
+        }
         foreach side $sides {
             lassign $side x0 y0 x1 y1
             lappend lines [Rect [dict get $layers diffusion] $x0 $y0 $x1 $y1]

@@ -26,6 +26,22 @@ proc refusal {ports devices rows} {
     return accepted
 }
 
+proc row_names {plan} {
+    lmap row [dict get $plan rows] {dict get $row devices}
+}
+
+# Drawn length of every row, first device edge to last
+proc row_lengths {plan} {
+    lmap row [dict get $plan rows] {
+        set names [dict get $row devices]
+        expr {[dict get $plan devices [lindex $names end] right] - [dict get $plan devices [lindex $names 0] left]}
+    }
+}
+
+proc track_nets {plan} {
+    lsort -unique [lmap track [dict get $plan tracks] {dict get $track net}]
+}
+
 proc with_device {devices name key value} {
     lmap device $devices {
         if {[dict get $device name] eq $name} {
@@ -43,6 +59,24 @@ set pairDevices {
 set pairRows {
     {type nfet devices MN}
     {type pfet devices MP}
+}
+
+# Three unrelated devices of 4.16 um each make a row of 14.08 um
+set threePorts {vss in a b c}
+set threeDevices {
+    {name MA type nfet L 1 wf 1 nf 3 d a g in s vss b vss}
+    {name MB type nfet L 1 wf 1 nf 3 d b g in s vss b vss}
+    {name MC type nfet L 1 wf 1 nf 3 d c g in s vss b vss}
+}
+
+# A diode-connected stack of four 40.87 um units under a current source
+set stackPorts {vdd vss bias}
+set stackDevices {
+    {name MS_1 type nfet L 20 wf 1 nf 2 d bias g bias s MS_n1 b vss}
+    {name MS_2 type nfet L 20 wf 1 nf 2 d MS_n1 g bias s MS_n2 b vss}
+    {name MS_3 type nfet L 20 wf 1 nf 2 d MS_n2 g bias s MS_n3 b vss}
+    {name MS_4 type nfet L 20 wf 1 nf 2 d MS_n3 g bias s vss b vss}
+    {name MP type pfet L 2 wf 2 nf 2 d bias g vss s vdd b vdd}
 }
 
 # Script contents
@@ -77,12 +111,12 @@ test layout-1.4 {script writes GDS and LEF and exits non-zero on error} -body {
         [regexp -line {^quit -noprompt$} $text]
 } -result {1 1 1 1}
 
-test layout-1.5 {substrate and n-well rings are drawn with an n-well} -body {
+test layout-1.5 {substrate and n-well rings are drawn with an n-well, and tap bars across tall ones} -body {
     set text [script_text dsm_ota $ports $devices $rows]
     list [llength [regexp -all -inline -line {^rect mvpsc } $text]] \
         [llength [regexp -all -inline -line {^rect mvnsc } $text]] \
         [llength [regexp -all -inline -line {^rect nwell } $text]]
-} -result {4 4 1}
+} -result {5 5 1}
 
 test layout-1.6 {ordinary inputs are accepted} -body {
     refusal $ports $devices $rows
@@ -184,7 +218,7 @@ test layout-4.1 {row height follows its widest device in either order} -body {
     set second [::dsz::layout::write [file join $work order.tcl] order {vss a b} $devicesBoth {{type nfet devices {MB MA}}}]
     list [expr {[dict get $first rowPlaces] eq [dict get $second rowPlaces]}] \
         [dict get $first devices MA centre] [dict get $second devices MA centre]
-} -result {1 5300 5300}
+} -result {1 4300 4300}
 
 test layout-4.2 {ring width follows the widest row in either order} -body {
     set devicesBoth {
@@ -198,7 +232,7 @@ test layout-4.2 {ring width follows the widest row in either order} -body {
         lappend rings [dict get [lindex [dict get $plan rings] 0] right]
     }
     set rings
-} -result {14720 14720}
+} -result {13920 13920}
 
 # Magic runs
 test layout-5.1 {magic draws a two-device cell and writes GDS and LEF} -body {
@@ -238,5 +272,159 @@ test layout-5.4 {a missing PDK_ROOT fails the run} -body {
         set ::env(PDK_ROOT) $saved
     }
 } -returnCodes error -match glob -result {*PDK_ROOT is not set*}
+
+# Row folding
+test layout-6.1 {a row just past its limit folds into two rows within it} -body {
+    set plan [::dsz::layout::write [file join $work fold.tcl] fold $threePorts $threeDevices \
+        {{type nfet devices {MA MB MC} max_width 14.07}}]
+    list [row_names $plan] [row_lengths $plan] [llength [dict get $plan rings]]
+} -result {{{MA MB} MC} {9120 4160} 1}
+
+test layout-6.2 {a row just under or at its limit stays whole} -body {
+    lmap limit {14.09 14.08} {
+        row_names [::dsz::layout::write [file join $work fold.tcl] fold $threePorts $threeDevices \
+            [list [list type nfet devices {MA MB MC} max_width $limit]]]
+    }
+} -result {{{MA MB MC}} {{MA MB MC}}}
+
+test layout-6.3 {rows without max_width take the trial limit that gives the smallest cell} -body {
+    set stackRows {{type nfet devices {MS_1 MS_2 MS_3 MS_4}} {type pfet devices MP}}
+    set plan [::dsz::layout::write [file join $work fold.tcl] fold $stackPorts $stackDevices $stackRows]
+    set inputs [::dsz::layout::Inputs fold $stackPorts $stackDevices $stackRows]
+    set areas [lmap limit {82540 124210 165880} {::dsz::layout::Area [::dsz::layout::Build $inputs $limit]}]
+    list [dict get $plan limit] [row_names $plan] \
+        [expr {[::dsz::layout::Area $plan] < [tcl::mathfunc::min {*}$areas]}]
+} -result {72120 {MS_1 MS_2 MS_3 MS_4 MP} 1}
+
+test layout-6.4 {the smallest plan is picked in either order, the later one on a tie} -body {
+    set small {rings {} columns {} tracks {{left 0 right 10000 y 1000}}}
+    set large {rings {} columns {} tracks {{left 0 right 10010 y 1000}}}
+    set same {rings {} columns {} tracks {{left 10 right 10010 y 1000}}}
+    lmap plans [list [list $small $large] [list $large $small] [list $small $same]] {
+        expr {[::dsz::layout::Smallest $plans] eq $small ? "small" : "other"}
+    }
+} -result {small small other}
+
+test layout-6.5 {a series chain that fits a row of its own starts one rather than break} -body {
+    set devicesChain [linsert [lrange $stackDevices 0 3] 0 {name MX type nfet L 20 wf 1 nf 2 d bias g bias s vss b vss}]
+    row_names [::dsz::layout::write [file join $work fold.tcl] fold $stackPorts [linsert $devicesChain end [lindex $stackDevices 4]] \
+        {{type nfet devices {MX MS_1 MS_2 MS_3 MS_4} max_width 200} {type pfet devices MP}}]
+} -result {MX {MS_1 MS_2 MS_3 MS_4} MP}
+
+test layout-6.6 {a chain longer than its limit breaks between units, in order} -body {
+    row_names [::dsz::layout::write [file join $work fold.tcl] fold $stackPorts $stackDevices \
+        {{type nfet devices {MS_1 MS_2 MS_3 MS_4} max_width 90} {type pfet devices MP}}]
+} -result {{MS_1 MS_2} {MS_3 MS_4} MP}
+
+test layout-6.7 {a device wider than its limit stands alone in its row} -body {
+    row_names [::dsz::layout::write [file join $work fold.tcl] fold $threePorts $threeDevices \
+        {{type nfet devices {MA MB MC} max_width 4}}]
+} -result {MA MB MC}
+
+test layout-6.8 {garbled or missing max_width values are refused} -body {
+    lmap limit {wide 0 -20 120.005 {}} {
+        refusal $threePorts $threeDevices [list [list type nfet devices {MA MB MC} max_width $limit]]
+    }
+} -match glob -result {{*max_width of row 0 must be a positive number*} {*max_width of row 0 must be a positive number*} {*max_width of row 0 must be a positive number*} {*max_width of row 0 of 120.005 um is not on the 10 nm grid*} {*max_width of row 0 must be a positive number*}}
+
+test layout-6.9 {the eighty-device case folds every row within its limit and places every device once} -body {
+    set child [interp create]
+    $child eval [list source [file join $root tests cases layout eighty_devices.tcl]]
+    set plan [::dsz::layout::write [file join $work eighty.tcl] eighty \
+        [$child eval {set ports}] [$child eval {set devices}] [$child eval {set rows}]]
+    interp delete $child
+    set placed [concat {*}[row_names $plan]]
+    list [llength $placed] [llength [lsort -unique $placed]] \
+        [expr {[tcl::mathfunc::max {*}[row_lengths $plan]] <= [dict get $plan limit]}] [llength [dict get $plan rings]]
+} -result {80 80 1 2}
+
+# Rings and tap bars
+test layout-7.1 {each ring closes round its own widest row, in either order} -body {
+    set devicesTwo [concat $threeDevices {
+        {name MP1 type pfet L 1 wf 2 nf 1 d a g in s vdd b vdd}
+        {name MP2 type pfet L 1 wf 2 nf 9 d b g in s vdd b vdd}
+    }]
+    lmap order {{MA {MB MC} MP1 MP2} {{MB MC} MA MP2 MP1}} {
+        set plan [::dsz::layout::write [file join $work rings.tcl] rings [linsert $threePorts 0 vdd] $devicesTwo [list \
+            [list type nfet devices [lindex $order 0]] [list type nfet devices [lindex $order 1]] \
+            [list type pfet devices [lindex $order 2]] [list type pfet devices [lindex $order 3]]]]
+        lmap ring [dict get $plan rings] {dict get $ring right}
+    }
+} -result {{11140 13920} {11140 13920}}
+
+test layout-7.2 {a ring makes room for a riser past the end of its widest row} -body {
+    set plan [::dsz::layout::write [file join $work stack.tcl] stack $stackPorts $stackDevices \
+        {{type nfet devices {MS_1 MS_2} max_width 90} {type nfet devices {MS_3 MS_4}} {type pfet devices MP}}]
+    set riser [dict get $plan devices MS_2 riser]
+    list [dict get $plan devices MS_2 right] $riser [dict get [lindex [dict get $plan rings] 0] right]
+} -result {83550 84050 85290}
+
+test layout-7.3 {a tap bar is added just past the tap reach and not at it} -body {
+    set stackRows {{type nfet devices {MS_1 MS_2} max_width 90} {type nfet devices {MS_3 MS_4}} {type pfet devices MP}}
+    set saved $::dsz::layout::tapReach
+    try {
+        set ::dsz::layout::tapReach 100000
+        set plan [::dsz::layout::write [file join $work stack.tcl] stack $stackPorts $stackDevices $stackRows]
+        set ring [lindex [dict get $plan rings] 0]
+        set reach [expr {[dict get $plan devices MS_3 centre] + 500 - [dict get $ring bottom] - $::dsz::layout::ringWidth}]
+        set bars {}
+        foreach value [list [expr {$reach - 10}] $reach] {
+            set ::dsz::layout::tapReach $value
+            set plan [::dsz::layout::write [file join $work stack.tcl] stack $stackPorts $stackDevices $stackRows]
+            lappend bars [llength [dict get [lindex [dict get $plan rings] 0] bars]]
+        }
+    } finally {
+        set ::dsz::layout::tapReach $saved
+    }
+    set bars
+} -result {1 0}
+
+# Series joins
+test layout-8.1 {series neighbours in a row are joined on metal1 and their net gets no track} -body {
+    set stackRows {{type nfet devices {MS_1 MS_2 MS_3 MS_4} max_width 200} {type pfet devices MP}}
+    set plan [::dsz::layout::write [file join $work stack.tcl] stack $stackPorts $stackDevices $stackRows]
+    set text [script_text stack $stackPorts $stackDevices $stackRows]
+    list [lsearch -all -inline -glob [track_nets $plan] MS_n*] [dict get $plan devices MS_1 joined] \
+        [dict get $plan devices MS_2 joined] [dict get $plan devices MS_4 joined] [dict get $plan devices MS_2 barLeft] \
+        [regexp -line {^rect m1 42\.710 } $text]
+} -result {{} s {d s} d 43110 1}
+
+test layout-8.2 {a stack folded over two rows joins through a riser and needs no side column} -body {
+    set plan [::dsz::layout::write [file join $work stack.tcl] stack $stackPorts $stackDevices \
+        {{type nfet devices {MS_1 MS_2 MS_3 MS_4} max_width 90} {type pfet devices MP}}]
+    set channels {}
+    foreach track [dict get $plan tracks] {
+        if {[dict get $track net] eq "MS_n2"} {
+            lappend channels [dict get $track channel]
+        }
+    }
+    list $channels [dict exists [dict get $plan columns] MS_n2] [dict get $plan devices MS_2 joined] \
+        [dict exists [dict get $plan devices MS_2] riser]
+} -result {1 0 d 1}
+
+test layout-8.3 {a series net with a third terminal is left on its track} -body {
+    set devicesTapped [linsert $stackDevices end {name MT type nfet L 1 wf 1 nf 1 d bias g MS_n1 s vss b vss}]
+    set plan [::dsz::layout::write [file join $work stack.tcl] stack $stackPorts $devicesTapped \
+        {{type nfet devices {MS_1 MS_2 MS_3 MS_4 MT} max_width 200} {type pfet devices MP}}]
+    list [expr {"MS_n1" in [track_nets $plan]}] [dict get $plan devices MS_1 joined] [dict get $plan devices MS_2 joined]
+} -result {1 {} s}
+
+test layout-8.4 {magic draws a folded stack with a join, risers and a tap bar} -body {
+    set stack [file join $work stack]
+    file delete -force $stack
+    set saved $::dsz::layout::tapReach
+    try {
+        set ::dsz::layout::tapReach 10000
+        set plan [::dsz::layout::write [file join $stack layout.tcl] stack $stackPorts $stackDevices \
+            {{type nfet devices {MS_1 MS_2} max_width 90} {type nfet devices {MS_3 MS_4} max_width 45} {type pfet devices MP}}]
+    } finally {
+        set ::dsz::layout::tapReach $saved
+    }
+    set elapsed [::dsz::layout::run [file join $stack layout.tcl] stack $stack]
+    puts [format "    magic drew stack in %.1f s" [expr {$elapsed / 1000.0}]]
+    list [dict get $plan devices MS_2 joined] [dict exists [dict get $plan devices MS_3] riser] \
+        [llength [dict get [lindex [dict get $plan rings] 0] bars]] \
+        [expr {[file size [file join $stack build gds stack.gds]] > 0}]
+} -result {d 1 1 1}
 
 cleanupTests

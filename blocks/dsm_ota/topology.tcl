@@ -122,8 +122,11 @@ figure idd_ua {(id(MTAIL) + id(MP1) + id(MP2) + id(MB3) + id(MB4) + id(MB7) + fi
 
 require fold_pole {fig(fold_pole_mhz)} >= {3 * fig(ugf_mhz)}
 
-# layout rows, bottom to top
-row nfet MS1 MB2 MB6 MB1 MB5 MS2
+# layout rows, bottom to top, with each matched pair side by side and the
+# long bias stacks in rows of their own
+row nfet MB5
+row nfet MB2 MB6 MS1 MS2 MB1
 row nfet MC1 MC2
-row pfet MTAIL MB3 MB4 M1 M2
-row pfet MP1 MPC1 MB7 MPC2 MP2
+row pfet MB3 MB4 MTAIL M1 M2
+row pfet MP1 MP2 MPC1 MPC2
+row pfet MB7
