@@ -8,7 +8,10 @@ Vss vss 0 0
 Ibias vdd ibias 0.5u
 
 * amplifier and load
-Xdut vdd vss ibias inp inn out dsm_ota
+Xdut vdd vss ibias inp inn out chop dsm_ota
+
+* chopper phase, held static for the AC analysis
+Vchop chop vss 0
 Cload out vss 5p
 
 * input at vcm with the AC drive
@@ -34,7 +37,9 @@ let pm_worst = 1e30
 * measure every chopper phase and keep the worst
 * The measures of each phase go to a file in the run folder, so that only
 * the worst of the phases is printed under a figure name.
-foreach phase 1
+foreach phase 0 1
+  let chop_level = $phase * @vdd[dc]
+  alter vchop dc = $&chop_level
   ac dec 40 0.01 1e9
   let lag = 180/pi*cph(v(out))
 

@@ -11,7 +11,10 @@ Vss vss 0 0
 Ibias vdd ibias 0.5u
 
 * amplifier and load
-Xdut vdd vss ibias inp inn out dsm_ota
+Xdut vdd vss ibias inp inn out chop dsm_ota
+
+* chopper in phase 0, as the prediction takes it
+Vchop chop vss 0
 Cload out vss 5p
 
 * input at vcm with the AC drive

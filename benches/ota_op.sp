@@ -9,15 +9,27 @@ Vss vss 0 0
 Ibias vdd ibias 0.5u
 
 * amplifier with out held at vmid and both inputs at vcm
-Xdut vdd vss ibias inp inn out dsm_ota
+Xdut vdd vss ibias inp inn out chop dsm_ota
+Vchop chop vss 0
 Vinp inp vss {vcm}
 Vshift out inn {vmid-vcm}
 
 .control
 set num_threads=1
-op
-let idd = -i(vdd)*1e6
-echo "idd_ua = $&idd"
+
+* both chopper phases, the larger current counts
+let idd_worst = -1e30
+foreach phase 0 1
+  let chop_level = $phase * @vdd[dc]
+  alter vchop dc = $&chop_level
+  op
+  let idd_phase = -i(vdd)*1e6
+  echo "phase $phase: idd $&idd_phase uA"
+  if idd_phase > idd_worst
+    let idd_worst = idd_phase
+  end
+end
+echo "idd_ua = $&idd_worst"
 .endc
 
 .end

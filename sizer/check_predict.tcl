@@ -360,10 +360,22 @@ proc ::dsz::check::compare {corner prediction simulation devices figures} {
             lappend errors "$corner: device $name not found in the simulation output"
             continue
         }
+        set op [dict get $simulated $key]
+
+        # a closed switch on its on-resistance, taken as 1/gds near VDS = 0
+        if {[dict get $record role] eq "switch" && [dict exists $record on] && [dict get $record on]} {
+            set gds [dict get $op gds]
+            if {![string is double -strict [dict get $record ron]] || $gds <= 0} {
+                lappend errors "$corner: switch $name has no on-resistance to compare"
+            } else {
+                set ratio [expr {double([dict get $record ron]) * $gds}]
+                lappend rows [list $corner $name ron [dict get $record ron] [expr {1.0 / $gds}] $ratio \
+                    [expr {[ratio_passes $ratio] ? "pass" : "fail"}]]
+            }
+        }
         if {![dict get $record sat]} {
             continue
         }
-        set op [dict get $simulated $key]
         set gm [dict get $op gm]
         if {$gm <= 0} {
             lappend errors "$corner: device $name has simulated gm $gm"

@@ -4,7 +4,9 @@ namespace eval ::dsz::engine {
     variable tables [dict create]
     variable tabledir build/tables
     variable state
-    variable quantities {gm gmb gds gsub ro id vgs vds vsb vdsat vth cgg cgd cdd width}
+    variable quantities {gm gmb gds gsub ro ron id vgs vds vsb vdsat vth cgg cgd cdd width}
+    variable sizing_corners {tt}
+    variable switch_vds 0.05
     variable headroom_limit 0.100
     variable headroom_margin 0.050
     variable margin_cap 0.10
@@ -201,6 +203,13 @@ proc ::dsz::engine::size {block design} {
         }
     }
 
+    # switches sized for their on-resistance at the worst corner
+    dict for {name device} [dict get $block devices] {
+        if {[dict exists $device switch_ron]} {
+            dict set sizes $name [size_switch $block $name $device [dict get $design $name]]
+        }
+    }
+
     # diodes sized for a gate voltage that follows the devices they bias
     set biased {}
     dict for {name device} [dict get $block devices] {
@@ -242,6 +251,83 @@ proc ::dsz::engine::size {block design} {
     return $sizes
 }
 
+# Fingers of a switch: the width that gives its on-resistance at the
+# VDS = 0.05 V rows, with the gate at the supply and the channel at its node
+# level, taken at the corner that needs the widest device
+proc ::dsz::engine::size_switch {block name device pick} {
+    variable sizing_corners
+    variable switch_vds
+    set supply [dict get $block pins [dict get $block supply]]
+    set vsb [dict get $device vsb]
+    set vgs [expr {$supply - $vsb}]
+    set ohms [dict get $device switch_ron]
+    set widest ""
+    foreach corner $sizing_corners {
+        set handle [table $corner [dict get $device type]]
+        set found [rows_at_vgs $handle [dict get $pick L] [dict get $pick wf] $vsb $switch_vds $vgs]
+        set exact [expr {$switch_vds / ($ohms * [dict get $found id_w])}]
+        if {$widest eq "" || $exact > [dict get $widest exact]} {
+            set widest [dict merge $found [dict create exact $exact corner $corner]]
+        }
+    }
+    set fingers [expr {max(1, int(ceil([dict get $widest exact] / [dict get $pick wf] - 1e-9)))}]
+    return [dict create L [dict get $pick L] stack 1 wf [dict get $pick wf] nf $fingers \
+        via ron target $ohms unit $name unit_fingers $fingers ratio 1.0 \
+        exact [dict get $widest exact] lo [dict get $widest lo] hi [dict get $widest hi] \
+        weight [dict get $widest weight] idw [dict get $widest id_w] \
+        vds $switch_vds vsb $vsb sizing_corner [dict get $widest corner] \
+        table [table_path [dict get $widest corner] [dict get $device type]]]
+}
+
+# On-resistance and capacitances of a switch at its node voltages; a gate
+# below 0.3 V of drive counts as off
+proc ::dsz::engine::switch_op {block corner device size volts} {
+    variable switch_vds
+    foreach terminal {g s b} {
+        set $terminal [dict get $volts [dict get $device $terminal]]
+    }
+    if {[dict get $device type] eq "nfet"} {
+        set vgs [expr {$g - $s}]
+        set vsb [expr {$s - $b}]
+    } else {
+        set vgs [expr {$s - $g}]
+        set vsb [expr {$b - $s}]
+    }
+    set vsb [expr {min(max($vsb, 0.0), 2.8)}]
+    set width [expr {[dict get $size nf] * [dict get $size wf]}]
+    set on [expr {$vgs > 0.3}]
+    set point [::dsz::table::at [table $corner [dict get $device type]] [dict get $size L] \
+        [dict get $size wf] $vsb $switch_vds [expr {min(max($vgs, 0.0), 3.3)}]]
+    set ohms [expr {$on ? $switch_vds / ([dict get $point id_w] * $width) : 1e12}]
+    return [dict create id 0.0 gm 0.0 gmb 0.0 gds [expr {1.0 / $ohms}] gsub 0.0 \
+        vgs $vgs vth [dict get $point vth] vdsat 0.0 vds 0.0 vsb $vsb \
+        cgg [expr {[dict get $point cgg_w] * $width}] \
+        cgd [expr {[dict get $point cgd_w] * $width}] \
+        cdd [expr {[dict get $point cdd_w] * $width}] \
+        width $width headroom 0.0 ron $ohms on $on]
+}
+
+# Devices that carry a bias current, switches left out
+proc ::dsz::engine::active {block} {
+    set names {}
+    foreach name [dict get $block order] {
+        if {[dict get $block devices $name role] ne "switch"} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc ::dsz::engine::switches {block state} {
+    set names {}
+    foreach name [dict get $block order] {
+        if {[dict get $block devices $name role] eq "switch"} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
 # Bracketing rows and weight of a VGS on the grid, with ID/W at that VGS
 proc ::dsz::engine::rows_at_vgs {handle L wf vsb vds vgs} {
     set axis [::dsz::table::info $handle vgs]
@@ -267,6 +353,9 @@ proc ::dsz::engine::sizing_ops {block sizes} {
     set ops [dict create]
     dict for {name size} $sizes {
         set device [dict get $block devices $name]
+        if {[dict get $device role] eq "switch"} {
+            continue
+        }
         dict set ops $name [device_op tt $device $size [dict get $device vds] \
             [dict get $device vsb] [current $block $name]]
     }
@@ -313,11 +402,18 @@ proc ::dsz::engine::predict {block sizes corner} {
     # start from the ideal currents at the sizing voltages
     set bias [dict create]
     set ops [dict create]
-    foreach name [dict get $block order] {
+    foreach name [active $block] {
         set device [dict get $block devices $name]
         dict set bias $name [list [dict get $device vds] [dict get $device vsb]]
         dict set ops $name [device_op $corner $device [dict get $sizes $name] \
             [dict get $device vds] [dict get $device vsb] [current $block $name]]
+    }
+    foreach name [switches $block {}] {
+        set device [dict get $block devices $name]
+        set level [dict get $device vsb]
+        dict set ops $name [dict create id 0.0 gm 0.0 gmb 0.0 gds 1e-4 gsub 0.0 vgs 0.0 \
+            vth 0.0 vdsat 0.0 vds 0.0 vsb $level cgg 0.0 cgd 0.0 cdd 0.0 width 0.0 \
+            headroom 0.0 ron 1e4 on 1]
     }
     set state [dict create ops $ops volts [dict get $block pins] \
         figures [dict create reference [dict get $block reference current]]]
@@ -327,12 +423,12 @@ proc ::dsz::engine::predict {block sizes corner} {
     for {set pass 0} {$pass < $iterations} {incr pass} {
         # new bias from the node voltages, damped to avoid ringing
         set wanted [dict create]
-        foreach name [dict get $block order] {
+        foreach name [active $block] {
             dict set wanted $name [terminal_volts [dict get $block devices $name] [dict get $state volts]]
         }
         set wanted [clamp $block $corner $wanted]
         set change 0.0
-        foreach name [dict get $block order] {
+        foreach name [active $block] {
             lassign [dict get $wanted $name] vds vsb
             lassign [dict get $bias $name] oldVds oldVsb
             foreach {new old} [list $vds $oldVds $vsb $oldVsb] {
@@ -342,13 +438,22 @@ proc ::dsz::engine::predict {block sizes corner} {
         }
 
         # currents in declared order, each from its flow
-        foreach name [dict get $block order] {
+        foreach name [active $block] {
             set device [dict get $block devices $name]
             lassign [dict get $bias $name] vds vsb
             set old [dict get $state ops $name id]
             set op [flow_op $block $corner $name $device [dict get $sizes $name] $vds $vsb]
             dict set state ops $name $op
             set change [expr {max($change, abs([dict get $op id] - $old) / $old)}]
+        }
+
+        # switches at the node voltages
+        foreach name [switches $block {}] {
+            set old [dict get $state ops $name ron]
+            set op [switch_op $block $corner [dict get $block devices $name] \
+                [dict get $sizes $name] [dict get $state volts]]
+            dict set state ops $name $op
+            set change [expr {max($change, abs([dict get $op ron] - $old) / $old)}]
         }
         nodes $block
         if {$change < 1e-4} {
@@ -440,6 +545,11 @@ proc ::dsz::engine::margins {block spec predictions sizes} {
             lappend margins [list [expr {($left - $right) / abs($right)}] "$name at $corner"]
         }
         dict for {name op} [dict get $result ops] {
+            set device [dict get $block devices $name]
+            if {[dict exists $device switch_ron] && [dict get $op on]} {
+                set target [dict get $device switch_ron]
+                lappend margins [list [expr {($target - [dict get $op ron]) / $target}] "on-resistance $name at $corner"]
+            }
             if {[dict get $block devices $name sat]} {
                 set fraction [expr {([dict get $op headroom] - $headroom_limit - $headroom_margin) / $headroom_limit}]
                 lappend margins [list $fraction "headroom $name at $corner"]
@@ -498,6 +608,10 @@ proc ::dsz::engine::variables {block} {
         }
     }
     dict for {name device} [dict get $block devices] {
+        if {[dict exists $device switch_ron]} {
+            lappend variables [list $name L [dict get $device switch_L]]
+            lappend variables [list $name wf [dict get $device switch_wf]]
+        }
         if {[dict exists $device vgs_target]} {
             lappend variables [list $name L [dict get $device bias_L]]
             lappend variables [list $name wf [dict get $device bias_wf]]

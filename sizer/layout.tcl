@@ -303,7 +303,11 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
             }
             dict set placed $name $index
         }
-        lappend rowList [dict create type $type devices [dict get $row devices] limit $limit]
+        set pair {}
+        if {[dict exists $row centroid]} {
+            set pair [CentroidPair $table $row $index]
+        }
+        lappend rowList [dict create type $type devices [dict get $row devices] limit $limit pair $pair]
         incr index
     }
     dict for {name entry} $table {
@@ -330,7 +334,105 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         }
     }
 
-    return [dict create cell $cell ports $ports devices $table rows $rowList uses $uses]
+    # Split centroid pairs into fingers
+    set expanded {}
+    set index 0
+    foreach row $rowList {
+        dict set row group {}
+        if {[llength [dict get $row pair]]} {
+            set row [Interleave table $row $index]
+        }
+        lappend expanded [dict remove $row pair]
+        incr index
+    }
+    set uses [dict create]
+    dict for {name entry} $table {
+        foreach terminal {d g s b} {
+            dict lappend uses [dict get $entry $terminal] $name.$terminal
+        }
+    }
+
+    return [dict create cell $cell ports $ports devices $table rows $expanded uses $uses]
+}
+
+# Check the two devices of a row's common-centroid group
+proc ::dsz::layout::CentroidPair {table row index} {
+    set pair [dict get $row centroid]
+    if {[catch {llength $pair} count] || $count != 2} {
+        Fail "row $index: centroid must name two devices, got \"$pair\""
+    }
+    lassign $pair first second
+    if {$first eq $second} {
+        Fail "row $index: centroid names $first twice"
+    }
+    foreach name $pair {
+        if {![dict exists $table $name]} {
+            Fail "row $index: centroid names unknown device \"$name\""
+        }
+        if {$name ni [dict get $row devices]} {
+            Fail "row $index: centroid device $name is not in the row"
+        }
+    }
+    foreach key {fingers length width} what {nf L wf} {
+        set values [lmap name $pair {dict get $table $name $key}]
+        if {$key ne "fingers"} {
+            set values [lmap value $values {Um $value}]
+        }
+        if {[lindex $values 0] != [lindex $values 1]} {
+            Fail "row $index: centroid devices $first and $second have $what [join $values { and }], which must be equal"
+        }
+    }
+    set fingers [dict get $table $first fingers]
+    if {$fingers % 2} {
+        Fail "row $index: centroid devices $first and $second have an odd nf of $fingers, which must be even"
+    }
+    return $pair
+}
+
+# Replace a centroid pair by single fingers in ABBA order between two dummies
+proc ::dsz::layout::Interleave {tableName row index} {
+    upvar 1 $tableName table
+    lassign [dict get $row pair] first second
+    set firstEntry [dict get $table $first]
+    set supply [dict get $firstEntry b]
+
+    # Order the fingers
+    set fingers [dict create]
+    set group [list ${first}_dummyL]
+    for {set finger 1} {$finger <= [dict get $firstEntry fingers]} {incr finger} {
+        dict set fingers ${first}_f$finger $firstEntry
+        dict set fingers ${second}_f$finger [dict get $table $second]
+        if {$finger % 2} {
+            lappend group ${first}_f$finger ${second}_f$finger
+        } else {
+            lappend group ${second}_f$finger ${first}_f$finger
+        }
+    }
+    lappend group ${first}_dummyR
+    dict set fingers ${first}_dummyL [dict merge $firstEntry [dict create d $supply g $supply s $supply]]
+    dict set fingers ${first}_dummyR [dict get $fingers ${first}_dummyL]
+
+    # Swap the pair for its fingers
+    dict for {name entry} $fingers {
+        if {[dict exists $table $name]} {
+            Fail "row $index: centroid finger $name has the name of a device"
+        }
+    }
+    dict for {name entry} $fingers {
+        dict set table $name [dict merge $entry [dict create name $name fingers 1]]
+    }
+    dict unset table $first
+    dict unset table $second
+
+    set devices {}
+    foreach name [dict get $row devices] {
+        if {$name ni [list $first $second]} {
+            lappend devices $name
+        } elseif {[lindex $group 0] ni $devices} {
+            lappend devices {*}$group
+        }
+    }
+    return [dict merge $row [dict create devices $devices group $group]]
 }
 
 # Drawn widths of a device cell and of its diffusion
@@ -366,11 +468,13 @@ proc ::dsz::layout::Fold {table rows uses ports default} {
             set limit $default
         }
 
-        # Cut the row into series chains
+        # Cut the row into series chains, and the centroid group into one
+        set group [dict get $row group]
         set chains {}
         set chain {}
         foreach name [dict get $row devices] {
-            if {[llength $chain] && ![Series [dict get $table [lindex $chain end]] [dict get $table $name] $uses $ports]} {
+            if {[llength $chain] && (($name in $group) != ([lindex $chain end] in $group)
+                    || ($name ni $group && ![Series [dict get $table [lindex $chain end]] [dict get $table $name] $uses $ports]))} {
                 lappend chains $chain
                 set chain {}
             }
@@ -378,19 +482,21 @@ proc ::dsz::layout::Fold {table rows uses ports default} {
         }
         lappend chains $chain
 
-        # Fill rows in order, giving a chain that fits one a fresh row
+        # Fill rows in order, giving a chain that fits one a fresh row.
+        # The centroid group is never broken, even when longer than the limit.
         set pieces {}
         set piece {}
         set length 0
         foreach chain $chains {
+            set whole [expr {[lindex $chain 0] in $group}]
             set widths [lmap name $chain {lindex [CellWidths [dict get $table $name]] 0}]
             set chainLength [expr {[tcl::mathop::+ {*}$widths] + ([llength $chain] - 1) * $cellGap}]
-            if {[llength $piece] && $length + $cellGap + $chainLength > $limit && $chainLength <= $limit} {
+            if {[llength $piece] && $length + $cellGap + $chainLength > $limit && ($whole || $chainLength <= $limit)} {
                 lappend pieces $piece
                 set piece {}
             }
             foreach name $chain width $widths {
-                if {[llength $piece] && $length + $cellGap + $width > $limit} {
+                if {!$whole && [llength $piece] && $length + $cellGap + $width > $limit} {
                     lappend pieces $piece
                     set piece {}
                 }
@@ -401,7 +507,8 @@ proc ::dsz::layout::Fold {table rows uses ports default} {
         lappend pieces $piece
 
         foreach piece $pieces {
-            lappend folded [dict create type [dict get $row type] devices $piece]
+            set pieceGroup [expr {[lindex $group 0] in $piece ? $group : {}}]
+            lappend folded [dict create type [dict get $row type] devices $piece group $pieceGroup]
         }
     }
     return $folded
@@ -815,11 +922,16 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
             continue
         }
         set length [expr {-$cellGap}]
+        set groupLength [expr {-$cellGap}]
         foreach name [dict get $row devices] {
             set width [lindex [CellWidths [dict get $table $name]] 0]
             set widest [expr {max($widest, $width)}]
             incr length [expr {$width + $cellGap}]
+            if {$name in [dict get $row group]} {
+                incr groupLength [expr {$width + $cellGap}]
+            }
         }
+        set widest [expr {max($widest, $groupLength)}]
         set longest [expr {$longest eq "" ? $length : max($longest, $length)}]
     }
     set limits [list $longest]

@@ -36,7 +36,7 @@ proc ::dsz::output::predicted {path block spec sizes predictions verdicts} {
             L [dict get $size L] stack [stack_of $size] wf [dict get $size wf] nf [dict get $size nf] \
             W [expr {[dict get $size nf] * [dict get $size wf]}] \
             id [::dsz::engine::current $block $name] via [dict get $size via] \
-            [expr {[dict get $size via] eq "gmid" ? "gmid" : "vgs"}] [dict get $size target] \
+            [dict get $size via] [dict get $size target] \
             unit [dict get $size unit] ratio [dict get $size ratio] \
             exact [dict get $size exact] corner tt vds [dict get $size vds] \
             vsb [dict get $size vsb] lo [dict get $size lo] hi [dict get $size hi] \
@@ -53,6 +53,9 @@ proc ::dsz::output::predicted {path block spec sizes predictions verdicts} {
                 gds [dict get $op gds] vgs [dict get $op vgs] vds [dict get $op vds] \
                 vsb [dict get $op vsb] vdsat [dict get $op vdsat] \
                 headroom [dict get $op headroom]]
+            if {[dict exists $op ron]} {
+                lappend pairs ron [dict get $op ron] on [dict get $op on]
+            }
             if {$count == 1} {
                 lappend lines [record op [concat [list corner $corner device $name \
                     role [dict get $block devices $name role] \

@@ -43,6 +43,7 @@ if {[catch {
     foreach corner [::dsz::toml::array $limits corner] {
         lappend corners [dict get $corner name]
     }
+    set ::dsz::engine::sizing_corners $corners
     ::dsz::say "size $block_name: [llength [dict get $block order]] devices, corners [join $corners {, }]"
 
     # search the choices

@@ -58,7 +58,7 @@ proc ::dsz::topo::load {path} {
         devices {} order {} groups {} choices {} nodes {} figures {} \
         flows {} requires {} rows {} supply "" ground "" file $path places {}]
     evaluate $path {block ports pin supply ground reference device group \
-        choose bias flow node figure require row}
+        choose bias switch flow node figure require row}
     check
     return $block
 }
@@ -86,8 +86,11 @@ proc ::dsz::topo::check {} {
                 error "[dict get $device where]: device $name: net '$net' is neither a port nor a node"
             }
         }
+        if {[dict get $device role] eq "switch" && ![dict exists $device switch_ron]} {
+            error "[dict get $device where]: switch $name has no 'switch' command"
+        }
         if {![dict exists $block choices $name] && ![dict exists $device group]
-            && ![dict exists $device vgs_target]} {
+            && ![dict exists $device vgs_target] && ![dict exists $device switch_ron]} {
             error "[dict get $device where]: device $name has no choices"
         }
     }
@@ -283,6 +286,31 @@ proc ::dsz::topo::cmd_bias {name args} {
     dict set block devices $name vgs_target [dict get $given vgs]
     dict set block devices $name bias_L [dict get $given L]
     dict set block devices $name bias_wf [dict get $given wf]
+}
+
+# switch DEVICE ron OHMS L {...} wf {...}: a switch sized from the low-VDS
+# rows so that its on-resistance stays below OHMS at every corner
+proc ::dsz::topo::cmd_switch {name args} {
+    variable block
+    if {![dict exists $block devices $name]} {
+        error "switch: unknown device '$name'"
+    }
+    if {[dict get $block devices $name role] ne "switch"} {
+        error "switch $name: the device's role is not switch"
+    }
+    set given [options $args {ron L wf}]
+    foreach key {ron L wf} {
+        if {![dict exists $given $key]} {
+            error "switch $name: missing '$key'"
+        }
+    }
+    set ohms [dict get $given ron]
+    if {![string is double -strict $ohms] || $ohms <= 0} {
+        error "switch $name: on-resistance '$ohms' is not a positive number"
+    }
+    dict set block devices $name switch_ron $ohms
+    dict set block devices $name switch_L [dict get $given L]
+    dict set block devices $name switch_wf [dict get $given wf]
 }
 
 # flow DEVICE FORMULA: the device's current at a corner, mirror(DIODE) for a

@@ -51,6 +51,66 @@ proc with_device {devices name key value} {
     }
 }
 
+# Ports, devices and rows of a case file
+proc load_case {name} {
+    set child [interp create]
+    $child eval [list source [file join $::root tests cases layout $name.tcl]]
+    set values [lmap variable {ports devices rows} {$child eval [list set $variable]}]
+    interp delete $child
+    return $values
+}
+
+proc with_row {rows index key value} {
+    set row [lindex $rows $index]
+    dict set row $key $value
+    lreplace $rows $index $index $row
+}
+
+# Gate-area centroid of the fingers of one device, nm
+proc gate_centroid {plan device} {
+    set area 0.0
+    set sumX 0.0
+    set sumY 0.0
+    dict for {name entry} [dict get $plan devices] {
+        if {[regexp "^${device}_f\\d+\$" $name]} {
+            set gate [expr {double([dict get $entry length]) * [dict get $entry width]}]
+            set x [expr {[dict get $entry diffusionLeft] + [dict get $entry diffusionWidth] / 2.0}]
+            set area [expr {$area + $gate}]
+            set sumX [expr {$sumX + $gate * $x}]
+            set sumY [expr {$sumY + $gate * [dict get $entry centre]}]
+        }
+    }
+    list [expr {$sumX / $area}] [expr {$sumY / $area}]
+}
+
+# Instance names that a GDS file carries as property 61 of its cell references
+proc gds_instance_names {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set names {}
+    set attribute {}
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}SuH4 length kind
+        if {$length < 4} {
+            error "$path: GDS record of length $length at byte $offset"
+        }
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        switch -- $kind {
+            2b02 {binary scan $body S attribute}
+            2c06 {
+                if {$attribute == 61} {
+                    lappend names [string trimright $body \0]
+                }
+            }
+            0400 {break}
+        }
+        incr offset $length
+    }
+    return [lsort $names]
+}
+
 set pairPorts {vdd vss in out}
 set pairDevices {
     {name MN type nfet L 0.5 wf 1 nf 2 d out g in s vss b vss}
@@ -426,5 +486,97 @@ test layout-8.4 {magic draws a folded stack with a join, risers and a tap bar} -
         [llength [dict get [lindex [dict get $plan rings] 0] bars]] \
         [expr {[file size [file join $stack build gds stack.gds]] > 0}]
 } -result {d 1 1 1}
+
+# Common-centroid pairs
+lassign [load_case centroid_pair] centroidPorts centroidDevices centroidRows
+
+test layout-9.1 {a centroid row is drawn as single fingers in ABBA order between two dummies} -body {
+    set plan [::dsz::layout::write [file join $work centroid.tcl] centroid $centroidPorts $centroidDevices $centroidRows]
+    set text [script_text centroid $centroidPorts $centroidDevices $centroidRows]
+    set drawn [regexp -all -inline -line {^magic::gencell \S+ (\S+) w 2\.000 l 1\.000 nf 1 } $text]
+    list [row_names $plan] [lsort [lmap {line name} $drawn {set name}]] \
+        [dict exists [dict get $plan devices] MA] [dict exists [dict get $plan devices] MLB]
+} -result {{{MT MA_dummyL MA_f1 MB_f1 MB_f2 MA_f2 MA_dummyR} {MLA_dummyL MLA_f1 MLB_f1 MLB_f2 MLA_f2 MLA_dummyR}} {MA_dummyL MA_dummyR MA_f1 MA_f2 MB_f1 MB_f2 MLA_dummyL MLA_dummyR MLA_f1 MLA_f2 MLB_f1 MLB_f2} 0 0}
+
+test layout-9.2 {fingers keep their device's nets and dummies tie every terminal to the well supply} -body {
+    set plan [::dsz::layout::write [file join $work centroid.tcl] centroid $centroidPorts $centroidDevices $centroidRows]
+    lmap name {MA_f2 MB_f1 MA_dummyL MA_dummyR MLA_dummyL MLA_dummyR} {
+        set entry [dict get $plan devices $name]
+        list [dict get $entry type] [dict get $entry length] [dict get $entry width] [dict get $entry fingers] \
+            [dict get $entry d] [dict get $entry g] [dict get $entry s] [dict get $entry b]
+    }
+} -result {{nfet 1000 2000 1 outn inp tail vss} {nfet 1000 2000 1 outp inn tail vss} {nfet 1000 2000 1 vss vss vss vss} {nfet 1000 2000 1 vss vss vss vss} {pfet 1000 2000 1 vdd vdd vdd vdd} {pfet 1000 2000 1 vdd vdd vdd vdd}}
+
+test layout-9.3 {the two gate centroids coincide with the pair named in either order} -body {
+    set devicesFour [with_device [with_device $centroidDevices MA nf 4] MB nf 4]
+    lmap pair {{MA MB} {MB MA}} {
+        set plan [::dsz::layout::write [file join $work centroid.tcl] centroid $centroidPorts $devicesFour \
+            [with_row $centroidRows 0 centroid $pair]]
+        lassign [gate_centroid $plan MA] ax ay
+        lassign [gate_centroid $plan MB] bx by
+        list [lindex [row_names $plan] 0] [expr {abs($ax - $bx) < 5 && abs($ay - $by) < 5}]
+    }
+} -result {{{MT MA_dummyL MA_f1 MB_f1 MB_f2 MA_f2 MA_f3 MB_f3 MB_f4 MA_f4 MA_dummyR} 1} {{MT MB_dummyL MB_f1 MA_f1 MA_f2 MB_f2 MB_f3 MA_f3 MA_f4 MB_f4 MB_dummyR} 1}}
+
+test layout-9.4 {the group takes the place of whichever of the pair the row lists first} -body {
+    set plan [::dsz::layout::write [file join $work centroid.tcl] centroid $centroidPorts $centroidDevices \
+        [with_row $centroidRows 0 devices {MB MT MA}]]
+    lindex [row_names $plan] 0
+} -result {MA_dummyL MA_f1 MB_f1 MB_f2 MA_f2 MA_dummyR MT}
+
+test layout-9.5 {odd finger counts are refused and even ones accepted} -body {
+    lmap fingers {1 2 3} {
+        refusal $centroidPorts [with_device [with_device $centroidDevices MA nf $fingers] MB nf $fingers] $centroidRows
+    }
+} -match glob -result {{*row 0: centroid devices MA and MB have an odd nf of 1*} accepted {*row 0: centroid devices MA and MB have an odd nf of 3*}}
+
+test layout-9.6 {unequal finger counts are refused in either order} -body {
+    list [refusal $centroidPorts [with_device $centroidDevices MB nf 4] $centroidRows] \
+        [refusal $centroidPorts [with_device $centroidDevices MA nf 4] $centroidRows]
+} -match glob -result {{*row 0: centroid devices MA and MB have nf 2 and 4, which must be equal*} {*row 0: centroid devices MA and MB have nf 4 and 2, which must be equal*}}
+
+test layout-9.7 {unequal L or wf is refused in either order} -body {
+    list [refusal $centroidPorts [with_device $centroidDevices MB L 1.01] $centroidRows] \
+        [refusal $centroidPorts [with_device $centroidDevices MA L 1.01] $centroidRows] \
+        [refusal $centroidPorts [with_device $centroidDevices MLB wf 2.01] $centroidRows] \
+        [refusal $centroidPorts [with_device $centroidDevices MLA wf 2.01] $centroidRows]
+} -match glob -result {{*row 0: centroid devices MA and MB have L 1.000 and 1.010*} {*row 0: centroid devices MA and MB have L 1.010 and 1.000*} {*row 1: centroid devices MLA and MLB have wf 2.000 and 2.010*} {*row 1: centroid devices MLA and MLB have wf 2.010 and 2.000*}}
+
+test layout-9.8 {a centroid naming an unknown device, one of another row or one device twice is refused} -body {
+    list [refusal $centroidPorts $centroidDevices [with_row $centroidRows 0 centroid {MA MZ}]] \
+        [refusal $centroidPorts $centroidDevices [with_row $centroidRows 0 centroid {MA MLA}]] \
+        [refusal $centroidPorts $centroidDevices [with_row $centroidRows 0 centroid {MA MA}]]
+} -match glob -result {{*row 0: centroid names unknown device "MZ"*} {*row 0: centroid device MLA is not in the row*} {*row 0: centroid names MA twice*}}
+
+test layout-9.9 {a garbled or wrongly sized centroid list is refused} -body {
+    lmap pair [list {} MA {MA MB MT} "\{MA MB"] {
+        string match {*row 0: centroid must name two devices, got "*} \
+            [refusal $centroidPorts $centroidDevices [with_row $centroidRows 0 centroid $pair]]
+    }
+} -result {1 1 1 1}
+
+test layout-9.10 {a finger that would take the name of a device is refused} -body {
+    refusal [linsert $centroidPorts end spare] [linsert $centroidDevices end {name MA_f2 type nfet L 1 wf 2 nf 1 d spare g bias s vss b vss}] \
+        [with_row $centroidRows 0 devices {MT MA MB MA_f2}]
+} -match glob -result {*row 0: centroid finger MA_f2 has the name of a device*}
+
+# Six cells of 3.68 um with 0.8 um gaps make a group of 26.08 um, and a row of 30.56 um with MT
+test layout-9.11 {a row folds beside its centroid group just past its limit, never through it} -body {
+    lmap limit {30.56 30.55 10} {
+        set plan [::dsz::layout::write [file join $work centroid.tcl] centroid $centroidPorts $centroidDevices \
+            [with_row $centroidRows 0 max_width $limit]]
+        lmap row [lrange [dict get $plan rows] 0 end-1] {llength [dict get $row devices]}
+    }
+} -result {7 {1 6} {1 6}}
+
+test layout-9.12 {magic draws a centroid case, and the GDS names every finger and dummy} -body {
+    set pairDir [file join $work centroid]
+    file delete -force $pairDir
+    ::dsz::layout::write [file join $pairDir layout.tcl] centroid $centroidPorts $centroidDevices $centroidRows
+    set elapsed [::dsz::layout::run [file join $pairDir layout.tcl] centroid $pairDir]
+    puts [format "    magic drew centroid in %.1f s" [expr {$elapsed / 1000.0}]]
+    set names [gds_instance_names [file join $pairDir build gds centroid.gds]]
+    lsearch -all -inline -regexp $names {_(f\d+|dummy[LR])$}
+} -result {MA_dummyL MA_dummyR MA_f1 MA_f2 MB_f1 MB_f2 MLA_dummyL MLA_dummyR MLA_f1 MLA_f2 MLB_f1 MLB_f2}
 
 cleanupTests

@@ -1,7 +1,7 @@
 # dsm_ota folded-cascode OTA
 
 block dsm_ota
-ports vdd vss ibias inp inn out
+ports vdd vss ibias inp inn out chop
 supply vdd
 ground vss
 reference ibias 0.5e-6
@@ -13,9 +13,12 @@ pin inp 1.1
 pin inn 1.1
 pin out 1.65
 
+# The prediction takes chop phase 0, where chop is low. Phase 1 mirrors it.
+pin chop 0.0
+
 # input pair and its tail
-device M1 pfet d fl g inp s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
-device M2 pfet d fr g inn s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
+device M1 pfet d d1 g g1 s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
+device M2 pfet d d2 g g2 s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
 device MTAIL pfet d tail g vbp s vdd b vdd role tail current 11 vds 0.8 vsb 0
 device MB3 pfet d vbp g vbp s vdd b vdd role mirror current 0.5 vds 1.2 vsb 0
 device MB4 pfet d vbnc g vbp s vdd b vdd role mirror current 0.5 vds 2.4 vsb 0
@@ -37,6 +40,22 @@ device MP2 pfet d pr g xl s vdd b vdd role load current 2 vds 0.4 vsb 0
 device MPC1 pfet d xl g vbpc s pl b vdd role cascode current 2 vds 0.8 vsb 0.4
 device MPC2 pfet d out g vbpc s pr b vdd role cascode current 2 vds 1.2 vsb 0.4
 
+# input chopper: inp to g1 and inn to g2 in phase 0, crossed in phase 1
+device MSI1 nfet d g1 g chopb s inp b vss role switch current 0 vds 0.05 vsb 1.2
+device MSI2 nfet d g2 g chopb s inn b vss role switch current 0 vds 0.05 vsb 1.2
+device MSI3 nfet d g2 g chop s inp b vss role switch current 0 vds 0.05 vsb 1.2
+device MSI4 nfet d g1 g chop s inn b vss role switch current 0 vds 0.05 vsb 1.2
+
+# folding-node chopper: pair drains to the folding nodes, crossed in phase 1
+device MSF1 nfet d d1 g chopb s fl b vss role switch current 0 vds 0.05 vsb 0.4
+device MSF2 nfet d d2 g chopb s fr b vss role switch current 0 vds 0.05 vsb 0.4
+device MSF3 nfet d d1 g chop s fr b vss role switch current 0 vds 0.05 vsb 0.4
+device MSF4 nfet d d2 g chop s fl b vss role switch current 0 vds 0.05 vsb 0.4
+
+# chop inverter
+device MIN nfet d chopb g chop s vss b vss role switch current 0 vds 0.05 vsb 0
+device MIP pfet d chopb g chop s vdd b vdd role switch current 0 vds 0.05 vsb 0
+
 # cascode bias diodes
 device MB5 nfet d vbnc g vbnc s vss b vss role bias current 0.5 vds 1.2 vsb 0
 device MB7 pfet d vbpc g vbpc s vdd b vdd role bias current 0.5 vds 1.65 vsb 0
@@ -56,6 +75,19 @@ choose nbias gmid {8 6 10 12} L {2 1.5 4 1} wf {2 1 4}
 choose ncasc gmid {12 10 14 16} L {1 0.75 1.5 2} wf {2 1 4}
 choose pload gmid {8 6 10} L {2 1 4} wf {2 1 4}
 choose pcasc gmid {12 10 14} L {1 0.75 1.5 2} wf {2 1 4}
+
+# Switch noise and the pole of a switch with the pair's gate or drain
+# capacitance stay small below 10 kohm.
+switch MSI1 ron 10e3 L {0.5} wf {1 2 4}
+switch MSI2 ron 10e3 L {0.5} wf {1 2 4}
+switch MSI3 ron 10e3 L {0.5} wf {1 2 4}
+switch MSI4 ron 10e3 L {0.5} wf {1 2 4}
+switch MSF1 ron 10e3 L {0.5} wf {1 2 4}
+switch MSF2 ron 10e3 L {0.5} wf {1 2 4}
+switch MSF3 ron 10e3 L {0.5} wf {1 2 4}
+switch MSF4 ron 10e3 L {0.5} wf {1 2 4}
+switch MIN ron 20e3 L {0.5} wf {1 2}
+switch MIP ron 20e3 L {0.5} wf {1 2}
 
 # Each cascode gate sits one VDS of 0.45 V above its cascode's source level,
 # so the sink and the mirror below keep their headroom.
@@ -83,13 +115,18 @@ flow MB5 {id(MB4)}
 flow MB7 {id(MB6)}
 
 # node voltages, in order
+node chopb {v(vdd)}
+node g1 {v(inp)}
+node g2 {v(inn)}
 node ibias {vgs(MB1)}
 node vbp {v(vdd) - vgs(MB3)}
 node vbnc {vgs(MB5)}
 node vbpc {v(vdd) - vgs(MB7)}
-node tail {v(inp) + vgs(M1)}
+node tail {v(g1) + vgs(M1)}
 node fl {v(vbnc) - vgs(MC1)}
 node fr {v(vbnc) - vgs(MC2)}
+node d1 {v(fl) + id(M1) * ron(MSF1)}
+node d2 {v(fr) + id(M2) * ron(MSF2)}
 node pl {v(vbpc) + vgs(MPC1)}
 node pr {v(vbpc) + vgs(MPC2)}
 node xl {v(vdd) - vgs(MP1)}
@@ -109,7 +146,10 @@ figure cout {5e-12 + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2)}
 figure ugf_mhz {gm(M1) / (2 * pi() * fig(cout)) / 1e6}
 
 # folding and mirror poles
-figure cfold {cdd(M2) + cgd(M2) + cdd(MS2) + cgd(MS2) + cgg(MC2) - cgd(MC2)}
+# The closed folding switch joins the pair's drain to the folding node, and
+# each switch adds its junction and overlap at both of its ends there.
+figure cswitch {2 * (cdd(MSF2) + cgd(MSF2)) + cdd(MSF3) + cgd(MSF3) + cdd(MSF4) + cgd(MSF4)}
+figure cfold {cdd(M2) + cgd(M2) + cdd(MS2) + cgd(MS2) + cgg(MC2) - cgd(MC2) + fig(cswitch)}
 figure fold_pole_mhz {(gm(MC2) + gmb(MC2)) / (2 * pi() * fig(cfold)) / 1e6}
 figure cmirror {cgg(MP1) + cgg(MP2) + cdd(MC1) + cgd(MC1) + cdd(MPC1) + cgd(MPC1)}
 figure mirror_pole_mhz {gm(MP1) / (2 * pi() * fig(cmirror)) / 1e6}
@@ -127,6 +167,7 @@ require fold_pole {fig(fold_pole_mhz)} >= {3 * fig(ugf_mhz)}
 row nfet MB5
 row nfet MB2 MB6 MS1 MS2 MB1
 row nfet MC1 MC2
+row nfet MSI1 MSI2 MSI3 MSI4 MSF1 MSF2 MSF3 MSF4 MIN
 row pfet MB3 MB4 MTAIL M1 M2
 row pfet MP1 MP2 MPC1 MPC2
-row pfet MB7
+row pfet MB7 MIP

@@ -7,7 +7,10 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 0.5u
-Xdut vdd vss ibias inp inn out dsm_ota
+Xdut vdd vss ibias inp inn out chop dsm_ota
+
+* chopper in phase 0, as the prediction takes it
+Vchop chop vss 0
 Vinp inp vss {vcm}
 
 * output held at vmid by a slow loop and grounded for AC by a large capacitor

@@ -1,0 +1,477 @@
+# Guard-ring and matched-pair check
+
+import argparse
+import os
+import re
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+
+DRAWN = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "hvi": (75, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "cap2m": (97, 44),
+}
+
+# Magic writes port text on the label datatype (5) and the port box on the
+# pin datatype (16), so text on either is read as a label on its metal.
+LABELS = {
+    "li1": [(67, 5), (67, 16)],
+    "met1": [(68, 5), (68, 16)],
+    "met2": [(69, 5), (69, 16)],
+    "met3": [(70, 5), (70, 16)],
+    "met4": [(71, 5), (71, 16)],
+    "met5": [(72, 5), (72, 16)],
+}
+
+NAME_PROPERTY = 61
+GDS_HEADER = b"\x00\x06\x00\x02"
+CENTROID_LIMIT_UM = Fraction(5, 1000)
+SUPPLY = {"p-tap": "vss", "n-tap": "vdd"}
+TAP_OF = {"nmos": "p-tap", "pmos": "n-tap"}
+
+
+class Report:
+    def __init__(self, name):
+        self.name = name
+        self.checks = 0
+        self.failed = 0
+
+    def passed(self, text):
+        self.checks += 1
+        print("pass  " + text, flush=True)
+
+    def fail(self, text):
+        self.checks += 1
+        self.failed += 1
+        print("FAIL  " + text, flush=True)
+
+    def note(self, text):
+        print("note  " + text, flush=True)
+
+    def finish(self):
+        print(f"guard_rings: {self.name}: {self.checks} checks, {self.failed} failed", flush=True)
+        return 1 if self.failed else 0
+
+
+class Device:
+    def __init__(self, name, gates):
+        self.name = name
+        self.gates = gates
+        self.kind = None
+
+    def box(self):
+        return self.gates.bbox()
+
+
+class Ring:
+    def __init__(self, kind, polygon):
+        self.kind = kind
+        self.polygon = polygon
+        self.region = db.Region(polygon)
+        hull = db.Polygon(list(polygon.each_point_hull()))
+        self.holes = db.Region(hull) - self.region
+        self.well = db.Region()
+        self.number = 0
+
+    def closed(self):
+        return self.polygon.holes() > 0
+
+
+class Usage(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Usage(message)
+
+
+def um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def box_text(box, dbu):
+    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)}) to ({um(box.right, dbu)}, {um(box.top, dbu)}) um"
+
+
+def load(path, cell_name, report):
+    if not os.path.isfile(path):
+        report.fail(f"file {path} does not exist")
+        return None, None
+
+    # Refuse anything but GDS before KLayout guesses another format
+    with open(path, "rb") as stream:
+        head = stream.read(4)
+    if head != GDS_HEADER:
+        report.fail(f"{path} is not a GDS file (no GDS header record)")
+        return None, None
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        first = str(error).splitlines()[0] if str(error) else type(error).__name__
+        report.fail(f"{path} cannot be read as GDS: {first}")
+        return None, None
+
+    # Pick the cell
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            report.fail(f"{path} has no cell {cell_name}")
+            return None, None
+    else:
+        tops = layout.top_cells()
+        if len(tops) == 0:
+            report.fail(f"{path} has no top cell")
+            return None, None
+        if len(tops) > 1:
+            names = ", ".join(sorted(top.name for top in tops))
+            report.fail(f"{path} has {len(tops)} top cells ({names}), choose one with --cell")
+            return None, None
+        cell = tops[0]
+    report.passed(f"{path} read, cell {cell.name}")
+    return layout, cell
+
+
+def flat(layout, cell, name):
+    index = layout.layer(db.LayerInfo(*DRAWN[name]))
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def find_devices(layout, cell, hvi):
+    poly = layout.layer(db.LayerInfo(*DRAWN["poly"]))
+    diff = layout.layer(db.LayerInfo(*DRAWN["diff"]))
+    own = {}
+    devices = []
+
+    def own_gates(child):
+        index = child.cell_index()
+        if index not in own:
+            own[index] = db.Region(child.shapes(poly)) & db.Region(child.shapes(diff))
+        return own[index]
+
+    def walk(parent, trans, prefix):
+        for instance in parent.each_inst():
+            name = instance.property(NAME_PROPERTY)
+            path = prefix + (str(name) if name is not None else instance.cell.name)
+            for member in instance.cell_inst.each_cplx_trans():
+                total = trans * member
+                gates = own_gates(instance.cell)
+                if not gates.is_empty():
+                    thick = gates.transformed(total) & hvi
+                    if not thick.is_empty():
+                        devices.append(Device(path, thick.merged()))
+                walk(instance.cell, total, path + "/")
+
+    walk(cell, db.ICplxTrans(), "")
+    return devices
+
+
+def classify(devices, nwell, report, dbu):
+    kept = []
+    for device in devices:
+        outside = device.gates - nwell
+        if outside.is_empty():
+            device.kind = "pmos"
+        elif (device.gates & nwell).is_empty():
+            device.kind = "nmos"
+        else:
+            report.fail(f"device {device.name} straddles the n-well edge at {box_text(device.box(), dbu)}")
+            continue
+        kept.append(device)
+    return kept
+
+
+def find_rings(layers):
+    rings = []
+    candidates = []
+    for kind in ("p-tap", "n-tap"):
+        for polygon in layers[kind].each():
+            ring = Ring(kind, polygon)
+            if kind == "n-tap":
+                ring.well = layers["nwell"].interacting(ring.region)
+            candidates.append(ring)
+    candidates.sort(key=lambda ring: (ring.kind != "p-tap", ring.polygon.bbox().bottom, ring.polygon.bbox().left))
+    for ring in candidates:
+        if ring.closed():
+            rings.append(ring)
+            ring.number = sum(1 for other in rings if other.kind == ring.kind)
+    return rings, candidates
+
+
+def check_closure(candidates, devices, report, dbu):
+    for ring in candidates:
+        bounds = db.Region(ring.polygon.bbox())
+        stray = []
+        for device in devices:
+            if TAP_OF[device.kind] != ring.kind:
+                continue
+            if (device.gates & bounds).is_empty():
+                continue
+            if not (device.gates - ring.holes).is_empty():
+                stray.append(device.name)
+        where = box_text(ring.polygon.bbox(), dbu)
+        if not ring.closed() and not stray:
+            continue
+        if stray:
+            shape = f"{ring.kind} ring {ring.number}" if ring.closed() else f"{ring.kind} at {where}"
+            report.fail(f"{shape} is open: its loop does not enclose {', '.join(stray)}")
+        else:
+            report.passed(f"{ring.kind} ring {ring.number} at {where} is closed")
+
+
+def check_membership(devices, rings, report):
+    for device in devices:
+        kind = TAP_OF[device.kind]
+        enclosing = [ring for ring in rings if ring.kind == kind and (device.gates - ring.holes).is_empty()]
+        if not enclosing:
+            report.fail(f"device {device.name} ({device.kind}) lies outside every {kind} ring")
+            continue
+        if device.kind == "pmos":
+            tied = [ring for ring in enclosing if (device.gates - ring.well).is_empty()]
+            if not tied:
+                numbers = ", ".join(str(ring.number) for ring in enclosing)
+                report.fail(f"device {device.name} (pmos) is inside n-tap ring {numbers} but not in its n-well")
+                continue
+            enclosing = tied
+        report.passed(f"device {device.name} ({device.kind}) inside {kind} ring {enclosing[0].number}")
+
+
+def read_labels(layout, cell):
+    labels = []
+    for metal, pairs in LABELS.items():
+        for pair in pairs:
+            index = layout.find_layer(*pair)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                point = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
+                labels.append((metal, shape.text.string, point))
+    return labels
+
+
+def build_nets(layout, cell, layers):
+    conductors = {name: layers[name] for name in ("p-tap", "n-tap", "capm", "cap2m")}
+    for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
+        conductors[name] = flat(layout, cell, name)
+
+    # Split vias landing on MIM top plates from those landing on metal
+    licon = flat(layout, cell, "licon")
+    via3 = flat(layout, cell, "via3")
+    via4 = flat(layout, cell, "via4")
+    links = [
+        (licon, "p-tap", "li1"),
+        (licon, "n-tap", "li1"),
+        (flat(layout, cell, "mcon"), "li1", "met1"),
+        (flat(layout, cell, "via"), "met1", "met2"),
+        (flat(layout, cell, "via2"), "met2", "met3"),
+        (via3 - layers["capm"], "met3", "met4"),
+        (via3 & layers["capm"], "capm", "met4"),
+        (via4 - layers["cap2m"], "met4", "met5"),
+        (via4 & layers["cap2m"], "cap2m", "met5"),
+    ]
+    return conductors, links
+
+
+def reach(ring, conductors, links):
+    reached = {name: db.Region() for name in conductors}
+    reached[ring.kind] = ring.region.dup()
+    changed = True
+    while changed:
+        changed = False
+        for via, lower, upper in links:
+            for source, target in ((lower, upper), (upper, lower)):
+                if reached[source].is_empty():
+                    continue
+                hits = via.overlapping(reached[source])
+                if hits.is_empty():
+                    continue
+                grown = conductors[target].overlapping(hits + reached[target])
+                if grown.count() > reached[target].count():
+                    reached[target] = grown
+                    changed = True
+    return reached
+
+
+def check_ties(rings, conductors, links, labels, report):
+    for ring in rings:
+        supply = SUPPLY[ring.kind]
+        reached = reach(ring, conductors, links)
+        names = set()
+        for metal, string, point in labels:
+            if any(polygon.inside(point) for polygon in reached[metal].each()):
+                names.add(string)
+        if supply in names:
+            report.passed(f"{ring.kind} ring {ring.number} tied to {supply}")
+        elif names:
+            report.fail(f"{ring.kind} ring {ring.number} reaches {', '.join(sorted(names))} but not {supply}")
+        else:
+            report.fail(f"{ring.kind} ring {ring.number} is tied to no label, {supply} expected")
+
+
+def moments(region):
+    twice_area = 0
+    sum_x = 0
+    sum_y = 0
+    for polygon in region.merged().each():
+        contours = [list(polygon.each_point_hull())]
+        contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+        for number, points in enumerate(contours):
+            area = 0
+            moment_x = 0
+            moment_y = 0
+            for here, after in zip(points, points[1:] + points[:1]):
+                cross = here.x * after.y - after.x * here.y
+                area += cross
+                moment_x += (here.x + after.x) * cross
+                moment_y += (here.y + after.y) * cross
+            sign = 1 if area >= 0 else -1
+            if number > 0:
+                sign = -sign
+            twice_area += sign * area
+            sum_x += sign * moment_x
+            sum_y += sign * moment_y
+    return twice_area, sum_x, sum_y
+
+
+def check_pair(devices, first, second, report, dbu):
+    groups = {}
+    for name in (first, second):
+        pattern = re.compile(re.escape(name) + r"_f[0-9]+")
+        groups[name] = [device for device in devices if pattern.fullmatch(device.name)]
+    missing = [name for name in (first, second) if not groups[name]]
+    if missing:
+        for name in missing:
+            report.fail(f"pair {first} {second}: no fingers named {name}_f1, {name}_f2, ...")
+        return
+
+    # Compare gate-area centroids
+    scale = Fraction(str(dbu))
+    centroids = {}
+    for name in (first, second):
+        region = db.Region()
+        for device in groups[name]:
+            region += device.gates
+        twice_area, sum_x, sum_y = moments(region)
+        centroids[name] = (Fraction(sum_x, 3 * twice_area), Fraction(sum_y, 3 * twice_area))
+    delta_x = (centroids[first][0] - centroids[second][0]) * scale
+    delta_y = (centroids[first][1] - centroids[second][1]) * scale
+    squared = delta_x * delta_x + delta_y * delta_y
+    distance = float(squared) ** 0.5 * 1000
+    counts = f"{len(groups[first])} and {len(groups[second])} fingers"
+    text = f"pair {first} {second} ({counts}): gate centroids {distance:.2f} nm apart, limit {float(CENTROID_LIMIT_UM) * 1000:g} nm"
+    if squared <= CENTROID_LIMIT_UM * CENTROID_LIMIT_UM:
+        report.passed(text)
+    else:
+        report.fail(text)
+
+    # Find the dummies at both row ends
+    row = db.Box()
+    for name in (first, second):
+        for device in groups[name]:
+            row += device.box()
+    for side in ("L", "R"):
+        dummy_name = f"{first}_dummy{side}"
+        found = [device for device in devices if device.name == dummy_name]
+        if not found:
+            report.fail(f"pair {first} {second}: dummy {dummy_name} is missing")
+            continue
+        box = found[0].box()
+        in_row = box.bottom < row.top and box.top > row.bottom
+        at_end = box.right <= row.left if side == "L" else box.left >= row.right
+        end = "left" if side == "L" else "right"
+        if len(found) == 1 and in_row and at_end:
+            report.passed(f"pair {first} {second}: dummy {dummy_name} at the {end} end of the row")
+        elif len(found) > 1:
+            report.fail(f"pair {first} {second}: dummy {dummy_name} is drawn {len(found)} times")
+        else:
+            report.fail(f"pair {first} {second}: dummy {dummy_name} at {box_text(box, dbu)} is not at the {end} end of the row {box_text(row, dbu)}")
+
+
+def run(arguments):
+    report = Report(arguments.gds)
+    layout, cell = load(arguments.gds, arguments.cell, report)
+    if layout is None:
+        return report.finish()
+    dbu = layout.dbu
+
+    # Derive tap kinds and gates
+    layers = {name: flat(layout, cell, name) for name in ("nwell", "tap", "hvi", "nsdm", "psdm", "capm", "cap2m")}
+    layers["p-tap"] = ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged()
+    layers["n-tap"] = (layers["tap"] & layers["nsdm"] & layers["nwell"]).merged()
+    gates = flat(layout, cell, "poly") & flat(layout, cell, "diff")
+
+    # Flag gates without the thick-oxide marker
+    for polygon in (gates - layers["hvi"]).merged().each():
+        report.fail(f"gate at {box_text(polygon.bbox(), dbu)} has no thick-oxide marker (hvi)")
+
+    # Collect devices, named or not
+    devices = find_devices(layout, cell, layers["hvi"])
+    covered = db.Region()
+    for device in devices:
+        covered += device.gates
+    for polygon in ((gates & layers["hvi"]) - covered).merged().each():
+        centre = polygon.bbox().center()
+        devices.append(Device(f"gate@({um(centre.x, dbu)},{um(centre.y, dbu)})", db.Region(polygon)))
+    devices = classify(devices, layers["nwell"], report, dbu)
+
+    rings, candidates = find_rings(layers)
+    if not rings:
+        report.fail(f"cell {cell.name} has no closed guard ring of p-tap or n-tap")
+    else:
+        kinds = [ring.kind for ring in rings]
+        report.passed(f"cell {cell.name} has {kinds.count('p-tap')} p-tap and {kinds.count('n-tap')} n-tap rings")
+
+    check_closure(candidates, devices, report, dbu)
+    check_membership(devices, rings, report)
+
+    conductors, links = build_nets(layout, cell, layers)
+    check_ties(rings, conductors, links, read_labels(layout, cell), report)
+
+    if arguments.pair is None:
+        report.note("no --pair given, so the centroid and dummy checks were not run")
+    else:
+        check_pair(devices, arguments.pair[0], arguments.pair[1], report, dbu)
+    return report.finish()
+
+
+def main():
+    parser = Parser(description="Check guard rings, their supply ties and a common-centroid pair in a GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    parser.add_argument("--pair", nargs=2, metavar=("A", "B"))
+    try:
+        arguments = parser.parse_args()
+    except Usage as error:
+        parser.print_usage(sys.stderr)
+        print(f"guard_rings: {error}", file=sys.stderr)
+        return 1
+    if arguments.pair is not None and arguments.pair[0] == arguments.pair[1]:
+        print("guard_rings: --pair needs two different device names", file=sys.stderr)
+        return 1
+    return run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,255 @@
+# Guard-ring check tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {start pass error} {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root layout rules guard_rings.py]
+set generator [file join $root tests cases guard_rings make_cases.py]
+set work [file join $root build tests guard_rings]
+
+# Pick the Python that has klayout
+if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+    set python $env(PYTHON_EXE)
+} else {
+    set python python3
+}
+set pythonStatus [catch {exec $python -c {import klayout.db} 2>@1} pythonMessage]
+puts "guard_rings.test: python is $python"
+
+# Build the cases afresh
+file delete -force $work
+file mkdir $work
+set casesStatus [catch {exec $python $generator $work 2>@1} casesMessage]
+puts $casesMessage
+
+# Run the check on one case, giving its exit code, findings and last line
+proc check {name args} {
+    set path [file join $::work $name]
+    if {[file extension $path] eq ""} {
+        append path .gds
+    }
+    set status [catch {exec $::python $::script $path {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] ne "CHILDSTATUS"} {
+            error "guard_rings.py did not run on $name: $output"
+        }
+        set code [lindex $errorCode 2]
+
+        # Drop the line that exec adds on a non-zero exit
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set lines [split [string trimright $output \n] \n]
+    set findings {}
+    foreach line $lines {
+        if {[string match "FAIL  *" $line]} {
+            lappend findings [string range $line 6 end]
+        }
+    }
+    set last [lindex $lines end]
+    puts "  [string trim "$name $args"]: exit $code, [regsub {^guard_rings: .*: } $last {}]"
+    return [list $code $findings $last $output]
+}
+
+# Give the exit code and findings only
+proc verdict {name args} {
+    lrange [check $name {*}$args] 0 1
+}
+
+# Give the exit code and the output lines that match a pattern
+proc lines_like {pattern name args} {
+    lassign [check $name {*}$args] code findings last output
+    list $code [lsearch -all -inline -regexp [split $output \n] $pattern]
+}
+
+set pmosNames {M4 M1_dummyL M1_f1 M2_f1 M2_f2 M1_f2 M1_dummyR}
+
+test python-klayout {the chosen Python imports klayout.db} -body {
+    list $pythonStatus $pythonMessage
+} -result {0 {}}
+
+test cases-built {the generator writes every case} -body {
+    set missing {}
+    foreach name {clean gap_ptap_1nm gap_ptap_200nm gap_ntap_1nm implant_gap_ptap bar_clean bar_gap
+            untied_ptap swapped_labels centroid_a_6nm centroid_b_6nm centroid_y_6nm centroid_a_5p5nm
+            centroid_a_5nm centroid_a_4nm dummy_missing_l dummy_missing_r dummy_swapped dummy_twice nmos_outside
+            pmos_outside pmos_own_well straddle thin_gate no_rings two_tops empty truncated garbled} {
+        if {![file exists [file join $work $name.gds]]} {
+            lappend missing $name
+        }
+    }
+    list $casesStatus $missing
+} -result {0 {}}
+
+# Clean layouts
+
+test clean-pair {the clean case passes every check with its pair} -body {
+    lassign [check clean --pair M1 M2] code findings last output
+    list $code $findings $last [regexp -line {^pass  pair M1 M2 \(2 and 2 fingers\): gate centroids 0\.00 nm apart} $output]
+} -result [list 0 {} "guard_rings: [file join $work clean.gds]: 17 checks, 0 failed" 1]
+
+test clean-no-pair {without --pair the pair checks are said to be skipped} -body {
+    lines_like {^note} clean
+} -result {0 {{note  no --pair given, so the centroid and dummy checks were not run}}}
+
+test clean-rings {the clean case has both rings tied to their supplies} -body {
+    lines_like {tied to} clean
+} -result {0 {{pass  p-tap ring 1 tied to vss} {pass  n-tap ring 1 tied to vdd}}}
+
+test bar-clean {a ring with a tap bar across encloses a device in each half} -body {
+    verdict bar_clean --pair M1 M2
+} -result {0 {}}
+
+# Ring gaps
+
+test gap-ptap-1nm {a 1 nm gap in the p-tap ring fails} -body {
+    verdict gap_ptap_1nm
+} -result {1 {{p-tap at (0.000, 0.000) to (6.000, 5.000) um is open: its loop does not enclose M3} {device M3 (nmos) lies outside every p-tap ring}}}
+
+test gap-ptap-200nm {a 0.2 um gap in the p-tap ring fails} -body {
+    verdict gap_ptap_200nm
+} -result {1 {{p-tap at (0.000, 0.000) to (6.000, 5.000) um is open: its loop does not enclose M3} {device M3 (nmos) lies outside every p-tap ring}}}
+
+test gap-ntap-1nm {a 1 nm gap in the n-tap ring fails for every PMOS inside} -body {
+    lassign [verdict gap_ntap_1nm] code findings
+    list $code [lindex $findings 0] [llength $findings]
+} -result [list 1 "n-tap at (0.000, 7.000) to (13.000, 12.000) um is open: its loop does not enclose [join $pmosNames {, }]" 8]
+
+test implant-gap {a p-tap ring whose implant has a gap is open} -body {
+    verdict implant_gap_ptap
+} -result {1 {{p-tap at (0.000, 0.000) to (6.000, 5.000) um is open: its loop does not enclose M3} {device M3 (nmos) lies outside every p-tap ring}}}
+
+test bar-gap {a gap in one half of a barred ring fails that half only} -body {
+    verdict bar_gap
+} -result {1 {{p-tap ring 1 is open: its loop does not enclose M5} {device M5 (nmos) lies outside every p-tap ring}}}
+
+# Supply ties
+
+test untied {a p-tap ring tied to nothing fails} -body {
+    verdict untied_ptap
+} -result {1 {{p-tap ring 1 is tied to no label, vss expected}}}
+
+test swapped-labels {rings tied to the other supply fail} -body {
+    verdict swapped_labels
+} -result {1 {{p-tap ring 1 reaches vdd but not vss} {n-tap ring 1 reaches vss but not vdd}}}
+
+# Centroids
+
+test centroid-a-6nm {centroids 6 nm apart, first device moved, fail} -body {
+    verdict centroid_a_6nm --pair M1 M2
+} -result {1 {{pair M1 M2 (2 and 2 fingers): gate centroids 6.00 nm apart, limit 5 nm}}}
+
+test centroid-b-6nm {centroids 6 nm apart, second device moved, fail} -body {
+    verdict centroid_b_6nm --pair M1 M2
+} -result {1 {{pair M1 M2 (2 and 2 fingers): gate centroids 6.00 nm apart, limit 5 nm}}}
+
+test centroid-y-6nm {centroids 6 nm apart across the row fail} -body {
+    verdict centroid_y_6nm --pair M1 M2
+} -result {1 {{pair M1 M2 (2 and 2 fingers): gate centroids 6.00 nm apart, limit 5 nm}}}
+
+test centroid-order {the pair given in the other order gives the same distance} -body {
+    lines_like {centroids} centroid_a_6nm --pair M2 M1
+} -result {1 {{FAIL  pair M2 M1 (2 and 2 fingers): gate centroids 6.00 nm apart, limit 5 nm}}}
+
+test centroid-5p5nm {centroids 5.5 nm apart, just past the limit, fail} -body {
+    verdict centroid_a_5p5nm --pair M1 M2
+} -result {1 {{pair M1 M2 (2 and 2 fingers): gate centroids 5.50 nm apart, limit 5 nm}}}
+
+test centroid-5nm {centroids exactly 5 nm apart pass} -body {
+    lines_like {centroids} centroid_a_5nm --pair M1 M2
+} -result {0 {{pass  pair M1 M2 (2 and 2 fingers): gate centroids 5.00 nm apart, limit 5 nm}}}
+
+test centroid-4nm {centroids 4 nm apart pass} -body {
+    lines_like {centroids} centroid_a_4nm --pair M1 M2
+} -result {0 {{pass  pair M1 M2 (2 and 2 fingers): gate centroids 4.00 nm apart, limit 5 nm}}}
+
+test pair-absent {a pair with no fingers of those names fails} -body {
+    verdict clean --pair M7 M8
+} -result {1 {{pair M7 M8: no fingers named M7_f1, M7_f2, ...} {pair M7 M8: no fingers named M8_f1, M8_f2, ...}}}
+
+# Dummies
+
+test dummy-missing-left {a missing left dummy fails} -body {
+    verdict dummy_missing_l --pair M1 M2
+} -result {1 {{pair M1 M2: dummy M1_dummyL is missing}}}
+
+test dummy-missing-right {a missing right dummy fails} -body {
+    verdict dummy_missing_r --pair M1 M2
+} -result {1 {{pair M1 M2: dummy M1_dummyR is missing}}}
+
+test dummy-swapped {dummies drawn at the wrong ends fail} -body {
+    lassign [verdict dummy_swapped --pair M1 M2] code findings
+    list $code [lmap finding $findings {regexp -inline {dummy M1_dummy[LR]|not at the \w+ end} $finding}]
+} -result {1 {{{dummy M1_dummyL}} {{dummy M1_dummyR}}}}
+
+test dummy-twice {a dummy drawn twice fails} -body {
+    verdict dummy_twice --pair M1 M2
+} -result {1 {{pair M1 M2: dummy M1_dummyL is drawn 2 times} {pair M1 M2: dummy M1_dummyR is missing}}}
+
+# Devices and wells
+
+test nmos-outside {an NMOS outside the p-tap ring fails} -body {
+    verdict nmos_outside
+} -result {1 {{device M5 (nmos) lies outside every p-tap ring}}}
+
+test pmos-outside {a PMOS outside the n-tap ring fails} -body {
+    verdict pmos_outside
+} -result {1 {{device M6 (pmos) lies outside every n-tap ring}}}
+
+test pmos-own-well {PMOS devices in a well apart from their ring's well fail} -body {
+    lassign [verdict pmos_own_well] code findings
+    list $code [llength $findings] [lindex $findings 0]
+} -result {1 7 {device M4 (pmos) is inside n-tap ring 1 but not in its n-well}}
+
+test straddle {a gate across the n-well edge fails} -body {
+    verdict straddle
+} -result {1 {{device M7 straddles the n-well edge at (13.450, 8.000) to (13.950, 10.000) um}}}
+
+test thin-gate {a gate without the thick-oxide marker fails} -body {
+    verdict thin_gate
+} -result {1 {{gate at (2.750, 1.500) to (3.250, 3.500) um has no thick-oxide marker (hvi)}}}
+
+test no-rings {a layout with no ring fails} -body {
+    lassign [verdict no_rings] code findings
+    list $code [lindex $findings 0]
+} -result {1 {cell ring_case has no closed guard ring of p-tap or n-tap}}
+
+# Unreadable inputs
+
+test missing-file {a missing file fails} -body {
+    verdict absent
+} -result [list 1 [list "file [file join $work absent.gds] does not exist"]]
+
+test garbled-file {a file that is not GDS fails} -body {
+    verdict garbled
+} -result [list 1 [list "[file join $work garbled.gds] is not a GDS file (no GDS header record)"]]
+
+test truncated-file {a cut-off GDS fails} -body {
+    lassign [check truncated] code findings last
+    list $code [llength $findings] [string match "*truncated.gds cannot be read as GDS: *" [lindex $findings 0]] $last
+} -result [list 1 1 1 "guard_rings: [file join $work truncated.gds]: 1 checks, 1 failed"]
+
+test empty-library {a GDS without cells fails} -body {
+    verdict empty
+} -result [list 1 [list "[file join $work empty.gds] has no top cell"]]
+
+test two-tops {two top cells without --cell fail} -body {
+    verdict two_tops
+} -result [list 1 [list "[file join $work two_tops.gds] has 2 top cells (ring_case, spare), choose one with --cell"]]
+
+test two-tops-chosen {two top cells with --cell pass} -body {
+    verdict two_tops --cell ring_case
+} -result {0 {}}
+
+test unknown-cell {a --cell that is not in the file fails} -body {
+    verdict clean --cell nocell
+} -result [list 1 [list "[file join $work clean.gds] has no cell nocell"]]
+
+test no-arguments {a call without a GDS fails} -body {
+    list [catch {exec $python $script 2>@1}] [lindex $::errorCode 0] [lindex $::errorCode 2]
+} -result {1 CHILDSTATUS 1}
+
+cleanupTests
