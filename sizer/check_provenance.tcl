@@ -304,10 +304,14 @@ proc ::dsz::provenance::derive {record tables} {
     return [dict create weight $weight idw $idw exact $exact]
 }
 
-# Finger count from an exact width, as the sizer rounds it
-proc ::dsz::provenance::fingers {via exact wf} {
+# Finger count from an exact width, as the sizer rounds it: up for a
+# switch, to an even count for a common-centroid group, else to the nearest
+proc ::dsz::provenance::fingers {via exact wf {even 0}} {
     if {$via eq "ron"} {
         return [expr {max(1, int(ceil($exact / $wf - 1e-9)))}]
+    }
+    if {$even} {
+        return [expr {max(2, 2 * round($exact / $wf / 2.0))}]
     }
     return [expr {max(1, round($exact / $wf))}]
 }
@@ -379,7 +383,9 @@ proc ::dsz::provenance::compare {records instances tables} {
                 lappend problems "unit $unit could not be re-derived"
             } else {
                 set unitRecord [dict get $records $unit]
-                set unitFingers [fingers [dict get $unitRecord via] [dict get $derived $unit exact] [dict get $unitRecord wf]]
+                set even [expr {[dict exists $unitRecord even] && [dict get $unitRecord even]}]
+                set unitFingers [fingers [dict get $unitRecord via] [dict get $derived $unit exact] \
+                    [dict get $unitRecord wf] $even]
                 set count [expr {$unit eq $device ? $unitFingers : round([dict get $record ratio] * $unitFingers)}]
                 dict set row derived_nf $count
                 if {$count != [dict get $record nf]} {

@@ -190,10 +190,14 @@ proc ::dsz::engine::size {block design} {
         set amps [current $block $unit]
         set exact [expr {$amps / [dict get $found id_w]}]
         set unitFingers [expr {max(1, round($exact / [dict get $pick wf]))}]
+        set even [expr {[llength $members] > 1 && [dict exists $block groups $target even]}]
+        if {$even} {
+            set unitFingers [expr {max(2, 2 * round($exact / [dict get $pick wf] / 2.0))}]
+        }
         foreach member $members {
             set ratio [expr {[current $block $member] / $amps}]
             set fingers [expr {round($ratio * $unitFingers)}]
-            dict set sizes $member [dict create L [dict get $pick L] \
+            dict set sizes $member [dict create L [dict get $pick L] even $even \
                 wf [dict get $pick wf] nf $fingers via gmid target [dict get $pick gmid] \
                 unit $unit unit_fingers $unitFingers ratio $ratio \
                 exact [expr {$exact * $ratio}] lo [dict get $found lo] \
@@ -245,7 +249,7 @@ proc ::dsz::engine::size {block design} {
                 exact $exact lo [dict get $found lo] hi [dict get $found hi] \
                 weight [dict get $found weight] idw [dict get $found id_w] \
                 vds [dict get $device vds] vsb [dict get $device vsb] \
-                table [table_path tt [dict get $device type]]]
+                table [table_path tt [dict get $device type] $stack]]
         }
     }
     return $sizes

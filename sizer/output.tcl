@@ -38,7 +38,10 @@ proc ::dsz::output::predicted {path block spec sizes predictions verdicts} {
             id [::dsz::engine::current $block $name] via [dict get $size via] \
             [dict get $size via] [dict get $size target] \
             unit [dict get $size unit] ratio [dict get $size ratio] \
-            exact [dict get $size exact] corner tt vds [dict get $size vds] \
+            even [expr {[dict exists $size even] ? [dict get $size even] : 0}] \
+            exact [dict get $size exact] \
+            corner [expr {[dict exists $size sizing_corner] ? [dict get $size sizing_corner] : "tt"}] \
+            vds [dict get $size vds] \
             vsb [dict get $size vsb] lo [dict get $size lo] hi [dict get $size hi] \
             weight [dict get $size weight] idw [dict get $size idw] \
             table [dict get $size table]]]
@@ -220,7 +223,13 @@ proc ::dsz::output::layout_rows {block sizes} {
                 lappend names ${name}_$unit
             }
         }
-        lappend rows [dict create type [dict get $row type] devices $names]
+        set drawn [dict create type [dict get $row type] devices $names]
+        foreach pair [dict get $block centroids] {
+            if {[lindex $pair 0] in $names && [lindex $pair 1] in $names} {
+                dict set drawn centroid $pair
+            }
+        }
+        lappend rows $drawn
     }
     return $rows
 }

@@ -56,9 +56,9 @@ proc ::dsz::topo::load {path} {
     variable block
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
-        flows {} requires {} rows {} supply "" ground "" file $path places {}]
+        flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {}]
     evaluate $path {block ports pin supply ground reference device group \
-        choose bias switch flow node figure require row}
+        choose bias switch flow node figure require row centroid}
     check
     return $block
 }
@@ -364,6 +364,27 @@ proc ::dsz::topo::cmd_require {name left relation right} {
     }
     dict set block requires $name [dict create left $left right $right]
     dict set block places require:$name $where
+}
+
+# centroid A B: the two devices of a matched group are drawn interleaved
+# ABBA in their row with a dummy at each end, so their finger count is even
+proc ::dsz::topo::cmd_centroid {first second} {
+    variable block
+    foreach name [list $first $second] {
+        if {![dict exists $block devices $name]} {
+            error "centroid: unknown device '$name'"
+        }
+    }
+    set group ""
+    if {[dict exists $block devices $first group]} {
+        set group [dict get $block devices $first group]
+    }
+    if {$group eq "" || ![dict exists $block devices $second group]
+        || [dict get $block devices $second group] ne $group} {
+        error "centroid: $first and $second are not in one group"
+    }
+    dict set block groups $group even 1
+    dict lappend block centroids [list $first $second]
 }
 
 proc ::dsz::topo::cmd_row {type args} {

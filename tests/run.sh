@@ -26,6 +26,24 @@ else
     failed=$((failed + 1))
 fi
 
+# every width re-derived from its table rows
+echo "== check-provenance"
+if make --no-print-directory check-provenance; then
+    passed=$((passed + 1))
+else
+    echo "check-provenance failed"
+    failed=$((failed + 1))
+fi
+
+# guard rings and the common-centroid pair of every layout
+echo "== check-layout"
+if make --no-print-directory check-layout; then
+    passed=$((passed + 1))
+else
+    echo "check-layout failed"
+    failed=$((failed + 1))
+fi
+
 # the project's sign-off, whole
 echo "== signoff run signoff/channel.toml"
 signoff run signoff/channel.toml | tee build/signoff.out

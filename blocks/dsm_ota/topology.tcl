@@ -162,6 +162,9 @@ figure idd_ua {(id(MTAIL) + id(MP1) + id(MP2) + id(MB3) + id(MB4) + id(MB7) + fi
 
 require fold_pole {fig(fold_pole_mhz)} >= {3 * fig(ugf_mhz)}
 
+# the input pair drawn ABBA with a dummy at each end
+centroid M1 M2
+
 # layout rows, bottom to top, with each matched pair side by side and the
 # long bias stacks in rows of their own
 row nfet MB5
