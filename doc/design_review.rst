@@ -39,7 +39,7 @@ First review
      - Comparing gm of every device fails on a closed chopper switch, and a cascode gain without gmb reads 0.75 of the simulated one.
      - check-predict compares gm only for devices marked saturated, and switches on on-resistance. Cascode output resistance uses gm + gmb, and the tables record gmb/ID. The tables also record the substrate conductance gsub of the kit's hsa behaviour, which shunts the output directly and took 30 dB off the gain at ss_cold until the prediction carried it.
      - make check-predict on dsm_ota at all five corners, tests/check_predict.test
-     - saturated devices, gmb and gsub done; switches open, with the choppers
+     - done: the OTA's ten chopper and inverter switches are compared on on-resistance (1/gds near VDS = 0) at every corner
    * - R5
      - high
      - A gm/ID of 16 at 125 °C needs about 2 mm of PMOS a side, which loads the folding nodes so that the reset loop had about 13° of margin.
@@ -68,14 +68,14 @@ First review
      - high
      - cascode_min_l planted before sizing is hidden by the sizer.
      - The fault is planted in the netlist and layout writer after sizing.
-     - the sizer's prediction of the faulted gain at five corners
-     - open, with the faults
+     - the sizer's prediction of the faulted gain (65.6 to 68.0 dB over the five corners, every one below 70 dB); the cascode_min_l fault in signoff fails spec:ota_gain
+     - done
    * - R10
      - medium
      - Interpolating gm/ID in reverse moves widths by up to 1.5 times but gm by little, so the 20% check passes.
-     - check-provenance re-derives every width from the recorded rows and weight with its own interpolation. predicted.txt records both rows and the weight of every width now.
-     - make check-provenance on the patched copy
-     - provenance recorded; the check open
+     - check-provenance re-derives every width from the recorded rows and weight with its own interpolation, within 0.5%.
+     - the reversed_interpolation fault in signoff (its command make check-provenance fails, while make check-predict still passes on the patched copy); tests/provenance.test, with interpolation between unequal neighbours in both orders and ID/W doubled giving widths halved
+     - done
    * - R11
      - medium
      - Sampling cmp on the next rising edge left 1 to 2 counts of residue, and round stimuli crossed on a clock edge.
