@@ -1,5 +1,5 @@
 * dsm_ota placeholder sizes for layout and bench work
-.subckt dsm_ota vdd vss ibias inp inn out
+.subckt dsm_ota vdd vss ibias inp inn out chop
 XMTAIL tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 m=22
 XM1 fl inp tail vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 m=7
 XM2 fr inn tail vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 m=7

@@ -9,7 +9,8 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 0.5u
-Xdut vdd vss ibias inp inn out dsm_ota
+Xdut vdd vss ibias inp inn out chop dsm_ota
+Vchop chop vss 0
 Cload out vss 5p
 Vinp inp vss {vcm}
 Vshift out inn {vmid-vcm}
