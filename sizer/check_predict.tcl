@@ -28,21 +28,10 @@ namespace eval ::dsz::check {
 }
 
 source [file join $::dsz::check::here toml.tcl]
+source [file join $::dsz::check::here check_common.tcl]
 
-proc ::dsz::check::say {text} {
-    puts $text
-    flush stdout
-}
-
-proc ::dsz::check::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+interp alias {} ::dsz::check::say {} ::dsz::common::say
+interp alias {} ::dsz::check::slurp {} ::dsz::common::slurp
 
 # Split one record into its kind and its key value pairs
 proc ::dsz::check::parse_record {text} {
@@ -120,69 +109,24 @@ proc ::dsz::check::read_predicted {path} {
 
 # Read the MOS instances of one subcircuit, with their m
 proc ::dsz::check::read_netlist {path block} {
-    set text [string map {"\n+" " "} [slurp $path]]
     set devices {}
-    set inside 0
-    set found 0
-    foreach line [split $text \n] {
-        set line [regsub -all {\s*=\s*} [string trim $line] =]
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-
-        # subcircuit bounds
-        if {$first eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $block]
-            set found [expr {$found || $inside}]
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-
-        # element lines of the block
-        set letter [string index $first 0]
-        if {$letter in {c r}} {
-            continue
-        }
-        if {$letter ne "x"} {
-            error "$path: cannot parse '$line' in $block"
-        }
-        set parameters [dict create]
-        set nodes {}
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set parameters [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        if {![regexp {^sky130_fd_pr__([np])fet_} $model -> polarity]} {
-            continue
-        }
+    foreach instance [::dsz::common::read_instances $path $block] {
+        set name [dict get $instance instance]
+        set nodes [dict get $instance nodes]
+        set parameters [dict get $instance parameters]
+        regexp {^sky130_fd_pr__([np])fet_} [dict get $instance model] -> polarity
         if {[llength $nodes] != 4} {
-            error "$path: '[lindex $words 0]' has [llength $nodes] nodes, not 4"
+            error "$path: '$name' has [llength $nodes] nodes, not 4"
         }
         set multiplier 1
         if {[dict exists $parameters m]} {
             set multiplier [dict get $parameters m]
         }
         if {![string is integer -strict $multiplier] || $multiplier < 1} {
-            error "$path: '[lindex $words 0]' has m=$multiplier"
+            error "$path: '$name' has m=$multiplier"
         }
-        lappend devices [dict create instance [lindex $words 0] model $model \
+        lappend devices [dict create instance $name model [dict get $instance model] \
             type ${polarity}fet m $multiplier]
-    }
-    if {!$found} {
-        error "$path: no subcircuit $block"
     }
     if {[llength $devices] == 0} {
         error "$path: no MOS devices in $block"

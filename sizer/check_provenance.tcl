@@ -18,21 +18,10 @@ namespace eval ::dsz::provenance {
 # Only the table reader is shared with the sizer. Every interpolation is
 # done here, so that a fault in the sizer's lookup cannot hide itself.
 source [file join $::dsz::provenance::here table.tcl]
+source [file join $::dsz::provenance::here check_common.tcl]
 
-proc ::dsz::provenance::say {text} {
-    puts $text
-    flush stdout
-}
-
-proc ::dsz::provenance::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+interp alias {} ::dsz::provenance::say {} ::dsz::common::say
+interp alias {} ::dsz::provenance::slurp {} ::dsz::common::slurp
 
 # Value at a weight along the straight line from the low row to the high row
 proc ::dsz::provenance::between {low high weight} {
@@ -134,67 +123,23 @@ proc ::dsz::provenance::read_predicted {path} {
 
 # MOS instances of one subcircuit with their L, W, nf and m
 proc ::dsz::provenance::read_netlist {path block} {
-    set text [string map {"\n+" " "} [slurp $path]]
     set instances [dict create]
-    set inside 0
-    set found 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [regsub -all {\s*=\s*} [string trim $line] =]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-
-        # subcircuit bounds
-        if {$first eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $block]
-            set found [expr {$found || $inside}]
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index $first 0] in {c r}} {
-            continue
-        }
-        if {[string index $first 0] ne "x"} {
-            error "$path: cannot parse '$line' in $block"
-        }
-
-        # kit transistors only
-        set parameters [dict create]
-        set nodes {}
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set parameters [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        if {![regexp {^sky130_fd_pr__[np]fet_} [lindex $nodes end]]} {
-            continue
-        }
+    foreach instance [::dsz::common::read_instances $path $block] {
+        set name [dict get $instance instance]
+        set parameters [dict get $instance parameters]
         set values [dict create nf 1 m 1]
         foreach key {l w nf m} {
             if {[dict exists $parameters $key]} {
                 dict set values $key [dict get $parameters $key]
             }
             if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-                error "$path: [lindex $words 0] has no number for [string toupper $key]"
+                error "$path: $name has no number for [string toupper $key]"
             }
         }
-        set name [lindex $words 0]
         if {[dict exists $instances $name]} {
             error "$path: instance $name appears twice"
         }
         dict set instances $name $values
-    }
-    if {!$found} {
-        error "$path: no subcircuit $block"
     }
     if {[dict size $instances] == 0} {
         error "$path: no MOS instances in $block"

@@ -17,32 +17,21 @@ else
     failed=$((failed + 1))
 fi
 
-# prediction check of every block
-echo "== check-predict"
-if make --no-print-directory check-predict; then
-    passed=$((passed + 1))
-else
-    echo "check-predict failed"
-    failed=$((failed + 1))
-fi
+# Run one make target as one counted check
+check() {
+    echo "== $1"
+    if make --no-print-directory "$1"; then
+        passed=$((passed + 1))
+    else
+        echo "$1 failed"
+        failed=$((failed + 1))
+    fi
+}
 
-# every width re-derived from its table rows
-echo "== check-provenance"
-if make --no-print-directory check-provenance; then
-    passed=$((passed + 1))
-else
-    echo "check-provenance failed"
-    failed=$((failed + 1))
-fi
-
-# guard rings and the common-centroid pair of every layout
-echo "== check-layout"
-if make --no-print-directory check-layout; then
-    passed=$((passed + 1))
-else
-    echo "check-layout failed"
-    failed=$((failed + 1))
-fi
+# prediction, provenance and layout checks of every block
+check check-predict
+check check-provenance
+check check-layout
 
 # the project's sign-off, whole
 echo "== signoff run signoff/channel.toml"
