@@ -6,7 +6,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZER_SOURCES := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables size netlist layout views check-predict check-provenance check-layout test unit-tests signoff update-views clean
+.PHONY: all tables size netlist layout views check-predict check-provenance check-mismatch check-layout test unit-tests signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: tables size netlist layout views
@@ -45,6 +45,9 @@ update-views: views
 
 check-predict: size netlist
 	for block in $(BLOCKS); do $(TCLSH) sizer/check_predict.tcl $$block || exit 1; done
+
+check-mismatch: size netlist
+	for block in $(BLOCKS); do $(TCLSH) sizer/check_mismatch.tcl $$block || exit 1; done
 
 check-provenance: size netlist
 	for block in $(BLOCKS); do $(TCLSH) sizer/check_provenance.tcl $$block || exit 1; done

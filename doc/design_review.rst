@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
+The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, and the sizer's mismatch change had a review of its own. This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
 
 First review
 ------------
@@ -89,6 +89,98 @@ First review
      - the CI time recorded in each closing note
      - recorded for the first slice
 
+Findings on the built OTA
+-------------------------
+
+These came from runs of the landed dsm_ota, not from reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - R13
+     - high
+     - ota_ac on the extracted OTA over 40 fixed-seed mismatch samples: at ff_hot samples 18 and 22 had no gain (−39 and −13 dB), and at ss_cold (seed 7001) three samples had 53 to 55° of phase margin. In sample 18 the tail carried 7.75 µA, exactly the sum of the two sinks (3.97 and 3.78 µA), so both cascodes carried nothing, fl rose to 2.1 V with MC1 and the PMOS mirror off. The tail's bias units MB2 and MB3 had been asked for 0.13 µm and 0.19 µm and drawn as one 1 µm and one 4 µm finger, so the whole tail mirror ran at gm/ID 15 to 18 where 8 was chosen. The predicted cascode current sigma of that design is 0.37 µA on 0.66 µA at ff_hot, so about 3% of samples have no cascode current at all. It is not a latch: on the schematic with the kit's mismatch, every one of 80 samples (ff_hot and ss_cold, seeds 1 to 40) that had a live operating point reached it from all six start-ups of benches/ota_startup.sp (ramps of 1, 10 and 100 µs in both chop phases), and the 7 dead samples had no live operating point.
+     - The sizer predicts a current sigma for every device from the measured threshold coefficient (tables/mismatch.sp), a topology can bound a derived current (dsm_ota requires each cascode to keep half its current at four sigma at every corner), a unit whose whole fingers differ from its exact width by more than 25% is a shortfall, bias diodes are fitted to their gate voltage inside the sizing, and the netlist writes mult beside m so that a mismatch run of the schematic draws by the whole device. The new sizing puts the tail and sink mirrors at L = 8 µm with units of 16 µm².
+     - make check-mismatch (predicted sigma against 40 fixed-seed copies at tt and ff_cold, within 1 ± 0.35); tests/r13_case.test (the earlier sizes miss the floor, and their samples 11 and 18 at ff_hot are dead); tests/spread.test (sigma by hand from the records); tests/check_mismatch.test; the rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch over 40 samples at ss_cold, ff_cold and ff_hot; the sigma_per_finger fault; benches/ota_startup_sweep.sh
+     - done
+   * - R14
+     - medium
+     - The OTA spec with a higher unity-gain limit and a larger load gives five predicted misses and exit status 0, because branch currents are fixed ratios in the topology and the load is a constant in a figure.
+     - Currents become search choices, loads spec conditions, and a predicted binding miss stops the sizer.
+     - retargeted specs under tests/cases, each checked against ngspice at one corner
+     - open, listed as dsm:sizer:retarget
+
+Review of the mismatch change
+-----------------------------
+
+The change that carries R13 (mismatch tables, the current sigma in the sizer, the rounding rule, the cascode floor, mult in the netlist, check-mismatch and the mismatch rows) had a review of its own, in one pass that read only the request, the locked specification, the plan and a description of the change, and ran short probes of the kit's models. Each finding is kept here with what the project did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 15 10
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - test or run
+     - status
+   * - M1
+     - high
+     - The floor would use the ideal cascode current. A mirror output at another drain voltage than its diode moves by 1 to 3%, which at ff_hot puts the cascode 13% below nominal with L = 2 µm.
+     - Not a fault of the sizer. Every mirror output is predicted at its own VDS from the tables, so id(MC1) in the floor is the corner's current (0.928 µA at ff_hot, 0.930 µA at ff_cold for the present sizes, and 0.663 µA at ff_hot for the earlier ones). The description did not say so.
+     - make check-predict compares gm of every saturated device at five corners within 20%
+     - no change
+   * - M2
+     - medium
+     - The PMOS coefficient from one 200-sample draw (seed 100002) is 11.08 mV·µm at every corner, while independent 1000-device draws give 12.1 to 12.3 mV·µm, so PMOS sigmas are predicted about 8% low.
+     - Kept at the planned 200 samples. The direct comparison with ngspice copies does not show the bias (the tail's predicted sigma is 20% above its sample sigma at tt and ff_cold).
+     - make check-mismatch
+     - open, miss:mismatch_coefficient_draw
+   * - M3
+     - medium
+     - The area rule for a stack of series units reads 14 to 26% low in strong inversion, because the unit at the drain weighs more.
+     - The OTA's stacks bias cascode gates only, so no OTA current depends on them. dsm_iref's stacks will need a measured stack coefficient.
+     - none yet
+     - open, miss:stack_sigma
+   * - M4
+     - medium
+     - Forty clean pass-or-fail samples bound the failure rate only below 7% (95%), and ff_cold, the corner of the largest gm/ID, was not sampled.
+     - The mismatch rows run at ff_cold as well, and the sizer's floor binds at ff_cold. The yield bound itself stays what 40 samples can give.
+     - ota_*_mismatch rows at ss_cold, ff_cold and ff_hot
+     - done for the corner
+   * - M5
+     - medium
+     - A check at tt with a band of 1 ± 0.35 catches a factor of 2 but passes a wrong temperature dependence.
+     - check-mismatch runs at tt and ff_cold.
+     - make check-mismatch; tests/check_mismatch.test
+     - done
+   * - M6
+     - medium
+     - Samples 18 and 22 of the new design are new draws, so passing them says nothing of the old failure, and the old case was not kept.
+     - The earlier sizes and netlist are kept under tests/cases/mismatch. The sizer now predicts a cascode sigma of 0.37 µA on 0.66 µA at ff_hot for them and misses the floor, and samples 11 and 18 at ff_hot have no cascode current in the earlier netlist and keep more than 0.5 µA in the present one. The ss_cold samples of seed 7001 were rerun on the new extracted design.
+     - tests/r13_case.test; signoff sim ota_ac at ss_cold with seed 7001
+     - done
+   * - M7
+     - low
+     - The cascode flows leave out the PMOS load mirror's own error, about 3% of the cascode current at the floor.
+     - Listed.
+     - none yet
+     - open, miss:load_mirror_sigma
+   * - M8
+     - low
+     - The start-up study ramps from zero only and cannot show recovery after a full slew, where one cascode cuts off for a while.
+     - Listed. The start-up sweep was rerun on the new design (80 of 80 samples start into their operating point).
+     - benches/ota_startup_sweep.sh
+     - open, miss:startup_slew
+
 Second review
 -------------
 
@@ -106,20 +198,20 @@ These cases were found by reading the plan. None of their parts is built yet, so
    * - S1
      - After a current reversal, the carried residue adds to the overshoot, so one conversion can read about 2.8 counts wrong while a signed sum over conversions hides it.
      - channel_tran corrects each count for the mean overshoot of this and the previous conversion, with their signs, and reports the greatest single-conversion error, with overshoots near both ends of their range.
-     - dsm:case:count_after_reversal
+     - miss:count_after_reversal
      - not built yet
    * - S2
      - The conveyor's standing source and sink currents differ by their mismatch, and that difference integrates as electrode current (about 2 counts at one sigma for 400 nA and 0.6%).
      - Each measurement subtracts M times the count taken at zero electrode current, and channel_tran runs on fixed-seed mismatch samples with that correction.
-     - dsm:case:conveyor_offset
+     - miss:conveyor_offset
      - not built yet
    * - S3
      - A stepped sine drives C_WE in spikes of 4 µs after each step, so the charge collected is not proportional to M, and each 9.8 mV step drives about 1 µA.
      - RE is driven with a sine smoothed between the 64 points, so iin stays nearly constant over T1 and within ±300 nA, in the FRA loop and in one transistor-level run.
-     - dsm:case:smoothed_stimulus
+     - miss:smoothed_stimulus
      - not built yet
    * - S4
      - The first conversion after reset carries the comparator's and the OTA's offsets, about 2.5 counts at one sigma.
      - After each reset, one phase II without phase I runs and its count is discarded, checked with an offset put into the bench.
-     - dsm:case:first_conversion
+     - miss:first_conversion
      - not built yet

@@ -72,3 +72,46 @@ proc ::dsz::common::read_instances {path block} {
     }
     return $instances
 }
+
+# True when ngspice's output or notes show the hsa compatibility mode
+proc ::dsz::common::hsa_noted {folder} {
+    foreach name {ngspice.log ngspice.err} {
+        if {![catch {slurp [file join $folder $name]} text]
+            && [regexp {Compatibility modes selected: hs a} $text]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Options of a check's command line: BLOCK then key value pairs of known
+# keys, or an empty list where the line does not parse
+proc ::dsz::common::arguments {arguments defaults} {
+    set block [lindex $arguments 0]
+    if {$block eq "" || [string index $block 0] eq "-" || [llength $arguments] % 2 != 1} {
+        return {}
+    }
+    set options $defaults
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $defaults $key]} {
+            return {}
+        }
+        dict set options $key $value
+    }
+    return [list $block $options]
+}
+
+# Path of the kit's combined model library, after checking for ngspice
+proc ::dsz::common::kit_library {} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "$library: no such file"
+    }
+    return $library
+}

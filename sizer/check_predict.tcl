@@ -397,23 +397,12 @@ proc ::dsz::check::collect {name pipe log} {
     set failure ""
     if {[catch {close $pipe} message]} {
         set failure "ngspice failed: $message"
-    } elseif {![hsa_noted $::dsz::check::folders($name)]} {
+    } elseif {![::dsz::common::hsa_noted $::dsz::check::folders($name)]} {
         set failure "ngspice did not run in the kit's hsa behaviour"
     }
     incr running -1
     finish $name $failure
     launch
-}
-
-# True when ngspice's output or notes show the hsa compatibility mode
-proc ::dsz::check::hsa_noted {folder} {
-    foreach name {ngspice.log ngspice.err} {
-        if {![catch {slurp [file join $folder $name]} text]
-            && [regexp {Compatibility modes selected: hs a} $text]} {
-            return 1
-        }
-    }
-    return 0
 }
 
 proc ::dsz::check::finish {name failure} {
@@ -451,20 +440,14 @@ proc ::dsz::check::main {arguments} {
     variable blocks
 
     # options
-    set block [lindex $arguments 0]
     set options [dict create -build [file join $root build] \
         -limits [file join $root signoff channel.limits.toml] -jobs 5]
-    if {$block eq "" || [string index $block 0] eq "-" || [llength $arguments] % 2 != 1} {
+    set parsed [::dsz::common::arguments $arguments $options]
+    if {$parsed eq ""} {
         puts stderr [usage]
         return 2
     }
-    foreach {key value} [lrange $arguments 1 end] {
-        if {![dict exists $options $key]} {
-            puts stderr [usage]
-            return 2
-        }
-        dict set options $key $value
-    }
+    lassign $parsed block options
     set jobs [dict get $options -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         puts stderr [usage]
@@ -482,16 +465,7 @@ proc ::dsz::check::main {arguments} {
         if {![file readable $deck]} {
             error "$deck: no such file"
         }
-        if {[auto_execok ngspice] eq ""} {
-            error "ngspice is not on the PATH"
-        }
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set"
-        }
-        set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-        if {![file readable $library]} {
-            error "$library: no such file"
-        }
+        set library [::dsz::common::kit_library]
         set prediction [read_predicted [file join $folder predicted.txt]]
         set netlist [file join $folder $block.spice]
         set devices [read_netlist $netlist $block]

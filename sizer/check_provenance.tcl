@@ -391,19 +391,13 @@ proc ::dsz::provenance::main {arguments} {
     variable root
 
     # options
-    set block [lindex $arguments 0]
     set options [dict create --tables "" --build [file join $root build]]
-    if {$block eq "" || [string index $block 0] eq "-" || [llength $arguments] % 2 != 1} {
+    set parsed [::dsz::common::arguments $arguments $options]
+    if {$parsed eq ""} {
         puts stderr [usage]
         return 2
     }
-    foreach {key value} [lrange $arguments 1 end] {
-        if {![dict exists $options $key]} {
-            puts stderr [usage]
-            return 2
-        }
-        dict set options $key $value
-    }
+    lassign $parsed block options
     set folder [file join [dict get $options --build] $block]
     set tables [dict get $options --tables]
 

@@ -4,13 +4,16 @@ namespace eval ::dsz::engine {
     variable tables [dict create]
     variable tabledir build/tables
     variable state
-    variable quantities {gm gmb gds gsub ro ron id vgs vds vsb vdsat vth cgg cgd cdd width}
+    variable quantities {gm gmb gds gsub ro ron id vgs vds vsb vdsat vth cgg cgd cdd width sigma}
+    variable coefficients [dict create]
+    variable spread_passes 40
     variable sizing_corners {tt}
     variable switch_vds 0.05
     variable headroom_limit 0.100
     variable headroom_margin 0.050
     variable margin_cap 0.10
     variable bias_tolerance 0.050
+    variable rounding_tolerance 0.25
     variable iterations 40
 }
 
@@ -41,6 +44,18 @@ proc ::dsz::engine::table_path {corner type {stack 1}} {
     variable tabledir
     set kind [expr {$stack > 1 ? "stack.tbl" : "tbl"}]
     return [file join $tabledir $corner ${type}_g5v0d10v5.$kind]
+}
+
+# Threshold mismatch coefficient of one device type at one corner, in V um
+proc ::dsz::engine::avt {corner type} {
+    variable coefficients
+    variable tabledir
+    set key $corner/$type
+    if {![dict exists $coefficients $key]} {
+        set path [file join $tabledir $corner ${type}_g5v0d10v5.mismatch]
+        dict set coefficients $key [dict get [::dsz::mismatch::read $path] avt]
+    }
+    return [dict get $coefficients $key]
 }
 
 # Table handle and length key of a sized device
@@ -225,34 +240,70 @@ proc ::dsz::engine::size {block design} {
         set_state [sizing_ops $block $sizes]
         foreach name $biased {
             set device [dict get $block devices $name]
-            set pick [dict get $design $name]
             set vgs [evaluate [dict get $device vgs_target] "[dict get $device where]: device $name vgs target"]
-            set stack [dict get $pick stack]
-            set handle [table tt [dict get $device type] $stack]
-            if {$stack > 1} {
-                set length $stack
-                set unitLength [::dsz::table::info $handle unit_l]
-            } else {
-                set length [dict get $pick L]
-                set unitLength $length
-            }
-            set found [rows_at_vgs $handle $length [dict get $pick wf] \
-                [dict get $device vsb] [dict get $device vds] $vgs]
-            set amps [current $block $name]
-            set exact [expr {$amps / [dict get $found id_w]}]
-            set fingers [expr {max(1, round($exact / [dict get $pick wf]))}]
-            set realized [::dsz::table::vgs_for_idw $handle $length [dict get $pick wf] \
-                [dict get $device vsb] [dict get $device vds] [expr {$amps / ($fingers * [dict get $pick wf])}]]
-            dict set sizes $name [dict create L $unitLength stack $stack wf [dict get $pick wf] \
-                vgs_error [expr {[dict get $realized vgs] - $vgs}] \
-                nf $fingers via vgs target $vgs unit $name unit_fingers $fingers ratio 1.0 \
-                exact $exact lo [dict get $found lo] hi [dict get $found hi] \
-                weight [dict get $found weight] idw [dict get $found id_w] \
-                vds [dict get $device vds] vsb [dict get $device vsb] \
-                table [table_path tt [dict get $device type] $stack]]
+            dict set sizes $name [choose_bias $block $name $device $vgs]
         }
     }
     return $sizes
+}
+
+# A bias diode's only duty is its gate voltage, so every option of its
+# choices is sized and the least gate area within the tolerance wins, or
+# the nearest gate voltage where no option is within it. Sizing it here
+# rather than in the search lets a move of the devices it follows be judged
+# with the diode already fitted to it.
+proc ::dsz::engine::choose_bias {block name device vgs} {
+    variable bias_tolerance
+    set best ""
+    set reasons {}
+    foreach stack [dict get $device bias_stack] {
+        set lengths [expr {$stack > 1 ? [list [lindex [dict get $device bias_L] 0]] : [dict get $device bias_L]}]
+        foreach length $lengths {
+            foreach wf [dict get $device bias_wf] {
+                if {[catch {size_bias $block $name $device $vgs $stack $length $wf} size]} {
+                    lappend reasons $size
+                    continue
+                }
+                set error [expr {abs([dict get $size vgs_error])}]
+                set area [expr {[dict get $size nf] * $wf * [dict get $size L] * $stack}]
+                set rank [list [expr {$error <= $bias_tolerance ? 0.0 : $error}] $area]
+                if {$best eq "" || [lindex $rank 0] < [lindex $best 0 0]
+                    || ([lindex $rank 0] == [lindex $best 0 0] && $area < [lindex $best 0 1])} {
+                    set best [list $rank $size]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "[dict get $device where]: bias $name: no option reaches [format %.3f $vgs] V ([lindex $reasons 0])"
+    }
+    return [lindex $best 1]
+}
+
+# One option of a bias diode: whole fingers nearest the exact width at the
+# gate voltage, and the gate voltage that those fingers give
+proc ::dsz::engine::size_bias {block name device vgs stack length wf} {
+    set handle [table tt [dict get $device type] $stack]
+    if {$stack > 1} {
+        set key $stack
+        set unitLength [::dsz::table::info $handle unit_l]
+    } else {
+        set key $length
+        set unitLength $length
+    }
+    set found [rows_at_vgs $handle $key $wf [dict get $device vsb] [dict get $device vds] $vgs]
+    set amps [current $block $name]
+    set exact [expr {$amps / [dict get $found id_w]}]
+    set fingers [expr {max(1, round($exact / $wf))}]
+    set realized [::dsz::table::vgs_for_idw $handle $key $wf \
+        [dict get $device vsb] [dict get $device vds] [expr {$amps / ($fingers * $wf)}]]
+    return [dict create L $unitLength stack $stack wf $wf \
+        vgs_error [expr {[dict get $realized vgs] - $vgs}] \
+        nf $fingers via vgs target $vgs unit $name unit_fingers $fingers ratio 1.0 \
+        exact $exact lo [dict get $found lo] hi [dict get $found hi] \
+        weight [dict get $found weight] idw [dict get $found id_w] \
+        vds [dict get $device vds] vsb [dict get $device vsb] \
+        table [table_path tt [dict get $device type] $stack]]
 }
 
 # Fingers of a switch: the width that gives its on-resistance at the
@@ -478,6 +529,7 @@ proc ::dsz::engine::predict {block sizes corner} {
         dict set op outside 1
         dict set state ops $name $op
     }
+    spread $block $sizes $corner
     dict for {name formula} [dict get $block figures] {
         dict set state figures $name [evaluate $formula "[place $block figure:$name] figure $name"]
     }
@@ -489,6 +541,123 @@ proc ::dsz::engine::predict {block sizes corner} {
     }
     dict set state requires $checks
     return $state
+}
+
+# Current sigma of every biased device from independent threshold shifts.
+# Each current is a linear sum of unit draws, one a device: a device fed by
+# the reference carries it exactly, a mirror output follows its diode's gate
+# voltage less its own threshold, and any other flow sums the deviations of
+# the currents that its formula reads, weighted by the formula's slopes.
+proc ::dsz::engine::spread {block sizes corner} {
+    variable state
+    variable spread_passes
+    set names [active $block]
+
+    # threshold sigma of each gate area
+    set thresholds [dict create]
+    foreach name $names {
+        set device [dict get $block devices $name]
+        set size [dict get $sizes $name]
+        set units [expr {[dict exists $size stack] ? [dict get $size stack] : 1}]
+        set area [expr {[dict get $size nf] * [dict get $size wf] * [dict get $size L] * $units}]
+        dict set thresholds $name [::dsz::mismatch::sigma_vt [avt $corner [dict get $device type]] 1.0 $area]
+    }
+
+    # slopes of every formula flow, once
+    set slopes [dict create]
+    foreach name $names {
+        if {![dict exists $block flows $name]} {
+            continue
+        }
+        set formula [dict get $block flows $name]
+        if {[regexp {^\s*mirror\(\s*([A-Za-z_]\w*)\s*\)\s*$} $formula]} {
+            continue
+        }
+        dict set slopes $name [flow_slopes $block $name $formula]
+    }
+
+    set deviations [dict create]
+    foreach name $names {
+        dict set deviations $name [dict create]
+    }
+    set settled 0
+    for {set pass 0} {$pass < $spread_passes} {incr pass} {
+        set change 0.0
+        foreach name $names {
+            set old [dict get $deviations $name]
+            set new [dict create]
+            if {[dict exists $slopes $name]} {
+                dict for {source slope} [dict get $slopes $name] {
+                    set new [add_scaled $new [dict get $deviations $source] $slope]
+                }
+            } elseif {[dict exists $block flows $name]} {
+                regexp {mirror\(\s*([A-Za-z_]\w*)\s*\)} [dict get $block flows $name] -> diode
+                set gmOut [q gm $name]
+                set new [add_scaled $new [dict get $deviations $diode] [expr {$gmOut / [q gm $diode]}]]
+                set new [add_scaled $new [dict create $diode [dict get $thresholds $diode]] $gmOut]
+                set new [add_scaled $new [dict create $name [dict get $thresholds $name]] [expr {-$gmOut}]]
+            }
+            dict set deviations $name $new
+            set scale [expr {max(abs([q id $name]), 1e-15)}]
+            foreach source [lsort -unique [concat [dict keys $old] [dict keys $new]]] {
+                set before [expr {[dict exists $old $source] ? [dict get $old $source] : 0.0}]
+                set after [expr {[dict exists $new $source] ? [dict get $new $source] : 0.0}]
+                set change [expr {max($change, abs($after - $before) / $scale)}]
+            }
+        }
+        if {$change < 1e-9} {
+            set settled 1
+            break
+        }
+    }
+    if {!$settled} {
+        error "corner $corner: current deviations did not settle in $spread_passes passes"
+    }
+
+    # root sum of squares into each operating point
+    foreach name $names {
+        set sum 0.0
+        dict for {source amps} [dict get $deviations $name] {
+            set sum [expr {$sum + $amps * $amps}]
+        }
+        dict set state ops $name sigma [expr {sqrt($sum)}]
+        dict set state ops $name sigma_vt [dict get $thresholds $name]
+    }
+    foreach name [switches $block {}] {
+        dict set state ops $name sigma 0.0
+        dict set state ops $name sigma_vt 0.0
+    }
+}
+
+# Slope of a flow formula against every current that it reads, by a small
+# step of each current in turn
+proc ::dsz::engine::flow_slopes {block name formula} {
+    variable state
+    set what "[place $block flow:$name] flow $name"
+    set base [evaluate $formula $what]
+    set slopes [dict create]
+    foreach source [lsort -unique [regexp -all -inline -- {\mid\(\s*[A-Za-z_]\w*\s*\)} $formula]] {
+        regexp {\(\s*([A-Za-z_]\w*)\s*\)} $source -> source
+        if {![dict exists $state ops $source]} {
+            error "$what: unknown device '$source'"
+        }
+        set saved [dict get $state ops $source]
+        set step [expr {max(abs([dict get $saved id]) * 1e-4, 1e-15)}]
+        dict set state ops $source id [expr {[dict get $saved id] + $step}]
+        set stepped [evaluate $formula $what]
+        dict set state ops $source $saved
+        dict set slopes $source [expr {($stepped - $base) / $step}]
+    }
+    return $slopes
+}
+
+# A deviation dict plus another one times a factor
+proc ::dsz::engine::add_scaled {sum other factor} {
+    dict for {source amps} $other {
+        set before [expr {[dict exists $sum $source] ? [dict get $sum $source] : 0.0}]
+        dict set sum $source [expr {$before + $factor * $amps}]
+    }
+    return $sum
 }
 
 # Hold every device's VDS and VSB inside the table. A device pushed out is
@@ -519,6 +688,7 @@ proc ::dsz::engine::margins {block spec predictions sizes} {
     variable headroom_limit
     variable headroom_margin
     variable bias_tolerance
+    variable rounding_tolerance
     set margins {}
 
     # whole fingers move a bias diode's gate voltage off its target
@@ -526,6 +696,17 @@ proc ::dsz::engine::margins {block spec predictions sizes} {
         if {[dict exists $size vgs_error]} {
             set fraction [expr {($bias_tolerance - abs([dict get $size vgs_error])) / $bias_tolerance}]
             lappend margins [list $fraction "bias $name gate voltage"]
+        }
+    }
+
+    # A unit far narrower than one finger is drawn as one finger, which puts
+    # its whole group deep into weak inversion, far above the chosen gm/ID,
+    # and multiplies its mismatch. Whole fingers must stay near the exact width.
+    dict for {name size} $sizes {
+        if {[dict get $size via] eq "gmid" && [dict get $size unit] eq $name} {
+            set drawn [expr {[dict get $size nf] * [dict get $size wf]}]
+            set error [expr {abs($drawn / [dict get $size exact] - 1.0)}]
+            lappend margins [list [expr {($rounding_tolerance - $error) / $rounding_tolerance}] "finger rounding $name"]
         }
     }
     dict for {corner result} $predictions {
@@ -603,7 +784,7 @@ proc ::dsz::engine::better {first second} {
 }
 
 # Design variables: gm/ID, L and finger width of every choice, L and
-# finger width of every bias diode
+# finger width of every switch
 proc ::dsz::engine::variables {block} {
     set variables {}
     dict for {target choice} [dict get $block choices] {
@@ -615,11 +796,6 @@ proc ::dsz::engine::variables {block} {
         if {[dict exists $device switch_ron]} {
             lappend variables [list $name L [dict get $device switch_L]]
             lappend variables [list $name wf [dict get $device switch_wf]]
-        }
-        if {[dict exists $device vgs_target]} {
-            lappend variables [list $name L [dict get $device bias_L]]
-            lappend variables [list $name wf [dict get $device bias_wf]]
-            lappend variables [list $name stack [dict get $device bias_stack]]
         }
     }
     return $variables

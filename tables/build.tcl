@@ -54,17 +54,8 @@ set run [file join $root build tables run $name]
 set label "tables $corner $device"
 
 # Check the kit and the simulator
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
-    puts stderr "$label: PDK_ROOT is not set"
-    exit 1
-}
-set libraryPath [file join $env(PDK_ROOT) $library]
-if {![file readable $libraryPath]} {
-    puts stderr "$label: no model library \$PDK_ROOT/$library"
-    exit 1
-}
-if {[auto_execok ngspice] eq {}} {
-    puts stderr "$label: ngspice is not on PATH"
+if {[catch {::dsz::pack::kitLibrary $library} libraryPath]} {
+    puts stderr "$label: $libraryPath"
     exit 1
 }
 

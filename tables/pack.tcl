@@ -41,7 +41,7 @@ proc ::dsz::pack::grid {tiny} {
 }
 
 # Refuse an ngspice log that reports a problem, stops early or ran without hsa
-proc ::dsz::pack::checkLog {path} {
+proc ::dsz::pack::checkLog {path {marker "sweep finished"}} {
     set chan [open $path r]
     set finished 0
     set behaviour 0
@@ -56,7 +56,7 @@ proc ::dsz::pack::checkLog {path} {
             close $chan
             error "$path:$lineNumber: $line"
         }
-        if {$line eq "sweep finished"} {
+        if {$line eq $marker} {
             set finished 1
         }
     }
@@ -67,6 +67,21 @@ proc ::dsz::pack::checkLog {path} {
     if {!$finished} {
         error "$path: ngspice stopped before the end of its control script"
     }
+}
+
+# Path of the kit's model library, after checking the kit and the simulator
+proc ::dsz::pack::kitLibrary {library} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $library]
+    if {![file readable $path]} {
+        error "no model library \$PDK_ROOT/$library"
+    }
+    if {[auto_execok ngspice] eq {}} {
+        error "ngspice is not on PATH"
+    }
+    return $path
 }
 
 # Read the next plot of a binary ngspice raw file, or return {} at its end

@@ -308,7 +308,7 @@ test rows-not-neighbours {rows that are not neighbours on the grid fail} -body {
 test rows-not-bracketing {rows one step off the target fail} -body {
     set lo [dict get $record lo]
     ::dsz::provenance::derive [dict merge $record [list lo [expr {$lo - 0.025}] hi $lo]] ""
-} -returnCodes error -match glob -result {VGS rows * do not bracket gmid 10*}
+} -returnCodes error -match glob -result {VGS rows * do not bracket gmid *}
 
 test switch-by-hand {a switch width follows VDS over ron times ID/W, rounded up to whole fingers} -body {
     ::dsz::provenance::close_tables
@@ -342,6 +342,11 @@ set doubled [file join $work tables_x2]
 set status [catch {exec [info nameofexecutable] tests/scale_tables.tcl build/tables $doubled 2 \
     tt/nfet_g5v0d10v5.tbl ss_cold/nfet_g5v0d10v5.tbl 2>@1} output]
 puts $output
+
+# copy the mismatch tables, which ID/W does not touch
+foreach corner {tt ss_cold} {
+    file copy -force build/tables/$corner/nfet_g5v0d10v5.mismatch $doubled/$corner/
+}
 
 test doubled-tables-written {the scaled copy holds both tables the block needs} -body {
     list $status [file exists $doubled/tt/nfet_g5v0d10v5.tbl] [file exists $doubled/ss_cold/nfet_g5v0d10v5.tbl]

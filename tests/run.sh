@@ -30,6 +30,7 @@ check() {
 
 # prediction, provenance and layout checks of every block
 check check-predict
+check check-mismatch
 check check-provenance
 check check-layout
 

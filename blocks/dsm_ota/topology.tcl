@@ -70,8 +70,8 @@ group pcasc MPC1 MPC2
 
 # choices, preferred value first
 choose pair gmid {14 12 16 18 10} L {1 0.75 1.5 2} wf {10 4}
-choose ptail gmid {8 6 10 12} L {2 1 4} wf {2 1 4}
-choose nbias gmid {8 6 10 12} L {2 1.5 4 1} wf {2 1 4}
+choose ptail gmid {8 6 10 12} L {2 1 4 8} wf {2 1 4}
+choose nbias gmid {8 6 10 12} L {2 1.5 4 1 8} wf {2 1 4}
 choose ncasc gmid {12 10 14 16} L {1 0.75 1.5 2} wf {2 1 4}
 choose pload gmid {8 6 10} L {2 1 4} wf {2 1 4}
 choose pcasc gmid {12 10 14} L {1 0.75 1.5 2} wf {2 1 4}
@@ -103,8 +103,10 @@ flow MS2 {mirror(MB1)}
 flow MB3 {id(MB2)}
 flow MB4 {mirror(MB3)}
 flow MTAIL {mirror(MB3)}
-flow M1 {id(MTAIL) / 2}
-flow M2 {id(MTAIL) / 2}
+# The loop that holds out at its level balances the two cascode currents, so
+# the pair splits the tail to absorb any difference of the two sinks.
+flow M1 {(id(MTAIL) + id(MS1) - id(MS2)) / 2}
+flow M2 {(id(MTAIL) - id(MS1) + id(MS2)) / 2}
 flow MC1 {id(MS1) - id(M1)}
 flow MC2 {id(MS2) - id(M2)}
 flow MP1 {id(MC1)}
@@ -161,6 +163,11 @@ figure pm_deg {90 - 180 / pi() * (atan(fig(ugf_mhz) / fig(fold_pole_mhz)) + atan
 figure idd_ua {(id(MTAIL) + id(MP1) + id(MP2) + id(MB3) + id(MB4) + id(MB7) + fig(reference)) * 1e6}
 
 require fold_pole {fig(fold_pole_mhz)} >= {3 * fig(ugf_mhz)}
+
+# Each cascode carries the small difference of a sink and a pair half, so a
+# few sigma of mirror error starve it or cut it off. Four sigma of threshold
+# mismatch must leave it half its current.
+require casc_floor {id(MC1) - 4 * sigma(MC1)} >= {0.5 * id(MC1)}
 
 # the input pair drawn ABBA with a dummy at each end
 centroid M1 M2
