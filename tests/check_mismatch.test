@@ -151,42 +151,42 @@ test probe-name {a probe names the kit's inner device of one copy in lower case}
 } -result {@m.xcopy12.xdut.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]}
 
 test samples-good {every copy of each device is read, PMOS currents as magnitudes} -body {
-    set samples [::dsz::spread::read_samples [file join $cases samples_good.log] [case_probes] 3]
+    set samples [::dsz::spread::read_samples [file join $cases samples_good.txt] [case_probes] 3]
     list [lsort [dict keys $samples]] \
         [lmap value [dict get $samples MC1] {format %.3g $value}] \
         [lmap value [dict get $samples MB3] {format %.3g $value}]
 } -result {{MB3 MC1} {2.1e-06 1.9e-06 2e-06} {3.3e-07 2.7e-07 3e-07}}
 
 test samples-good-statistics {the good log gives mean 2 uA and sigma 0.1 uA for MC1, 0.3 uA and 30 nA for MB3} -body {
-    set samples [::dsz::spread::read_samples [file join $cases samples_good.log] [case_probes] 3]
+    set samples [::dsz::spread::read_samples [file join $cases samples_good.txt] [case_probes] 3]
     lassign [::dsz::spread::statistics [dict get $samples MC1]] meanN sigmaN
     lassign [::dsz::spread::statistics [dict get $samples MB3]] meanP sigmaP
     list [near $meanN 2e-6 1e-9] [near $sigmaN 1e-7 1e-9] [near $meanP 3e-7 1e-9] [near $sigmaP 3e-8 1e-9]
 } -result {1 1 1 1}
 
 test samples-missing-copy {a copy without its current is refused} -body {
-    samples_error samples_missing_copy.log
-} -match regexp -result {samples_missing_copy.log: no current of MC1 in copy 2$}
+    samples_error samples_missing_copy.txt
+} -match regexp -result {samples_missing_copy.txt: no current of MC1 in copy 2$}
 
 test samples-garbled {a value that is not a number is refused} -body {
-    samples_error samples_garbled.log
-} -match regexp -result {samples_garbled.log:12: cannot parse '@m\.xcopy2\.xdut\.xmc1\.\S+ = 1\.9000e-0\.6'$}
+    samples_error samples_garbled.txt
+} -match regexp -result {samples_garbled.txt:12: cannot parse '@m\.xcopy2\.xdut\.xmc1\.\S+ = 1\.9000e-0\.6'$}
 
 test samples-ngspice-error {an ngspice Error line is refused} -body {
-    samples_error samples_error.log
-} -match regexp -result {samples_error.log:14: ngspice reported 'Error: no such vector @m\.xcopy1\.xdut\.xmb3\.\S+'$}
+    samples_error samples_error.txt
+} -match regexp -result {samples_error.txt:14: ngspice reported 'Error: no such vector @m\.xcopy1\.xdut\.xmb3\.\S+'$}
 
 test samples-unfinished {a log without the 'spread done' line is refused} -body {
-    samples_error samples_unfinished.log
-} -match regexp -result {samples_unfinished.log: ends before 'spread done'$}
+    samples_error samples_unfinished.txt
+} -match regexp -result {samples_unfinished.txt: ends before 'spread done'$}
 
 test samples-twice {a probe printed twice is refused} -body {
-    samples_error samples_twice.log
-} -match regexp -result {samples_twice.log:16: probe '@m\.xcopy2\.xdut\.xmb3\.\S+' printed twice$}
+    samples_error samples_twice.txt
+} -match regexp -result {samples_twice.txt:16: probe '@m\.xcopy2\.xdut\.xmb3\.\S+' printed twice$}
 
 test samples-unexpected {a probe that was not asked for is refused} -body {
-    samples_error samples_unexpected.log
-} -match regexp -result {samples_unexpected.log:14: unexpected probe '@m\.xcopy4\.xdut\.xmc1\.\S+'$}
+    samples_error samples_unexpected.txt
+} -match regexp -result {samples_unexpected.txt:14: unexpected probe '@m\.xcopy4\.xdut\.xmc1\.\S+'$}
 
 progress "statistics"
 
@@ -228,7 +228,7 @@ test compare-row {a row carries the device, predicted current, mean, both sigmas
 } -result {MA 1e-6 1 1 1 1 pass}
 
 test compare-factor-two {the same samples against a prediction doubled and halved both fail} -body {
-    set samples [::dsz::spread::read_samples [file join $cases samples_good.log] [case_probes] 3]
+    set samples [::dsz::spread::read_samples [file join $cases samples_good.txt] [case_probes] 3]
     set doubled [dict create MC1 [dict create id 2e-6 sigma 2e-7]]
     set halved [dict create MC1 [dict create id 2e-6 sigma 5e-8]]
     set result {}
@@ -241,7 +241,7 @@ test compare-factor-two {the same samples against a prediction doubled and halve
 
 test compare-case-files {the good predicted file against the good log passes both devices} -body {
     set predicted [::dsz::spread::read_predicted [file join $cases predicted_good.txt] tt {MB3 MC1}]
-    set samples [::dsz::spread::read_samples [file join $cases samples_good.log] [case_probes] 3]
+    set samples [::dsz::spread::read_samples [file join $cases samples_good.txt] [case_probes] 3]
     set rows [::dsz::spread::compare $predicted $samples $limit]
     lmap row $rows {list [lindex $row 0] [format %.3f [lindex $row 5]] [lindex $row 6]}
 } -result {{MB3 1.200 pass} {MC1 0.833 pass}}
