@@ -115,3 +115,11 @@ proc ::dsz::common::kit_library {} {
     }
     return $library
 }
+
+# Run ngspice in a folder as sign-off does for sky130, because only the kit's
+# hsa behaviour gives the models their substrate current
+proc ::dsz::common::write_spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+}

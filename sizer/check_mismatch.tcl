@@ -17,9 +17,11 @@ namespace eval ::dsz::spread {
 
 source [file join $::dsz::spread::here toml.tcl]
 source [file join $::dsz::spread::here check_common.tcl]
+source [file join $::dsz::spread::here mismatch.tcl]
 
 interp alias {} ::dsz::spread::say {} ::dsz::common::say
 interp alias {} ::dsz::spread::slurp {} ::dsz::common::slurp
+interp alias {} ::dsz::spread::statistics {} ::dsz::mismatch::statistics
 
 # Predicted current and sigma of the compared devices at one corner
 proc ::dsz::spread::read_predicted {path corner devices} {
@@ -120,24 +122,6 @@ proc ::dsz::spread::read_samples {path probes copies} {
     return $samples
 }
 
-# Mean and sample standard deviation
-proc ::dsz::spread::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "fewer than two samples"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
-}
-
 # One row a device: predicted and simulated sigma, their ratio and a verdict
 proc ::dsz::spread::compare {predicted samples limit} {
     set rows {}
@@ -187,12 +171,7 @@ proc ::dsz::spread::write_deck {path block setting library netlist fixture probe
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-
-    # Run ngspice as sign-off does for sky130, because only the kit's hsa
-    # behaviour gives the models their substrate current.
-    set channel [open [file join [file dirname $path] .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    ::dsz::common::write_spiceinit [file dirname $path]
 }
 
 proc ::dsz::spread::usage {} {

@@ -178,12 +178,7 @@ proc ::dsz::check::write_header {path block corner library netlist devices} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-
-    # Run ngspice as sign-off does for sky130, because only the kit's hsa
-    # behaviour gives the models their substrate current.
-    set channel [open [file join [file dirname $path] .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    ::dsz::common::write_spiceinit [file dirname $path]
 }
 
 # Read one ngspice log of the check deck

@@ -74,3 +74,21 @@ proc ::dsz::mismatch::sigma_vt {avt w l} {
     }
     return [expr {$avt / sqrt($area)}]
 }
+
+# Mean and sample standard deviation of a list of numbers
+proc ::dsz::mismatch::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "fewer than two samples"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}

@@ -4,17 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tables pack.tcl]
 source [file join $root sizer table.tcl]
 
-set corners {
-    tt      {tt 27}
-    ss_cold {ss -40}
-    ss_hot  {ss 125}
-    ff_cold {ff -40}
-    ff_hot  {ff 125}
-    sf      {sf 27}
-    fs      {fs 27}
-}
+set corners $::dsz::pack::corners
 set devices {nfet_g5v0d10v5 1 pfet_g5v0d10v5 -1}
-set library sky130A/libs.tech/combined/sky130.lib.spice
+set library $::dsz::pack::library
 
 proc usage {} {
     puts stderr "usage: tclsh tables/build.tcl ?-tiny? ?-out DIR? CORNER DEVICE"

@@ -4,20 +4,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer mismatch.tcl]
 source [file join $root tables pack.tcl]
 
-set corners {
-    tt      {tt 27}
-    ss_cold {ss -40}
-    ss_hot  {ss 125}
-    ff_cold {ff -40}
-    ff_hot  {ff 125}
-    sf      {sf 27}
-    fs      {fs 27}
-}
+set corners $::dsz::pack::corners
 set devices {
     nfet_g5v0d10v5 {seed 100001 rail 0}
     pfet_g5v0d10v5 {seed 100002 rail 3.3}
 }
-set library sky130A/libs.tech/combined/sky130.lib.spice
+set library $::dsz::pack::library
 set deck tables/mismatch.sp
 
 # Diode count, geometry and bias. The count must match the loop of tables/mismatch.sp.
@@ -138,16 +130,7 @@ if {[catch {readGates [file join $run gates.txt] $samples} gates]} {
     puts stderr "$label: $gates"
     exit 1
 }
-set sum 0.0
-foreach value $gates {
-    set sum [expr {$sum + $value}]
-}
-set mean [expr {$sum / $samples}]
-set squares 0.0
-foreach value $gates {
-    set squares [expr {$squares + ($value - $mean) ** 2}]
-}
-set sigma [expr {sqrt($squares / ($samples - 1))}]
+lassign [::dsz::mismatch::statistics $gates] mean sigma
 set avt [expr {$sigma * sqrt($width * $length)}]
 puts [format "%s: mean VGS %.4f V, sigma %.3f mV, avt %.3f mV um" $label $mean [expr {1e3 * $sigma}] [expr {1e3 * $avt}]]
 

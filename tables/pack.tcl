@@ -1,6 +1,16 @@
 # gm/ID table packer
 
 namespace eval ::dsz::pack {
+    variable library sky130A/libs.tech/combined/sky130.lib.spice
+    variable corners {
+        tt      {tt 27}
+        ss_cold {ss -40}
+        ss_hot  {ss 125}
+        ff_cold {ff -40}
+        ff_hot  {ff 125}
+        sf      {sf 27}
+        fs      {fs 27}
+    }
     variable stackColumns {id_w gm_id gmb_id gm_gds vth vdsat cgg_w cgd_w cdd_w}
     variable stackUnits {A/um 1/V 1/V 1 V V F/um F/um F/um}
     variable fingerColumns [concat $stackColumns gsub_w]

@@ -67,7 +67,7 @@ The topology commands are these:
 | `choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}` | the choices that the search may make, preferred first |
 | `switch DEVICE ron OHMS L {...} wf {...}` | a switch sized from the VDS = 0.05 V rows so that its on-resistance stays below OHMS at every corner |
 | `centroid A B` | two devices of one group drawn ABBA with a dummy at each end, so their finger count is even |
-| `bias DEVICE vgs EXPR L {...} wf {...} stack {...}` | a diode sized for a gate voltage at the typical corner, optionally as a stack of 20 µm units |
+| `bias DEVICE vgs EXPR L {...} wf {...} stack {...}` | a diode sized for a gate voltage at the typical corner, optionally as a stack of 20 µm units; of its options, the least gate area within 50 mV of the target is taken, or the nearest gate voltage |
 | `flow DEVICE EXPR` | the device's current at a corner, such as `mirror(MB1)` for a mirror output or `id(MS1) - id(M1)` for a cascode |
 | `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)`, `sigma(MC1)` and `v(vbnc)` |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
