@@ -6,7 +6,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZER_SOURCES := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables size netlist layout views check-predict check-provenance check-mismatch check-layout test unit-tests signoff update-views clean
+.PHONY: all tables size netlist layout views check-predict check-provenance check-mismatch check-layout check-retarget test unit-tests signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: tables size netlist layout views
@@ -51,6 +51,19 @@ check-mismatch: size netlist
 
 check-provenance: size netlist
 	for block in $(BLOCKS); do $(TCLSH) sizer/check_provenance.tcl $$block || exit 1; done
+
+# retargeted specs of dsm_ota, sized from the committed topology and checked
+# against ngspice at tt
+RETARGETS := $(patsubst tests/cases/retarget/%/spec.tcl,%,$(wildcard tests/cases/retarget/*/spec.tcl))
+check-retarget: tables
+	for case in $(RETARGETS); do \
+		$(TCLSH) sizer/size.tcl dsm_ota --spec tests/cases/retarget/$$case/spec.tcl \
+			--limits tests/cases/retarget/$$case/limits.toml --pending tests/cases/sizer/pending_none.txt \
+			--out build/retarget/$$case && \
+		$(TCLSH) sizer/write.tcl dsm_ota --out build/retarget/$$case && \
+		$(TCLSH) sizer/check_predict.tcl dsm_ota -build build/retarget/$$case \
+			-limits tests/cases/retarget/$$case/limits.toml -corners tt || exit 1; \
+	done
 
 # guard rings of every layout, and the common-centroid pair where a block has one
 PYTHON_EXE ?= python3

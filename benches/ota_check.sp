@@ -15,7 +15,7 @@ Xdut vdd vss ibias inp inn out chop dsm_ota
 
 * chopper in phase 0, as the prediction takes it
 Vchop chop vss 0
-Cload out vss 5p
+Cload out vss {cload}
 
 * input at vcm with the AC drive
 Vinp inp vss dc {vcm} ac 1
@@ -33,9 +33,11 @@ Cfeed inn vss 1
 .control
 set num_threads=1
 
-* print every device at the operating point
+* print every device at the operating point, and the supply current
 * The kit device reports id, gm, gmbs and gds summed over its m units.
 op
+let check_idd_ua = -i(vdd)*1e6
+echo "figure name idd_ua value $&check_idd_ua"
 foreach device $devices
   let q_id = @m.xdut.{$device}[id]
   let q_gm = @m.xdut.{$device}[gm]

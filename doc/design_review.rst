@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, and the sizer's mismatch change had a review of its own. This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
+The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, and the sizer's mismatch change and its currents-and-loads change had a review each. This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
 
 First review
 ------------
@@ -113,9 +113,21 @@ These came from runs of the landed dsm_ota, not from reading the plan.
    * - R14
      - medium
      - The OTA spec with a higher unity-gain limit and a larger load gives five predicted misses and exit status 0, because branch currents are fixed ratios in the topology and the load is a constant in a figure.
-     - Currents become search choices, loads spec conditions, and a predicted binding miss stops the sizer.
-     - retargeted specs under tests/cases, each checked against ngspice at one corner
-     - open, listed as dsm:sizer:retarget
+     - Currents become search choices (`branch` in the topology), loads become spec conditions read as `cond(cload)`, the search takes the least supply current and then the least gate area among designs that meet every margin, and a predicted binding miss stops the sizer unless its row is pending.
+     - make check-retarget (specs wide and lean under tests/cases/retarget, sized from the committed topology and checked against ngspice at tt); tests/branches.test
+     - done
+   * - R15
+     - medium
+     - Sized by the least-supply search with a unity-gain margin of 0.15 MHz, dsm_ota took a tail of 10 times ibias. Its predicted 1.183 MHz at ss_hot was 1.106 MHz after extraction (signoff run), and sample 25 of signoff sim ota_ac --corner ss_hot --samples 40 gave 1.015 MHz. Every sample met the limit, with 1.5% to spare, and the mismatch rows did not run at ss_hot.
+     - The unity-gain margin is 0.25 MHz, which gives a tail of 12 times ibias (9.25 µA in all), and ota_ugf_mismatch runs at ss_hot as well.
+     - ota_ugf_mismatch at ss_cold, ss_hot, ff_cold and ff_hot
+     - done
+   * - R16
+     - low
+     - The R15 sizing doubled the cell, from 13,804 µm² at a tail of 10 times ibias (signoff figure dsm_ota.area_um2) to 27,310 µm² (bounding box of build/gds/dsm_ota.gds). With a tail of 12 times ibias and the 1 µA cascode that the supply margin leaves, the cascode floor at ff_cold needs 384 µm² of gate a sink, and the sink's unit is a 0.25 µA bias leg of three 1 µm fingers, so each sink has 48 fingers of L = 8 µm. Gate area rated that as well as fewer, wider fingers.
+     - The search's third term is a footprint that widens every finger by 1 µm in W and L, and each sink has a layout row of its own. A wider unit would need a larger bias current, which the supply-first order refuses. The channel_area stretch row (30,000 µm² for the whole channel) is at risk, and is judged when the channel is drawn.
+     - signoff figure dsm_ota.area_um2
+     - open
 
 Review of the mismatch change
 -----------------------------
@@ -180,6 +192,82 @@ The change that carries R13 (mismatch tables, the current sigma in the sizer, th
      - Listed. The start-up sweep was rerun on the new design (80 of 80 samples start into their operating point).
      - benches/ota_startup_sweep.sh
      - open, miss:startup_slew
+
+Review of the currents-and-loads change
+---------------------------------------
+
+The change that carries R14 (spec conditions, branch currents in the search, the supply-first objective, the faster search, the exit status on a predicted miss and the retargeted specs) had a review of its own, in one pass that read only the request, the locked specification, the plan and a description of the change, and ran one short probe of the kit's PMOS gm/ID over temperature. Each finding is kept here with what the project did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 15 10
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - test or run
+     - status
+   * - C1
+     - high
+     - Branch currents are stepped, so the search can stop one step above the least current when a gm/ID step gains less than a current step loses (PMOS gm/ID at ss 125 °C rises about 5.5% a step against a 10% current step). The wide spec needs the tail raised from 11 to about 40 times ibias.
+     - A gm/ID, L or finger-width trial that does not improve the design is tried again with each branch one step lower. Branches walk in steps of 1, 2, 4 and 8 grid values, alone and all together. Moves of two choices with one current step are not tried. The wide spec sizes to a tail of 40 times ibias.
+     - tests/branches.test search-neighbours (none of 306 designs one branch step lower with one choice moved meets every margin); make check-retarget
+     - partly done, the two-choice move is not tried
+   * - C2
+     - high
+     - The cascode current is the difference of two mirrors rounded on their own. With a tail of 10.7 and a cascode of 1 times ibias the drawn cascode carries half its designed current.
+     - dsm_ota's grids keep every ratio a whole number of bias units (tail in whole multiples of ibias, cascodes in halves, bias legs in quarters), and a member whose ratio is more than 2% from a whole number of unit fingers is a shortfall.
+     - tests/branches.test ratio-margin
+     - done
+   * - C3
+     - high
+     - A branch value can ask a group's unit for less than one finger (0.2 µm for a 0.25 µA PMOS unit at gm/ID 5 and L = 2 µm), which rounds to zero fingers or is drawn as one finger far above its gm/ID.
+     - Fingers never round below one, and the finger-rounding rule of R13 makes such a unit a shortfall.
+     - tests/branches.test unit-below-finger
+     - no change
+   * - C4
+     - high
+     - The outputs of a sizing that misses are written and the sizer exits 1, so a second `make` finds them up to date and draws the layout.
+     - The Makefile's .DELETE_ON_ERROR deletes both outputs of the failed grouped sizing rule, so the next `make` sizes again and stops again. This was probed by hand with GNU Make 4.4.1 on a two-target rule that fails. No test runs `make` twice.
+     - probe by hand
+     - no change
+   * - C5
+     - medium
+     - One value a condition name refuses a spec that asks for the unity-gain frequency at the largest load and the phase margin at the smallest.
+     - Kept. Figures are predicted once, and check-predict runs one deck a corner. The case is written and listed.
+     - tests/branches.test condition_sets, listed as miss:condition_sets; condition-bench-load holds the committed load equal to the ota_ac bench's
+     - open
+   * - C6
+     - medium
+     - Pending rows narrowed to a corner could exempt a whole row, test specs could read the project's pending rows, and nothing tested the exit status.
+     - A pending item holds a miss only when its pattern matches `spec:ROW` whole. Test specs and the retargeted specs read a pending file of their own, and the retargeted specs repeat their own limits.
+     - tests/branches.test pending-*, miss-stops, miss-pending, miss-other-pending, miss-stretch, miss-no-pending-file
+     - done
+   * - C7
+     - medium
+     - The objective's terms were not defined, and a stretch row could make the search spend current.
+     - The shortfall sums margins as fractions of their limits over the binding rows, the design rules, headroom, on-resistance, bias gate voltages, finger rounding and mirror ratios. Stretch rows are predicted and printed and left out of the search. Supply ties are exact at equal branch values, so area decides between them.
+     - tests/branches.test better-*, miss-stretch
+     - done
+   * - C8
+     - medium
+     - The lean spec at 8 µA may not be feasible, because the bias legs cannot scale.
+     - It was not feasible with the committed unity-gain margin: a sizing of dsm_ota with the supply limit at 8 µA found no design below 8.25 µA. The bias legs became a branch of 0.25 or 0.5 times ibias, and the lean spec asks for 7.5 µA with the unity-gain limit lowered to 0.8 MHz.
+     - make check-retarget
+     - done
+   * - C9
+     - medium
+     - The change did not show that it meets the speed target.
+     - tests/bench/size_time.sh measures it. The search keeps every score, skips designs that cannot win, predicts the worst corners first and stops losing trials early, starts each corner from the last settled one, and the table reader caches grid positions, bisects ID/W and keeps each translated formula and bias fit.
+     - tests/bench/size_time.sh (report only)
+     - done
+   * - C10
+     - low
+     - The committed OTA must be sized again and signed off, the cascode_min_l fault must still be caught, the pending row must go, and a 20% check lets a simulated supply pass that misses its limit.
+     - The committed dsm_ota comes from the new search and is signed off by CI with the faults. The retargeted specs are compared within 20% only. Their simulated figures at tt against their own limits are given in the closing note of the change, not checked.
+     - .ci/run
+     - done, the retargets' simulated limits are not checked
 
 Second review
 -------------

@@ -9,7 +9,7 @@ namespace eval ::dsz::check {
 
     # check deck and compared figures of each block
     variable blocks {
-        dsm_ota {deck benches/ota_check.sp figures {gain_db ugf_mhz}}
+        dsm_ota {deck benches/ota_check.sp figures {gain_db ugf_mhz idd_ua}}
     }
 
     # record kinds with their required and numeric keys
@@ -21,6 +21,9 @@ namespace eval ::dsz::check {
         node {required {} numbers {}}
         require {required {} numbers {}}
         spec {required {} numbers {}}
+        branch {required {} numbers {}}
+        supply {required {} numbers {}}
+        condition {required {name value} numbers {value}}
     }
 
     # keys of a simulated device line
@@ -72,6 +75,7 @@ proc ::dsz::check::parse_record {text} {
 proc ::dsz::check::read_predicted {path} {
     set ops [dict create]
     set figures [dict create]
+    set conditions [dict create]
     set number 0
     foreach line [split [slurp $path] \n] {
         incr number
@@ -99,12 +103,21 @@ proc ::dsz::check::read_predicted {path} {
                 error "$path:$number: figure $name given twice at $corner"
             }
             dict set figures $corner $name [dict get $record value]
+        } elseif {$kind eq "condition"} {
+            set name [dict get $record name]
+            if {![regexp {^[A-Za-z_]\w*$} $name]} {
+                error "$path:$number: condition '$name' is not a name"
+            }
+            if {[dict exists $conditions $name]} {
+                error "$path:$number: condition $name given twice"
+            }
+            dict set conditions $name [dict get $record value]
         }
     }
     if {[dict size $ops] == 0} {
         error "$path: no op records"
     }
-    return [dict create ops $ops figures $figures]
+    return [dict create ops $ops figures $figures conditions $conditions]
 }
 
 # Read the MOS instances of one subcircuit, with their m
@@ -161,8 +174,31 @@ proc ::dsz::check::probe_name {device} {
     return [string tolower "[dict get $device instance].m[dict get $device model]"]
 }
 
+# The named corners of the limits file, in its order, or every corner
+proc ::dsz::check::pick_corners {corners names} {
+    if {$names eq "all"} {
+        return $corners
+    }
+    set known {}
+    foreach corner $corners {
+        lappend known [dict get $corner name]
+    }
+    set picked {}
+    foreach name [split $names ,] {
+        if {$name ni $known} {
+            error "corner '$name' is not in the limits file ([join $known {, }])"
+        }
+    }
+    foreach corner $corners {
+        if {[dict get $corner name] in [split $names ,]} {
+            lappend picked $corner
+        }
+    }
+    return $picked
+}
+
 # Write the per-run header that the check deck includes
-proc ::dsz::check::write_header {path block corner library netlist devices} {
+proc ::dsz::check::write_header {path block corner library netlist devices {conditions {}}} {
     set probes {}
     foreach device $devices {
         lappend probes [probe_name $device]
@@ -171,6 +207,9 @@ proc ::dsz::check::write_header {path block corner library netlist devices} {
     lappend lines ".lib \"$library\" [dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
+    dict for {name value} $conditions {
+        lappend lines ".param $name=$value"
+    }
     lappend lines ".include \"[file normalize $netlist]\""
     lappend lines ".control"
     lappend lines "set devices = ( [join $probes] )"
@@ -427,7 +466,7 @@ proc ::dsz::check::run_corners {runs count} {
 }
 
 proc ::dsz::check::usage {} {
-    return "usage: tclsh sizer/check_predict.tcl BLOCK ?-build DIR? ?-limits FILE? ?-jobs N?"
+    return "usage: tclsh sizer/check_predict.tcl BLOCK ?-build DIR? ?-limits FILE? ?-jobs N? ?-corners NAMES?"
 }
 
 proc ::dsz::check::main {arguments} {
@@ -436,7 +475,7 @@ proc ::dsz::check::main {arguments} {
 
     # options
     set options [dict create -build [file join $root build] \
-        -limits [file join $root signoff channel.limits.toml] -jobs 5]
+        -limits [file join $root signoff channel.limits.toml] -jobs 5 -corners all]
     set parsed [::dsz::common::arguments $arguments $options]
     if {$parsed eq ""} {
         puts stderr [usage]
@@ -465,6 +504,7 @@ proc ::dsz::check::main {arguments} {
         set netlist [file join $folder $block.spice]
         set devices [read_netlist $netlist $block]
         set corners [read_corners [dict get $options -limits]]
+        set corners [pick_corners $corners [dict get $options -corners]]
     } message]} {
         say "error: $message"
         say "check-predict: 0 compared, 1 failed"
@@ -478,7 +518,8 @@ proc ::dsz::check::main {arguments} {
         set run [file join $folder check $name]
         file delete -force $run
         file mkdir $run
-        write_header [file join $run header.spice] $block $corner $library $netlist $devices
+        write_header [file join $run header.spice] $block $corner $library $netlist $devices \
+            [dict get $prediction conditions]
         lappend runs $name $run $deck
     }
     set outcomes [run_corners $runs $jobs]

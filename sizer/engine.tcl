@@ -14,7 +14,10 @@ namespace eval ::dsz::engine {
     variable margin_cap 0.10
     variable bias_tolerance 0.050
     variable rounding_tolerance 0.25
+    variable ratio_tolerance 0.02
     variable iterations 40
+    variable walk_steps {1 2 4 8}
+    variable finger_margin 1.0
 }
 
 proc ::tcl::mathfunc::pi {} {
@@ -73,11 +76,17 @@ proc ::dsz::engine::translate {formula} {
     set text [regsub -all $pattern $formula {[::dsz::engine::q \1 \2]}]
     set text [regsub -all {\mv\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::v \1]}]
     set text [regsub -all {\mfig\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::fig \1]}]
+    set text [regsub -all {\mcond\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::cond \1]}]
     return $text
 }
 
+# Translated formulas are kept, so that expr compiles each one once
 proc ::dsz::engine::evaluate {formula what} {
-    if {[catch {expr [translate $formula]} value]} {
+    variable translated
+    if {![info exists translated($formula)]} {
+        set translated($formula) [translate $formula]
+    }
+    if {[catch {expr $translated($formula)} value]} {
         error "$what: $value"
     }
     if {![string is double -strict $value]} {
@@ -117,6 +126,14 @@ proc ::dsz::engine::v {net} {
         error "no voltage for net '$net' yet"
     }
     return [dict get $state volts $net]
+}
+
+proc ::dsz::engine::cond {name} {
+    variable state
+    if {![dict exists $state conditions $name]} {
+        error "no spec entry gives condition '$name'"
+    }
+    return [dict get $state conditions $name]
 }
 
 proc ::dsz::engine::fig {name} {
@@ -254,6 +271,11 @@ proc ::dsz::engine::size {block design} {
 # with the diode already fitted to it.
 proc ::dsz::engine::choose_bias {block name device vgs} {
     variable bias_tolerance
+    variable fitted
+    set key [dict get $block name],$name,$vgs,[current $block $name]
+    if {[info exists fitted($key)]} {
+        return $fitted($key)
+    }
     set best ""
     set reasons {}
     foreach stack [dict get $device bias_stack] {
@@ -277,7 +299,8 @@ proc ::dsz::engine::choose_bias {block name device vgs} {
     if {$best eq ""} {
         error "[dict get $device where]: bias $name: no option reaches [format %.3f $vgs] V ([lindex $reasons 0])"
     }
-    return [lindex $best 1]
+    set fitted($key) [lindex $best 1]
+    return $fitted($key)
 }
 
 # One option of a bias diode: whole fingers nearest the exact width at the
@@ -414,7 +437,8 @@ proc ::dsz::engine::sizing_ops {block sizes} {
         dict set ops $name [device_op tt $device $size [dict get $device vds] \
             [dict get $device vsb] [current $block $name]]
     }
-    return [dict create ops $ops volts [dict get $block pins] figures {}]
+    return [dict create ops $ops volts [dict get $block pins] figures {} \
+        conditions [dict get $block conditions]]
 }
 
 proc ::dsz::engine::set_state {value} {
@@ -450,18 +474,24 @@ proc ::dsz::engine::flow_op {block corner name device size vds vsb} {
 
 # Predict one corner: settle currents and node voltages, then figures and
 # requirements
-proc ::dsz::engine::predict {block sizes corner} {
+proc ::dsz::engine::predict {block sizes corner {start ""}} {
     variable state
     variable iterations
 
-    # start from the ideal currents at the sizing voltages
+    # start from the ideal currents at the sizing voltages, or from the
+    # settled voltages and currents of an earlier design
     set bias [dict create]
     set ops [dict create]
     foreach name [active $block] {
         set device [dict get $block devices $name]
-        dict set bias $name [list [dict get $device vds] [dict get $device vsb]]
-        dict set ops $name [device_op $corner $device [dict get $sizes $name] \
-            [dict get $device vds] [dict get $device vsb] [current $block $name]]
+        set pair [list [dict get $device vds] [dict get $device vsb]]
+        set amps [current $block $name]
+        if {$start ne ""} {
+            set pair [dict get $start bias $name]
+            set amps [dict get $start currents $name]
+        }
+        dict set bias $name $pair
+        dict set ops $name [device_op $corner $device [dict get $sizes $name] {*}$pair $amps]
     }
     foreach name [switches $block {}] {
         set device [dict get $block devices $name]
@@ -471,7 +501,8 @@ proc ::dsz::engine::predict {block sizes corner} {
             headroom 0.0 ron 1e4 on 1]
     }
     set state [dict create ops $ops volts [dict get $block pins] \
-        figures [dict create reference [dict get $block reference current]]]
+        figures [dict create reference [dict get $block reference current]] \
+        conditions [dict get $block conditions]]
     nodes $block
 
     set settled 0
@@ -519,6 +550,11 @@ proc ::dsz::engine::predict {block sizes corner} {
     if {!$settled} {
         error "corner $corner: currents and node voltages did not settle in $iterations passes"
     }
+    set currents [dict create]
+    foreach name [active $block] {
+        dict set currents $name [dict get $state ops $name id]
+    }
+    dict set state settled [dict create bias $bias currents $currents passes $pass]
 
     variable outside
     dict for {name pair} $outside {
@@ -683,12 +719,11 @@ proc ::dsz::engine::clamp {block corner bias} {
     return $bias
 }
 
-# Margins of one design over every corner, as fractions of the limit
-proc ::dsz::engine::margins {block spec predictions sizes} {
-    variable headroom_limit
-    variable headroom_margin
+# Margins that the sizes alone decide, as fractions of their tolerance
+proc ::dsz::engine::size_margins {sizes} {
     variable bias_tolerance
     variable rounding_tolerance
+    variable ratio_tolerance
     set margins {}
 
     # whole fingers move a bias diode's gate voltage off its target
@@ -709,126 +744,406 @@ proc ::dsz::engine::margins {block spec predictions sizes} {
             lappend margins [list [expr {($rounding_tolerance - $error) / $rounding_tolerance}] "finger rounding $name"]
         }
     }
-    dict for {corner result} $predictions {
-        dict for {row entry} $spec {
-            if {![dict get $entry predicted]} {
-                continue
-            }
-            set value [dict get $result figures [dict get $entry figure]]
-            set margin [dict get $entry margin]
-            if {[dict exists $entry min]} {
-                set limit [dict get $entry min]
-                set fraction [expr {($value - $limit - $margin) / abs($limit)}]
-            } else {
-                set limit [dict get $entry max]
-                set fraction [expr {($limit - $margin - $value) / abs($limit)}]
-            }
-            lappend margins [list $fraction "$row at $corner"]
-        }
-        dict for {name pair} [dict get $result requires] {
-            lassign $pair left right
-            lappend margins [list [expr {($left - $right) / abs($right)}] "$name at $corner"]
-        }
-        dict for {name op} [dict get $result ops] {
-            set device [dict get $block devices $name]
-            if {[dict exists $device switch_ron] && [dict get $op on]} {
-                set target [dict get $device switch_ron]
-                lappend margins [list [expr {($target - [dict get $op ron]) / $target}] "on-resistance $name at $corner"]
-            }
-            if {[dict get $block devices $name sat]} {
-                set fraction [expr {([dict get $op headroom] - $headroom_limit - $headroom_margin) / $headroom_limit}]
-                lappend margins [list $fraction "headroom $name at $corner"]
-            }
+
+    # A member's current ratio that is no whole number of unit fingers is
+    # drawn rounded, and a cascode fed by the difference of two rounded
+    # mirrors can lose half of its current that way.
+    dict for {name size} $sizes {
+        if {[dict get $size via] eq "gmid" && [dict get $size unit] ne $name} {
+            set exact [expr {[dict get $size ratio] * [dict get $size unit_fingers]}]
+            set error [expr {abs([dict get $size nf] / $exact - 1.0)}]
+            lappend margins [list [expr {($ratio_tolerance - $error) / $ratio_tolerance}] "mirror ratio $name"]
         }
     }
     return $margins
 }
 
-# Score a design: total shortfall below the margins, the worst margin for
-# the log, and the gate area
-proc ::dsz::engine::score {block spec corners design} {
-    variable margin_cap
-    if {[catch {size $block $design} sizes]} {
-        return [list -1e9 -1e9 0 $sizes]
-    }
-    set predictions [dict create]
-    foreach corner $corners {
-        if {[catch {predict $block $sizes $corner} result]} {
-            return [list -1e8 -1e8 0 $result]
+# Margins of one corner's prediction, as fractions of the limit
+proc ::dsz::engine::corner_margins {block spec corner result} {
+    variable headroom_limit
+    variable headroom_margin
+    set margins {}
+    dict for {row entry} $spec {
+        if {![dict get $entry predicted] || ([dict exists $entry stretch] && [dict get $entry stretch])} {
+            continue
         }
-        dict set predictions $corner $result
+        set value [dict get $result figures [dict get $entry figure]]
+        set margin [dict get $entry margin]
+        if {[dict exists $entry min]} {
+            set limit [dict get $entry min]
+            set fraction [expr {($value - $limit - $margin) / abs($limit)}]
+        } else {
+            set limit [dict get $entry max]
+            set fraction [expr {($limit - $margin - $value) / abs($limit)}]
+        }
+        lappend margins [list $fraction "$row at $corner"]
     }
-    set margins [lsort -real -index 0 [margins $block $spec $predictions $sizes]]
-    set shortfall 0.0
-    foreach margin $margins {
-        set shortfall [expr {$shortfall + min(0.0, [lindex $margin 0])}]
+    dict for {name pair} [dict get $result requires] {
+        lassign $pair left right
+        lappend margins [list [expr {($left - $right) / abs($right)}] "$name at $corner"]
     }
-    set worst [lindex $margins 0]
+    dict for {name op} [dict get $result ops] {
+        set device [dict get $block devices $name]
+        if {[dict exists $device switch_ron] && [dict get $op on]} {
+            set target [dict get $device switch_ron]
+            lappend margins [list [expr {($target - [dict get $op ron]) / $target}] "on-resistance $name at $corner"]
+        }
+        if {[dict get $block devices $name sat]} {
+            set fraction [expr {([dict get $op headroom] - $headroom_limit - $headroom_margin) / $headroom_limit}]
+            lappend margins [list $fraction "headroom $name at $corner"]
+        }
+    }
+    return $margins
+}
+
+# Margins of one design over every corner
+proc ::dsz::engine::margins {block spec predictions sizes} {
+    set margins [size_margins $sizes]
+    dict for {corner result} $predictions {
+        lappend margins {*}[corner_margins $block $spec $corner $result]
+    }
+    return $margins
+}
+
+# Supply current of a design as drawn: each device on the supply net at its
+# group's finger ratio, and the reference current, which enters from the
+# supply as well
+proc ::dsz::engine::supply_current {block sizes} {
+    set supply [dict get $block supply]
+    set amps [dict get $block reference current]
+    foreach name [active $block] {
+        set device [dict get $block devices $name]
+        if {[dict get $device s] ne $supply && [dict get $device d] ne $supply} {
+            continue
+        }
+        set size [dict get $sizes $name]
+        set unit [dict get $size unit]
+        if {$unit eq $name || ![dict exists $sizes $unit]} {
+            set amps [expr {$amps + [current $block $name]}]
+        } else {
+            set share [expr {double([dict get $size nf]) / [dict get $sizes $unit nf]}]
+            set amps [expr {$amps + $share * [current $block $unit]}]
+        }
+    }
+    return $amps
+}
+
+# Footprint of a design: every finger, or every unit of a stack, as its
+# gate with a margin for its contacts and diffusion on each side. Gate area
+# alone rates 48 fingers of 1 um as well as 24 of 2 um, and the longer row
+# doubles the cell.
+proc ::dsz::engine::footprint {sizes} {
+    variable finger_margin
     set area 0.0
     dict for {name size} $sizes {
         set units [expr {[dict exists $size stack] ? [dict get $size stack] : 1}]
-        set area [expr {$area + [dict get $size nf] * [dict get $size wf] * [dict get $size L] * $units}]
+        set area [expr {$area + [dict get $size nf] * $units \
+            * ([dict get $size wf] + $finger_margin) * ([dict get $size L] + $finger_margin)}]
     }
-    return [list $shortfall [expr {min([lindex $worst 0], $margin_cap)}] $area [lindex $worst 1]]
+    return $area
+}
+
+# Score a design as a dict: the shortfall below the margins (their negative
+# sum), the supply current, the footprint, the worst margin and its name,
+# and the worst margin of each corner. With a best score given, a design
+# that can no longer beat it is cut short and marked pruned.
+proc ::dsz::engine::score {block spec corners design {best ""}} {
+    variable memo
+    set key [list [dict get $block name] [dict get $block conditions] $spec [design_key $block $design]]
+    if {[info exists memo] && [dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    set result [rate $block $spec $corners $design $best]
+    if {![info exists memo]} {
+        set memo [dict create]
+    }
+    dict set memo $key $result
+    return $result
+}
+
+proc ::dsz::engine::rate {block spec corners design best} {
+    variable margin_cap
+    variable warm
+    set failed [dict create shortfall -1e9 supply 0.0 area 0.0 worst -1e9 reason "" corners {} pruned 0]
+    if {[catch {resolve $block $design} block]} {
+        return [dict replace $failed reason $block]
+    }
+    if {[catch {size $block $design} sizes]} {
+        return [dict replace $failed reason $sizes]
+    }
+    set supply [supply_current $block $sizes]
+    set area [footprint $sizes]
+    set result [dict create supply $supply area $area pruned 0 corners {}]
+    set feasible [expr {$best ne "" && [dict get $best shortfall] == 0.0}]
+    if {$feasible && ![cheaper $supply $area $best]} {
+        return [dict replace $result shortfall -1e12 worst -1e12 reason pruned pruned 1]
+    }
+
+    set margins [size_margins $sizes]
+    set shortfall [shortfall_of $margins]
+    foreach corner [corner_order $corners $best] {
+        if {$best ne "" && $shortfall < [dict get $best shortfall] - 1e-9} {
+            return [dict replace $result shortfall -1e12 worst -1e12 reason pruned pruned 1]
+        }
+        # A warm start from a distant design can run off, so a failure is
+        # judged from the ideal start alone.
+        if {[catch {predict $block $sizes $corner [warm_start $corner]} prediction]
+            && [catch {predict $block $sizes $corner} prediction]} {
+            return [dict replace $failed shortfall -1e8 worst -1e8 reason $prediction]
+        }
+        dict set warm $corner [dict get $prediction settled]
+        set found [corner_margins $block $spec $corner $prediction]
+        lappend margins {*}$found
+        set shortfall [expr {$shortfall + [shortfall_of $found]}]
+        set least [lindex [lsort -real -index 0 $found] 0 0]
+        dict set result corners $corner [expr {$least eq "" ? 1.0 : $least}]
+    }
+    set worst [lindex [lsort -real -index 0 $margins] 0]
+    return [dict replace $result shortfall $shortfall \
+        worst [expr {min([lindex $worst 0], $margin_cap)}] reason [lindex $worst 1]]
+}
+
+# Settled voltages and currents of the last design predicted at a corner,
+# which start the next one a few passes nearer its end
+proc ::dsz::engine::warm_start {corner} {
+    variable warm
+    if {[info exists warm] && [dict exists $warm $corner]} {
+        return [dict get $warm $corner]
+    }
+    return ""
+}
+
+proc ::dsz::engine::shortfall_of {margins} {
+    set sum 0.0
+    foreach margin $margins {
+        set sum [expr {$sum + min(0.0, [lindex $margin 0])}]
+    }
+    return $sum
+}
+
+# Corners in the order of the best design's worst margins, so that a trial
+# that will lose is found out at its first corners
+proc ::dsz::engine::corner_order {corners best} {
+    if {$best eq "" || [dict size [dict get $best corners]] != [llength $corners]} {
+        return $corners
+    }
+    set ranked {}
+    foreach corner $corners {
+        lappend ranked [list $corner [dict get $best corners $corner]]
+    }
+    set order {}
+    foreach pair [lsort -real -index 1 $ranked] {
+        lappend order [lindex $pair 0]
+    }
+    return $order
+}
+
+# Whether a supply current and area beat a best score that meets every margin
+proc ::dsz::engine::cheaper {supply area best} {
+    set tolerance [expr {1e-9 * max(abs($supply), abs([dict get $best supply]))}]
+    if {abs($supply - [dict get $best supply]) > $tolerance} {
+        return [expr {$supply < [dict get $best supply]}]
+    }
+    return [expr {$area < [dict get $best area] - 1e-9}]
 }
 
 # The spec entries carry their own design margins, so once nothing falls
-# short the search only saves gate area
+# short the search saves supply current, then footprint
 proc ::dsz::engine::better {first second} {
-    lassign $first shortA worstA areaA
-    lassign $second shortB worstB areaB
+    if {[dict get $first pruned]} {
+        return 0
+    }
+    set shortA [dict get $first shortfall]
+    set shortB [dict get $second shortfall]
     if {abs($shortA - $shortB) > 1e-9} {
         return [expr {$shortA > $shortB}]
     }
-    return [expr {$areaA < $areaB}]
+    return [cheaper [dict get $first supply] [dict get $first area] $second]
+}
+
+# Branch values of a design into the block's device currents
+proc ::dsz::engine::resolve {block design} {
+    set values [dict create]
+    foreach name [dict keys [dict get $block branches]] {
+        dict set values $name [dict get $design branch:$name ratio]
+    }
+    return [::dsz::topo::resolve $block $values]
+}
+
+proc ::dsz::engine::design_key {block design} {
+    set words {}
+    foreach variable [variables $block] {
+        lappend words [dict get $design [lindex $variable 0] [lindex $variable 1]]
+    }
+    return [join $words ,]
 }
 
 # Design variables: gm/ID, L and finger width of every choice, L and
-# finger width of every switch
+# finger width of every switch, and every branch current last, so that a
+# pass fits the devices to the currents before it moves a current. The
+# kind says whether a variable is stepped on a grid or tried value by value.
 proc ::dsz::engine::variables {block} {
     set variables {}
     dict for {target choice} [dict get $block choices] {
         foreach key {gmid L wf} {
-            lappend variables [list $target $key [dict get $choice $key]]
+            lappend variables [list $target $key [dict get $choice $key] list]
         }
     }
     dict for {name device} [dict get $block devices] {
         if {[dict exists $device switch_ron]} {
-            lappend variables [list $name L [dict get $device switch_L]]
-            lappend variables [list $name wf [dict get $device switch_wf]]
+            lappend variables [list $name L [dict get $device switch_L] list]
+            lappend variables [list $name wf [dict get $device switch_wf] list]
         }
+    }
+    dict for {name branch} [dict get $block branches] {
+        lappend variables [list branch:$name ratio [dict get $branch values] grid]
     }
     return $variables
 }
 
-# Coordinate search from the first value of every list, fixed passes
-proc ::dsz::engine::search {block spec corners {passes 3} {log ""}} {
+# First design: every branch at its start, every list at its first value
+proc ::dsz::engine::start_design {block} {
     set design [dict create]
-    foreach variable [variables $block] {
-        lassign $variable target key values
-        dict set design $target $key [lindex $values 0]
+    dict for {name branch} [dict get $block branches] {
+        dict set design branch:$name ratio [dict get $branch start]
     }
+    foreach variable [variables $block] {
+        lassign $variable target key values kind
+        if {$kind eq "list"} {
+            dict set design $target $key [lindex $values 0]
+        }
+    }
+    return $design
+}
+
+# The design with one branch moved by some grid steps, or "" off the grid
+proc ::dsz::engine::step_branch {block design name steps} {
+    set grid [dict get $block branches $name values]
+    set index [lsearch -exact -real $grid [dict get $design branch:$name ratio]]
+    set index [expr {$index + $steps}]
+    if {$index < 0 || $index >= [llength $grid]} {
+        return ""
+    }
+    dict set design branch:$name ratio [lindex $grid $index]
+    return $design
+}
+
+proc ::dsz::engine::step_one {block name design steps} {
+    return [step_branch $block $design $name $steps]
+}
+
+# The design with every branch moved by the same grid steps, a branch at
+# the end of its grid staying there, or "" when none can move
+proc ::dsz::engine::step_all {block design steps} {
+    set moved 0
+    foreach name [dict keys [dict get $block branches]] {
+        set grid [dict get $block branches $name values]
+        set index [lsearch -exact -real $grid [dict get $design branch:$name ratio]]
+        set target [expr {min(max($index + $steps, 0), [llength $grid] - 1)}]
+        if {$target != $index} {
+            dict set design branch:$name ratio [lindex $grid $target]
+            set moved 1
+        }
+    }
+    return [expr {$moved ? $design : ""}]
+}
+
+# Walk from a design in steps of 1, 2, 4 and 8 grid values, taking the best
+# step that improves it, until none does in either direction. The longer
+# steps look past a value where whole fingers or a headroom happen to fall
+# badly, which would stop a walk of single steps.
+proc ::dsz::engine::walk {block spec corners design best stepper counter} {
+    upvar 1 $counter scored
+    variable walk_steps
+    set moved 0
+    set direction -1
+    set tried 0
+    while {$tried < 2} {
+        set found ""
+        foreach length $walk_steps {
+            set trial [{*}$stepper $design [expr {$direction * $length}]]
+            if {$trial eq ""} {
+                break
+            }
+            incr scored
+            set result [score $block $spec $corners $trial [expr {$found eq "" ? $best : [lindex $found 1]}]]
+            if {[better $result [expr {$found eq "" ? $best : [lindex $found 1]}]]} {
+                set found [list $trial $result]
+            }
+        }
+        if {$found eq ""} {
+            incr tried
+            set direction [expr {-$direction}]
+            continue
+        }
+        lassign $found design best
+        set moved 1
+        set tried 0
+    }
+    return [list $moved $design $best]
+}
+
+# Coordinate search from the start design, fixed passes. A branch current
+# walks its grid while the design improves, and so do all branches stepped
+# together, because one current raised alone can break a rule that ties it
+# to another (a cascode's share of its sink). A gm/ID, L or finger-width
+# trial that does not improve the design is tried once more with each
+# branch one step lower, because a higher gm/ID or a longer device is only
+# worth its area when the current can then drop.
+proc ::dsz::engine::search {block spec corners {passes 8} {log ""}} {
+    variable memo
+    variable warm
+    set memo [dict create]
+    set warm [dict create]
+    set design [start_design $block]
     set best [score $block $spec $corners $design]
+    set branches [dict keys [dict get $block branches]]
+    set scored 0
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set moved 0
         foreach variable [variables $block] {
-            lassign $variable target key values
+            lassign $variable target key values kind
+            if {$kind eq "grid"} {
+                set name [string range $target 7 end]
+                lassign [walk $block $spec $corners $design $best \
+                    [list ::dsz::engine::step_one $block $name] scored] stepped design best
+                set moved [expr {$moved || $stepped}]
+                continue
+            }
             foreach value $values {
                 if {$value == [dict get $design $target $key]} {
                     continue
                 }
                 set trial $design
                 dict set trial $target $key $value
-                set result [score $block $spec $corners $trial]
-                if {[better $result $best]} {
-                    set best $result
-                    set design $trial
-                    set moved 1
+                set candidates [list $trial]
+                foreach name $branches {
+                    set lower [step_branch $block $trial $name -1]
+                    if {$lower ne ""} {
+                        lappend candidates $lower
+                    }
+                }
+                foreach candidate $candidates {
+                    incr scored
+                    set result [score $block $spec $corners $candidate $best]
+                    if {[better $result $best]} {
+                        set best $result
+                        set design $candidate
+                        set moved 1
+                        break
+                    }
                 }
             }
         }
+        if {[llength $branches] > 1} {
+            lassign [walk $block $spec $corners $design $best \
+                [list ::dsz::engine::step_all $block] scored] stepped design best
+            set moved [expr {$moved || $stepped}]
+        }
         if {$log ne ""} {
-            {*}$log "pass $pass: shortfall [format %.3f [lindex $best 0]], worst margin [format %.3f [lindex $best 1]] ([lindex $best 3]), area [format %.1f [lindex $best 2]] um2"
+            {*}$log [format "pass %d: shortfall %.3f, worst margin %.3f (%s), supply %.3f uA, footprint %.1f um2, %d trials" \
+                $pass [dict get $best shortfall] [dict get $best worst] [dict get $best reason] \
+                [expr {[dict get $best supply] * 1e6}] [dict get $best area] $scored]
         }
         if {!$moved} {
             break

@@ -25,8 +25,17 @@ proc ::dsz::output::record {kind pairs} {
 }
 
 # predicted.txt: provenance of every size, then every corner
-proc ::dsz::output::predicted {path block spec sizes predictions verdicts} {
+proc ::dsz::output::predicted {path block spec sizes predictions verdicts supply} {
     set lines [list "# predicted figures of [dict get $block name], written by sizer/size.tcl"]
+    lappend lines "# branch: chosen branch currents as multiples of the reference; condition: values from the spec"
+    dict for {name value} [dict get $block values] {
+        lappend lines [record branch [list name $name ratio $value \
+            id [expr {$value * [dict get $block reference current]}]]]
+    }
+    dict for {name value} [dict get $block conditions] {
+        lappend lines [record condition [list name $name value $value]]
+    }
+    lappend lines [record supply [list id $supply]]
     lappend lines "# size: typical-corner choice of each device and the table rows behind its width"
     foreach name [dict get $block order] {
         set device [dict get $block devices $name]

@@ -3,6 +3,7 @@
 namespace eval ::dsz::table {
     variable state
     variable blocks
+    variable positions
     variable counter 0
     variable axisNames {vgs vds vsb l wf}
     variable textKeys {device corner section kind deck library}
@@ -189,10 +190,12 @@ proc ::dsz::table::open {path} {
 proc ::dsz::table::close {handle} {
     variable state
     variable blocks
+    variable positions
     set chan [dict get [handleState $handle] chan]
     ::close $chan
     unset state($handle)
     array unset blocks $handle,*
+    array unset positions $handle,*
     return
 }
 
@@ -219,8 +222,13 @@ proc ::dsz::table::info {handle key} {
     error "[dict get $table path]: no header field $key"
 }
 
-# Position of a value that must lie on an axis
+# Position of a value that must lie on an axis, kept once found
 proc ::dsz::table::gridIndex {handle axis value} {
+    variable positions
+    set key $handle,$axis,$value
+    if {[::info exists positions($key)]} {
+        return $positions($key)
+    }
     set table [handleState $handle]
     set path [dict get $table path]
     if {![string is double -strict $value]} {
@@ -229,6 +237,7 @@ proc ::dsz::table::gridIndex {handle axis value} {
     set position 0
     foreach grid [dict get $table axes $axis] {
         if {abs($grid - $value) <= 1e-9 * max(1.0, abs($grid))} {
+            set positions($key) $position
             return $position
         }
         incr position
@@ -332,11 +341,20 @@ proc ::dsz::table::at {handle l wf vsb vds vgs} {
     set rows [dict get $table rows]
     lassign [neighbours $handle $l $wf $vsb $vds] curves vsbWeight vdsWeight
     lassign [bracket $handle vgs $vgs] vgsLow vgsHigh vgsWeight
+    lassign $curves lowLow lowHigh highLow highHigh
+
+    # the same blends as mix, written out once for every column
     set result {}
     dict for {column position} [dict get $table columnIndex] {
-        set offset [expr {$position * $rows}]
-        dict set result $column [mix $curves $vsbWeight $vdsWeight \
-            [expr {$offset + $vgsLow}] [expr {$offset + $vgsHigh}] $vgsWeight]
+        set low [expr {$position * $rows + $vgsLow}]
+        set high [expr {$position * $rows + $vgsHigh}]
+        set a [expr {(1.0 - $vgsWeight) * [lindex $lowLow $low] + $vgsWeight * [lindex $lowLow $high]}]
+        set b [expr {(1.0 - $vgsWeight) * [lindex $lowHigh $low] + $vgsWeight * [lindex $lowHigh $high]}]
+        set c [expr {(1.0 - $vgsWeight) * [lindex $highLow $low] + $vgsWeight * [lindex $highLow $high]}]
+        set d [expr {(1.0 - $vgsWeight) * [lindex $highHigh $low] + $vgsWeight * [lindex $highHigh $high]}]
+        set near [expr {(1.0 - $vdsWeight) * $a + $vdsWeight * $b}]
+        set far [expr {(1.0 - $vdsWeight) * $c + $vdsWeight * $d}]
+        dict set result $column [expr {(1.0 - $vsbWeight) * $near + $vsbWeight * $far}]
     }
     return $result
 }
@@ -398,28 +416,39 @@ proc ::dsz::table::vgs_for_idw {handle l wf vsb vds idw} {
     set vgs [dict get $table axes vgs]
     set offset [expr {[columnIndex $handle id_w] * $rows}]
     lassign [neighbours $handle $l $wf $vsb $vds] curves vsbWeight vdsWeight
-
-    # ID/W over VGS at this VSB and VDS
-    set current {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend current [mix $curves $vsbWeight $vdsWeight \
-            [expr {$offset + $row}] [expr {$offset + $row}] 0.0]
-    }
+    lassign $curves lowLow lowHigh highLow highHigh
     set where "$path at L $l WF $wf VSB $vsb VDS $vds"
-    if {$idw < [lindex $current 0] || $idw > [lindex $current end]} {
-        error "$where: ID/W target $idw A/um is outside the table ([lindex $current 0] to [lindex $current end])"
+    set first [mix $curves $vsbWeight $vdsWeight $offset $offset 0.0]
+    set lastRow [expr {$offset + $rows - 1}]
+    set last [mix $curves $vsbWeight $vdsWeight $lastRow $lastRow 0.0]
+    if {$idw < $first || $idw > $last} {
+        error "$where: ID/W target $idw A/um is outside the table ($first to $last)"
     }
 
-    # first row pair that brackets the target
-    set high 0
-    while {[lindex $current $high] < $idw} {
-        incr high
-    }
-    if {$high == 0} {
+    # bisect for the first row at or above the target, mixing only the
+    # rows visited, because ID/W rises with VGS
+    if {$idw <= $first} {
         set solution [lindex $vgs 0]
     } else {
-        set low [expr {$high - 1}]
-        set weight [expr {($idw - [lindex $current $low]) / ([lindex $current $high] - [lindex $current $low])}]
+        set low 0
+        set high [expr {$rows - 1}]
+        set lowValue $first
+        set highValue $last
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            set row [expr {$offset + $middle}]
+            set near [expr {(1.0 - $vdsWeight) * [lindex $lowLow $row] + $vdsWeight * [lindex $lowHigh $row]}]
+            set far [expr {(1.0 - $vdsWeight) * [lindex $highLow $row] + $vdsWeight * [lindex $highHigh $row]}]
+            set value [expr {(1.0 - $vsbWeight) * $near + $vsbWeight * $far}]
+            if {$value < $idw} {
+                set low $middle
+                set lowValue $value
+            } else {
+                set high $middle
+                set highValue $value
+            }
+        }
+        set weight [expr {($idw - $lowValue) / ($highValue - $lowValue)}]
         set solution [blend [lindex $vgs $low] [lindex $vgs $high] $weight]
     }
     set result [at $handle $l $wf $vsb $vds $solution]

@@ -56,10 +56,47 @@ proc ::dsz::topo::load {path} {
     variable block
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
-        flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {}]
-    evaluate $path {block ports pin supply ground reference device group \
+        flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {} \
+        branches {} conditions {}]
+    evaluate $path {block ports pin supply ground reference branch device group \
         choose bias switch flow node figure require row centroid}
     check
+    set starts [dict create]
+    dict for {name branch} [dict get $block branches] {
+        dict set starts $name [dict get $branch start]
+    }
+    return [resolve $block $starts]
+}
+
+# Branch currents of one design: every device's current ratio from its
+# formula, and the least-current member of each group as its unit
+proc ::dsz::topo::resolve {block values} {
+    dict for {name device} [dict get $block devices] {
+        set formula [dict get $device current_formula]
+        foreach branch [dict keys [dict get $block branches]] {
+            if {![dict exists $values $branch]} {
+                error "no value for branch $branch"
+            }
+            set formula [regsub -all "\\m$branch\\M" $formula "([dict get $values $branch])"]
+        }
+        if {[catch {expr $formula} ratio] || ![string is double -strict $ratio]} {
+            error "[dict get $device where]: device $name: current '[dict get $device current_formula]' is not a number or a formula over branches"
+        }
+        if {$ratio < 0} {
+            error "[dict get $device where]: device $name: current [dict get $device current_formula] is negative"
+        }
+        dict set block devices $name current $ratio
+    }
+    dict for {name group} [dict get $block groups] {
+        set unit [lindex [dict get $group members] 0]
+        foreach member [dict get $group members] {
+            if {[dict get $block devices $member current] < [dict get $block devices $unit current]} {
+                set unit $member
+            }
+        }
+        dict set block groups $name unit $unit
+    }
+    dict set block values $values
     return $block
 }
 
@@ -161,6 +198,35 @@ proc ::dsz::topo::cmd_reference {net amps} {
     dict set block reference [dict create net $net current $amps]
 }
 
+# branch NAME start RATIO values {RATIO...}: a branch current that the
+# search chooses, as a multiple of the reference, stepped on its sorted grid
+proc ::dsz::topo::cmd_branch {name args} {
+    variable block
+    variable where
+    set given [options $args {start values}]
+    foreach key {start values} {
+        if {![dict exists $given $key]} {
+            error "branch $name: missing '$key'"
+        }
+    }
+    if {![regexp {^[A-Za-z_]\w*$} $name]} {
+        error "branch $name: not a name"
+    }
+    if {[dict exists $block branches $name]} {
+        error "branch $name declared twice"
+    }
+    foreach value [concat [list [dict get $given start]] [dict get $given values]] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "branch $name: value '$value' is not a positive number"
+        }
+    }
+    set grid [lsort -real -unique [dict get $given values]]
+    if {[lsearch -exact -real $grid [dict get $given start]] < 0} {
+        error "branch $name: start [dict get $given start] is not one of its values"
+    }
+    dict set block branches $name [dict create start [dict get $given start] values $grid where $where]
+}
+
 # device NAME TYPE d D g G s S b B role ROLE current RATIO vds V vsb V
 proc ::dsz::topo::cmd_device {name type args} {
     variable block
@@ -183,7 +249,18 @@ proc ::dsz::topo::cmd_device {name type args} {
     if {$role ni $roles} {
         error "device $name: unknown role '$role'"
     }
-    foreach key {current vds vsb} {
+
+    # a current is a number or a formula over branches declared before it
+    set formula [dict get $given current]
+    set words [regexp -all -inline {\m[A-Za-z_]\w*} $formula]
+    foreach word $words {
+        if {![dict exists $block branches $word]} {
+            error "device $name: current '$formula' reads '$word', which is no branch declared above"
+        }
+    }
+    dict set given current_formula $formula
+    dict set given current 0.0
+    foreach key {vds vsb} {
         if {![string is double -strict [dict get $given $key]]} {
             error "device $name: $key '[dict get $given $key]' is not a number"
         }
@@ -220,17 +297,11 @@ proc ::dsz::topo::cmd_group {name args} {
         set type $memberType
     }
 
-    # the device of least current is the unit that sets the finger current
-    set unit [lindex $args 0]
-    foreach member $args {
-        if {[dict get $block devices $member current] < [dict get $block devices $unit current]} {
-            set unit $member
-        }
-    }
+    # the device of least current becomes the unit once currents are known
     foreach member $args {
         dict set block devices $member group $name
     }
-    dict set block groups $name [dict create members $args unit $unit where $where]
+    dict set block groups $name [dict create members $args unit [lindex $args 0] where $where]
 }
 
 # choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}
@@ -416,9 +487,24 @@ proc ::dsz::topo::load_spec {path} {
 proc ::dsz::topo::cmd_entry {row args} {
     variable spec
     variable where
-    set given [options $args {figure min max margin predicted}]
+    set given [options $args {figure min max margin predicted when}]
     if {![dict exists $given figure]} {
         error "entry $row: missing 'figure'"
+    }
+    if {![dict exists $given when]} {
+        dict set given when {}
+    }
+    set conditions [dict get $given when]
+    if {[catch {dict size $conditions}]} {
+        error "entry $row: 'when' must be pairs of a condition name and a value"
+    }
+    dict for {name value} $conditions {
+        if {![regexp {^[A-Za-z_]\w*$} $name]} {
+            error "entry $row: condition '$name' is not a name"
+        }
+        if {![string is double -strict $value]} {
+            error "entry $row: condition $name value '$value' is not a number"
+        }
     }
     if {[dict exists $given min] == [dict exists $given max]} {
         error "entry $row: give exactly one of 'min' and 'max'"
@@ -438,6 +524,128 @@ proc ::dsz::topo::cmd_entry {row args} {
         error "entry $row given twice"
     }
     dict set spec $row [dict merge [dict create predicted 1] $given [dict create where $where]]
+}
+
+# Condition values of a spec, one value a name
+proc ::dsz::topo::conditions {spec} {
+    set values [dict create]
+    set givers [dict create]
+    dict for {row entry} $spec {
+        dict for {name value} [dict get $entry when] {
+            if {[dict exists $values $name] && [dict get $values $name] != $value} {
+                error "[dict get $entry where]: $row gives condition $name as $value, and [dict get $givers $name] gives it as [dict get $values $name]"
+            }
+            dict set values $name $value
+            dict set givers $name $row
+        }
+    }
+    return $values
+}
+
+# Conditions that a formula reads, through the figures that it reads as well
+proc ::dsz::topo::formula_conditions {block formula {seen {}}} {
+    set found [regexp -all -inline {\mcond\(\s*[A-Za-z_]\w*\s*\)} $formula]
+    set names {}
+    foreach call $found {
+        regexp {\(\s*([A-Za-z_]\w*)\s*\)} $call -> name
+        lappend names $name
+    }
+    foreach call [regexp -all -inline {\mfig\(\s*[A-Za-z_]\w*\s*\)} $formula] {
+        regexp {\(\s*([A-Za-z_]\w*)\s*\)} $call -> figure
+        if {$figure in $seen || ![dict exists $block figures $figure]} {
+            continue
+        }
+        lappend seen $figure
+        lappend names {*}[formula_conditions $block [dict get $block figures $figure] $seen]
+    }
+    return [lsort -unique $names]
+}
+
+# Every entry names exactly the conditions that its figure reads, and every
+# rule reads only conditions that the spec gives
+proc ::dsz::topo::check_conditions {block spec} {
+    set problems {}
+    set given [conditions $spec]
+    dict for {row entry} $spec {
+        set figure [dict get $entry figure]
+        if {![dict exists $block figures $figure]} {
+            if {[dict get $entry predicted]} {
+                lappend problems "[dict get $entry where]: $row: the topology has no figure $figure"
+            }
+            continue
+        }
+        set read [formula_conditions $block "fig($figure)"]
+        set named [dict keys [dict get $entry when]]
+        foreach name $read {
+            if {$name ni $named} {
+                lappend problems "[dict get $entry where]: $row: figure $figure reads condition $name, which the entry does not name"
+            }
+        }
+        foreach name $named {
+            if {$name ni $read} {
+                lappend problems "[dict get $entry where]: $row: condition $name is never read by figure $figure"
+            }
+        }
+    }
+    dict for {name require} [dict get $block requires] {
+        foreach side {left right} {
+            foreach condition [formula_conditions $block [dict get $require $side]] {
+                if {![dict exists $given $condition]} {
+                    lappend problems "[dict get $block places require:$name]: require $name reads condition $condition, which no spec entry gives"
+                }
+            }
+        }
+    }
+    return $problems
+}
+
+# Keys of the open items in a pending file
+proc ::dsz::topo::read_pending {path} {
+    if {![file readable $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set keys {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend keys [lindex [split $line " \t"] 0]
+    }
+    return $keys
+}
+
+# Whether a pending key of any design, such as channel:spec:ota_gain or a
+# pattern of it, holds an item such as spec:ota_gain
+proc ::dsz::topo::pending_holds {keys item} {
+    foreach key $keys {
+        set colon [string first : $key]
+        if {$colon < 0} {
+            continue
+        }
+        if {[string match [string range $key $colon+1 end] $item]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Locked rows of a cell that bind, stretch rows left out
+proc ::dsz::topo::binding_rows {limits cell} {
+    set rows {}
+    foreach row [::dsz::toml::array $limits spec] {
+        if {![dict exists $row cell] || [dict get $row cell] ne $cell} {
+            continue
+        }
+        if {[dict exists $row stretch] && [string is true -strict [dict get $row stretch]]} {
+            continue
+        }
+        lappend rows [dict get $row name]
+    }
+    return $rows
 }
 
 # Compare spec entries with the locked rows of one cell

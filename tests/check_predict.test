@@ -201,6 +201,42 @@ test corners-missing {a missing limits file fails} -body {
     ::dsz::check::read_corners [file join $work nowhere.toml]
 } -returnCodes error -match glob -result {*nowhere.toml: no such file}
 
+test corners-picked {picked corners keep the limits file's order} -body {
+    set corners [::dsz::check::read_corners [file join $root signoff channel.limits.toml]]
+    lmap corner [::dsz::check::pick_corners $corners ff_hot,tt] {dict get $corner name}
+} -result {tt ff_hot}
+
+test corners-unknown {a corner that the limits file lacks fails} -body {
+    set corners [::dsz::check::read_corners [file join $root signoff channel.limits.toml]]
+    ::dsz::check::pick_corners $corners tt,nokit_hot
+} -returnCodes error -result {corner 'nokit_hot' is not in the limits file (tt, ss_cold, ss_hot, ff_cold, ff_hot)}
+
+test conditions-read {the spec's load is read from predicted.txt} -body {
+    dict get [::dsz::check::read_predicted [file join $cases placeholder_predicted.txt]] conditions
+} -result {cload 5e-12}
+
+test conditions-twice {a condition given twice fails} -body {
+    set path [file join $work condition_twice.txt]
+    spit $path "[slurp [file join $cases placeholder_predicted.txt]]condition name cload value 1e-11\n"
+    ::dsz::check::read_predicted $path
+} -returnCodes error -match glob -result {*condition_twice.txt:*: condition cload given twice}
+
+test conditions-garbled {a condition value that is no number fails} -body {
+    set path [file join $work condition_garbled.txt]
+    spit $path [string map {"condition name cload value 5e-12" "condition name cload value 5pF"} \
+        [slurp [file join $cases placeholder_predicted.txt]]]
+    ::dsz::check::read_predicted $path
+} -returnCodes error -match glob -result {*condition_garbled.txt:*}
+
+test conditions-header {each condition becomes a parameter of the deck's header} -body {
+    set folder [file join $work header]
+    file mkdir $folder
+    set corner [dict create name tt process tt temp 27 vdd 3.3]
+    ::dsz::check::write_header [file join $folder header.spice] dsm_ota $corner lib.spice \
+        [file join $root tests cases ota_placeholder.spice] {} {cload 1e-11 vcm 1.1}
+    lsearch -all -inline -glob [split [slurp [file join $folder header.spice]] \n] .param*
+} -result {{.param vdd=3.3} {.param cload=1e-11} {.param vcm=1.1}}
+
 # gm read by the check against a finite difference of one unit
 test hand-gm {M1's gm at tt as the check reads it equals 7 times one unit's finite-difference gm} -body {
     set folder [file join $work hand]
@@ -209,7 +245,7 @@ test hand-gm {M1's gm at tt as the check reads it equals 7 times one unit's fini
     set devices [::dsz::check::read_netlist $netlist dsm_ota]
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set corner [dict create name tt process tt temp 27 vdd 3.3]
-    ::dsz::check::write_header [file join $folder header.spice] dsm_ota $corner $library $netlist $devices
+    ::dsz::check::write_header [file join $folder header.spice] dsm_ota $corner $library $netlist $devices {cload 5e-12}
     set outcome [::dsz::check::run_corners \
         [list tt $folder [file join $root benches ota_check.sp]] 1]
     if {[dict get $outcome tt] ne ""} {
@@ -246,7 +282,7 @@ test run-pass {the placeholder at ss_hot against a prediction within 20% passes}
     lassign [run_check [list dsm_ota -build [file join $work pass] \
         -limits [file join $cases limits_ss_hot.toml]]] code output
     list $code [lindex [split [string trim $output] \n] end]
-} -result {0 {check-predict: 38 compared, 0 failed}}
+} -result {0 {check-predict: 39 compared, 0 failed}}
 
 test run-fail {the same run with M1's predicted gm raised by 30% fails once} -body {
     set folder [file join $work fail dsm_ota]
@@ -260,6 +296,6 @@ test run-fail {the same run with M1's predicted gm raised by 30% fails once} -bo
         -limits [file join $cases limits_ss_hot.toml]]] code output
     list $code [lindex [split [string trim $output] \n] end] \
         [regexp -line {^ss_hot\s+M1\s+gm\s+.*\s1\.[23]\d\d fail$} $output]
-} -result {1 {check-predict: 38 compared, 1 failed} 1}
+} -result {1 {check-predict: 39 compared, 1 failed} 1}
 
 cleanupTests

@@ -253,13 +253,13 @@ test size-line-cut {a size record cut short fails with its line} -body {
         regsub {(size device MN2 type nfet role sink sat 1 L)[^\n]*} $text {\1}
     }}}]
     lassign [run_check $folder] code last output
-    list $code $last [regexp {predicted.txt:4: size record is not a list of key value pairs} $output]
+    list $code $last [regexp {predicted.txt:6: size record is not a list of key value pairs} $output]
 } -result {1 {check-provenance: 0 compared, 1 failed} 1}
 
 test size-line-text {a weight that is not a number fails with its line} -body {
     set folder [variant text predicted.txt [list set_field MN1 weight 0.9x]]
     lassign [run_check $folder] code last output
-    list $code [regexp {predicted.txt:3: 'weight' is not a number: '0.9x'} $output]
+    list $code [regexp {predicted.txt:5: 'weight' is not a number: '0.9x'} $output]
 } -result {1 1}
 
 test netlist-missing {a missing netlist fails} -body {

@@ -14,6 +14,7 @@ file mkdir $work
 # Predict one corner of a set of sizes with the present topology
 proc predict {sizesPath corner} {
     set block [::dsz::topo::load blocks/dsm_ota/topology.tcl]
+    dict set block conditions [::dsz::topo::conditions [::dsz::topo::load_spec blocks/dsm_ota/spec.tcl]]
     set sizes [::dsz::output::read_sizes $sizesPath]
     return [::dsz::engine::predict $block $sizes $corner]
 }

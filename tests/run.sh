@@ -33,6 +33,7 @@ check check-predict
 check check-mismatch
 check check-provenance
 check check-layout
+check check-retarget
 
 # the project's sign-off, whole
 echo "== signoff run signoff/channel.toml"

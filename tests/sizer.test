@@ -13,7 +13,8 @@ file delete -force $out
 # Run the sizer on a test block and return its exit status and output
 proc size {block limits} {
     set status [catch {exec [info nameofexecutable] sizer/size.tcl $block \
-        --blocks $::cases/blocks --limits $::cases/$limits --out $::out 2>@1} output]
+        --blocks $::cases/blocks --limits $::cases/$limits --out $::out \
+        --pending $::cases/pending_none.txt 2>@1} output]
     return [list $status $output]
 }
 
@@ -64,10 +65,10 @@ puts "a predicted miss"
 lassign [size tightmirror limits.toml] status output
 puts $output
 
-test sizer-miss-printed {a figure past its limit is printed as a miss and the outputs are written} -body {
+test sizer-miss-printed {a figure past its limit is printed as a miss, the outputs are written and the sizer stops} -body {
     list $status [regexp {miss: sink_current current_ua = [0-9.]+ at tt} $output] \
         [regexp {spec row sink_current .* verdict miss} [slurp $out/tightmirror/predicted.txt]]
-} -result {0 1 1}
+} -result {1 1 1}
 
 puts "failures keep the previous outputs"
 lassign [size mirrortest limits.toml] status output

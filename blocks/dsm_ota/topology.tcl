@@ -16,29 +16,36 @@ pin out 1.65
 # The prediction takes chop phase 0, where chop is low. Phase 1 mirrors it.
 pin chop 0.0
 
+# branch currents in multiples of ibias, chosen by the search
+# The tail takes whole multiples of ibias, the cascodes halves and the bias
+# legs quarters, so every mirror ratio stays a whole number of bias units.
+branch tail start 11 values {6 7 8 9 10 11 12 13 14 15 16 18 20 22 24 26 28 30 32 36 40 44 48 52 56 60 64 72 80 88 96}
+branch casc start 2 values {1 1.5 2 2.5 3 3.5 4 4.5 5 6 7 8 9 10 12 14 16}
+branch bias start 0.5 values {0.25 0.5}
+
 # input pair and its tail
-device M1 pfet d d1 g g1 s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
-device M2 pfet d d2 g g2 s tail b vdd role input current 5.5 vds 1.65 vsb 0.8
-device MTAIL pfet d tail g vbp s vdd b vdd role tail current 11 vds 0.8 vsb 0
-device MB3 pfet d vbp g vbp s vdd b vdd role mirror current 0.5 vds 1.2 vsb 0
-device MB4 pfet d vbnc g vbp s vdd b vdd role mirror current 0.5 vds 2.4 vsb 0
+device M1 pfet d d1 g g1 s tail b vdd role input current {tail / 2} vds 1.65 vsb 0.8
+device M2 pfet d d2 g g2 s tail b vdd role input current {tail / 2} vds 1.65 vsb 0.8
+device MTAIL pfet d tail g vbp s vdd b vdd role tail current {tail} vds 0.8 vsb 0
+device MB3 pfet d vbp g vbp s vdd b vdd role mirror current {bias} vds 1.2 vsb 0
+device MB4 pfet d vbnc g vbp s vdd b vdd role mirror current {bias} vds 2.4 vsb 0
 
 # folding sinks and the bias mirror fed by ibias
-device MS1 nfet d fl g ibias s vss b vss role sink current 7.5 vds 0.4 vsb 0
-device MS2 nfet d fr g ibias s vss b vss role sink current 7.5 vds 0.4 vsb 0
+device MS1 nfet d fl g ibias s vss b vss role sink current {tail / 2 + casc} vds 0.4 vsb 0
+device MS2 nfet d fr g ibias s vss b vss role sink current {tail / 2 + casc} vds 0.4 vsb 0
 device MB1 nfet d ibias g ibias s vss b vss role mirror current 1 vds 0.8 vsb 0
-device MB2 nfet d vbp g ibias s vss b vss role mirror current 0.5 vds 2.4 vsb 0
-device MB6 nfet d vbpc g ibias s vss b vss role mirror current 0.5 vds 1.65 vsb 0
+device MB2 nfet d vbp g ibias s vss b vss role mirror current {bias} vds 2.4 vsb 0
+device MB6 nfet d vbpc g ibias s vss b vss role mirror current {bias} vds 1.65 vsb 0
 
 # NMOS cascodes
-device MC1 nfet d xl g vbnc s fl b vss role cascode current 2 vds 1.65 vsb 0.4
-device MC2 nfet d out g vbnc s fr b vss role cascode current 2 vds 1.2 vsb 0.4
+device MC1 nfet d xl g vbnc s fl b vss role cascode current {casc} vds 1.65 vsb 0.4
+device MC2 nfet d out g vbnc s fr b vss role cascode current {casc} vds 1.2 vsb 0.4
 
 # wide-swing PMOS cascode mirror
-device MP1 pfet d pl g xl s vdd b vdd role load current 2 vds 0.4 vsb 0
-device MP2 pfet d pr g xl s vdd b vdd role load current 2 vds 0.4 vsb 0
-device MPC1 pfet d xl g vbpc s pl b vdd role cascode current 2 vds 0.8 vsb 0.4
-device MPC2 pfet d out g vbpc s pr b vdd role cascode current 2 vds 1.2 vsb 0.4
+device MP1 pfet d pl g xl s vdd b vdd role load current {casc} vds 0.4 vsb 0
+device MP2 pfet d pr g xl s vdd b vdd role load current {casc} vds 0.4 vsb 0
+device MPC1 pfet d xl g vbpc s pl b vdd role cascode current {casc} vds 0.8 vsb 0.4
+device MPC2 pfet d out g vbpc s pr b vdd role cascode current {casc} vds 1.2 vsb 0.4
 
 # input chopper: inp to g1 and inn to g2 in phase 0, crossed in phase 1
 device MSI1 nfet d g1 g chopb s inp b vss role switch current 0 vds 0.05 vsb 1.2
@@ -57,8 +64,8 @@ device MIN nfet d chopb g chop s vss b vss role switch current 0 vds 0.05 vsb 0
 device MIP pfet d chopb g chop s vdd b vdd role switch current 0 vds 0.05 vsb 0
 
 # cascode bias diodes
-device MB5 nfet d vbnc g vbnc s vss b vss role bias current 0.5 vds 1.2 vsb 0
-device MB7 pfet d vbpc g vbpc s vdd b vdd role bias current 0.5 vds 1.65 vsb 0
+device MB5 nfet d vbnc g vbnc s vss b vss role bias current {bias} vds 1.2 vsb 0
+device MB7 pfet d vbpc g vbpc s vdd b vdd role bias current {bias} vds 1.65 vsb 0
 
 # matched groups, one L and one finger width each
 group pair M1 M2
@@ -143,8 +150,8 @@ figure gdown {1 / ((gm(MC2) + gmb(MC2)) * ro(MC2) * fig(rfold) + ro(MC2) + fig(r
 figure gup {1 / ((gm(MPC2) + gmb(MPC2)) * ro(MPC2) * fig(rmirror) + ro(MPC2) + fig(rmirror)) + gsub(MPC2)}
 figure gain_db {20 * log10(gm(M1) / (fig(gdown) + fig(gup)))}
 
-# unity-gain frequency with the 5 pF load
-figure cout {5e-12 + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2)}
+# unity-gain frequency with the spec's load
+figure cout {cond(cload) + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2)}
 figure ugf_mhz {gm(M1) / (2 * pi() * fig(cout)) / 1e6}
 
 # folding and mirror poles
@@ -172,10 +179,13 @@ require casc_floor {id(MC1) - 4 * sigma(MC1)} >= {0.5 * id(MC1)}
 # the input pair drawn ABBA with a dummy at each end
 centroid M1 M2
 
-# layout rows, bottom to top, with each matched pair side by side and the
-# long bias stacks in rows of their own
+# layout rows, bottom to top, with each matched pair side by side, the
+# long bias stacks in rows of their own, and each folding sink in a row of
+# its own, because the sinks carry the most fingers of L = 8 um
 row nfet MB5
-row nfet MB2 MB6 MS1 MS2 MB1
+row nfet MB2 MB6 MB1
+row nfet MS1
+row nfet MS2
 row nfet MC1 MC2
 row nfet MSI1 MSI2 MSI3 MSI4 MSF1 MSF2 MSF3 MSF4 MIN
 row pfet MB3 MB4 MTAIL M1 M2

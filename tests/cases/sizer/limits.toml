@@ -41,3 +41,17 @@ figure = "mirror_op.current_ua"
 cell = "tightmirror"
 max = 3.0
 unit = "uA"
+
+[[spec]]
+name = "load_slew"
+figure = "load_tran.slew_vus"
+cell = "branchload"
+min = 1.0
+unit = "V/us"
+
+[[spec]]
+name = "load_supply"
+figure = "load_op.idd_ua"
+cell = "branchload"
+max = 30
+unit = "uA"

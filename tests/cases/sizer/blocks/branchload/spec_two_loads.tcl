@@ -1,0 +1,3 @@
+# branch test entries giving one condition two values
+entry load_slew figure slew_vus min 1.0 margin 0.05 when {cload 4e-12}
+entry load_supply figure idd_ua max 30 margin 1 when {cload 8e-12}

@@ -37,7 +37,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` means
 | netlist | `make netlist` | build/BLOCK/BLOCK.spice, build/BLOCK/layout.tcl and build/BLOCK/trim.txt |
 | layout | `make layout` | build/gds/BLOCK.gds and build/lef/BLOCK.lef |
 | views | `make views` | the built views that the committed netlist/ and lef/ must equal |
-| prediction check | `make check-predict` | predicted gm, gain and unity-gain frequency against ngspice at every corner |
+| prediction check | `make check-predict` | predicted gm, gain, unity-gain frequency and supply current against ngspice at every corner |
+| retargeted specs | `make check-retarget` | dsm_ota sized for the specs under tests/cases/retarget, each checked against ngspice at tt |
 | mismatch check | `make check-mismatch` | predicted current sigma against fixed-seed ngspice samples |
 
 After a change that moves a size, run `make update-views` and commit netlist/ and lef/, because signoff's rebuilt check holds the committed views equal to the built ones.
@@ -52,7 +53,13 @@ Every ngspice run of the project uses the PDK's `set ngbehavior=hsa`, as signoff
 
 ## Sizing a block
 
-A block has two files under blocks/BLOCK/. spec.tcl repeats every locked row of the block from signoff/channel.limits.toml with a design margin, and a test refuses an entry whose limit differs from the lock. topology.tcl declares the ports, the devices with their terminals, role, current ratio and sizing bias, the matched groups, the choices of gm/ID, L and finger width, the node voltages and the figures. Then run:
+A block has two files under blocks/BLOCK/. spec.tcl repeats every locked row of the block from signoff/channel.limits.toml with a design margin, and a test refuses an entry whose limit differs from the lock. An entry also names the conditions that its figure depends on, such as the load capacitance:
+
+```
+entry ota_ugf figure ugf_mhz min 1.0 margin 0.15 when {cload 5e-12}
+```
+
+topology.tcl declares the ports, the branch currents that the search chooses, the devices with their terminals, role, current and sizing bias, the matched groups, the choices of gm/ID, L and finger width, the node voltages and the figures. Then run:
 
 ```
 tclsh sizer/size.tcl dsm_ota
@@ -62,28 +69,62 @@ The topology commands are these:
 
 | command | meaning |
 |---|---|
-| `device NAME nfet\|pfet d D g G s S b B role ROLE current RATIO vds V vsb V` | a device, its current as a ratio of the reference, and the grid VDS and VSB at which it is sized |
+| `branch NAME start RATIO values {...}` | a branch current that the search chooses, in multiples of the reference, stepped on its sorted grid from the start value |
+| `device NAME nfet\|pfet d D g G s S b B role ROLE current EXPR vds V vsb V` | a device, its current as a ratio of the reference or a formula over branches such as `{tail / 2 + casc}`, and the grid VDS and VSB at which it is sized |
 | `group NAME DEVICE...` | devices that share one L and one finger width, whose currents become finger counts |
 | `choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}` | the choices that the search may make, preferred first |
 | `switch DEVICE ron OHMS L {...} wf {...}` | a switch sized from the VDS = 0.05 V rows so that its on-resistance stays below OHMS at every corner |
 | `centroid A B` | two devices of one group drawn ABBA with a dummy at each end, so their finger count is even |
 | `bias DEVICE vgs EXPR L {...} wf {...} stack {...}` | a diode sized for a gate voltage at the typical corner, optionally as a stack of 20 µm units; of its options, the least gate area within 50 mV of the target is taken, or the nearest gate voltage |
 | `flow DEVICE EXPR` | the device's current at a corner, such as `mirror(MB1)` for a mirror output or `id(MS1) - id(M1)` for a cascode |
-| `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)`, `sigma(MC1)` and `v(vbnc)` |
+| `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)`, `sigma(MC1)`, `v(vbnc)` and spec conditions such as `cond(cload)` |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
 
-The sizer searches the choices at the typical corner, predicts every signoff corner from that corner's tables, and prints each predicted miss. A group's unit is the device of least current, and its finger count is its exact width over the finger width, rounded. A unit whose whole fingers differ from its exact width by more than 25% counts as a shortfall, because a unit drawn as one finger where a fraction of one was asked runs far above the chosen gm/ID.
+The sizer options are these:
+
+| option | default | meaning |
+|---|---|---|
+| `--spec FILE` | blocks/BLOCK/spec.tcl | the spec to size for, such as a retargeted one |
+| `--limits FILE` | signoff/channel.limits.toml | the rows that the spec must repeat, and the corners |
+| `--pending FILE` | signoff/pending | the open items that let a predicted miss through |
+| `--out DIR` | build | where BLOCK/predicted.txt and BLOCK/sizes.tcl are written |
+| `--passes N` | 8 | the most passes of the search |
+
+### Conditions
+
+A formula reads a condition as `cond(NAME)`. The sizer refuses a spec in which an entry's figure reads a condition that the entry does not name, in which an entry names a condition that its figure never reads (through the figures it reads as well), or in which two entries give one condition two values. A `require` may read any condition that the spec gives. Note that one value a name means that the figures are predicted once, so a spec cannot ask for the unity-gain frequency at one load and the phase margin at another. predicted.txt records every condition, and check-predict passes each one to its deck as a `.param`.
+
+### Search
+
+The search chooses the branch currents together with gm/ID, L and finger width. It first removes every shortfall below the binding entries' margins, the 150 mV headroom target and the design rules, then takes the least supply current, then the least footprint. The footprint counts every finger as its gate widened by 1 µm in W and in L for its contacts and diffusion, because gate area alone rates 48 fingers of 1 µm as well as 24 of 2 µm, and the longer row makes a wider cell. The supply current is counted as drawn, from every device on the supply net at its group's finger ratio, plus the reference, which enters from the supply as well. Stretch rows are predicted and printed, and the search leaves them out.
+
+Each pass tries every value of each gm/ID, L and finger-width choice. A trial that does not improve the design is tried once more with each branch one grid step lower, because a higher gm/ID or a longer device is worth its area only when the current can then drop. Each branch then walks its grid in steps of 1, 2, 4 and 8 values while the design improves, and so do all branches stepped together, because one current raised alone can break a rule that ties it to another (a cascode's share of its sink). The search ends after a pass that moves nothing, or after `--passes`.
+
+The search keeps the score of every design that it visits, and a design whose supply current and area cannot beat a best design that already meets every margin is never predicted. It predicts the corners in the order of the best design's worst margins and stops a trial once its shortfall is below the best's. A corner starts from the settled voltages and currents of the design predicted before it, and from the ideal currents when that start does not settle. tests/bench/size_time.sh sizes every block and runs one ngspice .op of each sized netlist with its load in the same job, and prints the ratio of the two times. It reports and never fails on time.
+
+A group's unit is the device of least current in each design, and its finger count is its exact width over the finger width, rounded. A unit whose whole fingers differ from its exact width by more than 25% counts as a shortfall, because a unit drawn as one finger where a fraction of one was asked runs far above the chosen gm/ID. A member whose ratio is not within 2% of a whole number of unit fingers counts as a shortfall too, so choose branch grids that keep every mirror ratio whole (dsm_ota's tail takes whole multiples of ibias, its cascodes halves and its bias legs quarters).
+
+### Misses
+
+Every predicted miss is printed, and the outputs are still written. A miss of a binding row, or of a `require`, then stops the sizer with a non-zero exit status, unless a row `DESIGN:spec:ROW` (or a pattern of it) stands in the pending file. Because the Makefile deletes the outputs of a recipe that fails, `make` stops before it draws the layout of a block that is known to miss, and sizes it again on the next run.
+
+### Matching
 
 Matching is part of the prediction. At every corner each biased device gets a current sigma, `sigma(DEVICE)` in amperes. Its threshold sigma is avt over the square root of its gate area (fingers times finger width times L, times the units of a stack), with avt from that corner's mismatch table, and the draws of different devices are independent. A device fed by the reference pin carries it exactly. A mirror output follows its diode's gate voltage, so it takes gm times both threshold draws and its diode's current deviation scaled by the ratio of their gm. Any other flow sums the deviations of the currents that its formula reads, weighted by the formula's slopes. Write a flow as the circuit settles in use: in dsm_ota the loop balances the two cascode currents, so each half of the pair takes half the tail plus half the difference of the two sinks. A `require` then bounds a derived current, such as a cascode that must keep half its current at four sigma:
 
 ```
 require casc_floor {id(MC1) - 4 * sigma(MC1)} >= {0.5 * id(MC1)}
-``` Mirror outputs take their diode's gate voltage at their own VDS, so the systematic error of a mirror is part of the prediction. The search first removes every shortfall below the spec entries' margins, the 150 mV headroom target and the design rules, then takes the least gate area. It writes its outputs only when all of them are complete, so a failed run leaves the previous outputs in place.
+```
+
+Mirror outputs take their diode's gate voltage at their own VDS, so the systematic error of a mirror is part of the prediction. The sizer writes its outputs only when all of them are complete, so a failed run leaves the previous outputs in place.
 
 Each line of predicted.txt is a record kind followed by key and value pairs:
 
 | kind | contents |
 |---|---|
+| branch | a chosen branch current, as a ratio of the reference and in amperes |
+| condition | a condition that the spec gives, such as the load capacitance |
+| supply | the drawn supply current that the search minimized |
 | size | a device's choice, its width and finger count, and the two table rows (VGS `lo` and `hi`) with the `weight` behind its width |
 | op | a device's predicted operating point at one corner, with its headroom VDS − VDSAT and its current sigma |
 | node | a node voltage at one corner |
@@ -105,7 +146,9 @@ dsm_ota is a single-ended folded cascode with a PMOS input pair, NMOS cascodes a
 
 The benches ota_ac, ota_op and ota_noise run both chop phases where the phase matters and report the worse. ota_noise reports the chopped density at 1 kHz as the sum of every noise contribution but flicker noise, because a noise analysis holds the chopper still. It also prints the unchopped density, and it voids its figure when the negative thermal noise that the kit gives a fully-on switch is more than 1% of the rest.
 
-Signoff runs ota_ac and ota_op on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample.
+The search takes the least supply current that meets every entry with its margin, so the margins decide how much slack the signed-off OTA keeps. With a unity-gain margin of 0.15 MHz the sizer chose a tail of 10 times ibias (8.25 µA in all). Its predicted 1.183 MHz at ss_hot came out as 1.106 MHz after extraction (signoff run), and as 1.015 MHz in the worst of 40 mismatch samples there (signoff sim ota_ac --corner ss_hot --samples 40). The margin is therefore 0.25 MHz, and the committed OTA has a tail of 12 times ibias and 9.25 µA in all. Note that the cell has grown from 13,804 µm² at a tail of 10 times ibias (signoff figure dsm_ota.area_um2) to 27,310 µm² (the bounding box of build/gds/dsm_ota.gds). Each folding sink now carries 48 fingers of 1 µm at L = 8 µm, because the cascode floor needs 384 µm² of gate a sink at ff_cold with the 1 µA cascode that the supply limit leaves, and its unit is a 0.25 µA bias leg of three fingers. The sinks therefore have a row each.
+
+Signoff runs ota_ac and ota_op on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, and ss_hot for the unity-gain frequency, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample.
 
 benches/ota_startup.sp ramps vdd, ibias and the input level from 0 V over 1, 10 and 100 µs in both chop phases, with the OTA in unity feedback through the 0.55 V shift, and prints the worst distance of out from 1.65 V (start_err_mv) and the least cascode gate drive vbnc − fl (start_drive_v). To run it over mismatch samples on the schematic, with the operating point of each sample beside it:
 
@@ -117,7 +160,11 @@ The sweep classifies each sample as alive, dead (no live operating point) or sta
 
 ## Prediction check
 
-`make check-predict` runs benches/ota_check.sp on the sized netlist at the five signoff corners. It compares gm of every saturated device, and the DC gain (as a ratio of linear gains) and unity-gain frequency, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
+`make check-predict` runs benches/ota_check.sp on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
+
+## Retargeted specs
+
+Each folder under tests/cases/retarget holds a spec.tcl and the limits.toml that it repeats. `make check-retarget` sizes dsm_ota for each of them from the committed topology, writes the netlist and runs the prediction check at tt with `-corners tt`. wide asks for 2.0 MHz into 10 pF with 40 µA of supply, and lean for 7.5 µA of supply with the unity-gain limit lowered to 0.8 MHz.
 
 ## Mismatch check
 
@@ -151,4 +198,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | signoff/ | channel.toml, the locked channel.limits.toml and the open items in pending |
 | layout/rules/ | the guard-ring and common-centroid script |
 | doc/ | design_review.rst |
-| tests/ | tcltest suites, tests/cases/ (own inputs), tests/faults/ (planted bugs) |
+| tests/ | tcltest suites, tests/cases/ (own inputs), tests/faults/ (planted bugs), tests/bench/ (the sizing-time report) |
