@@ -1017,7 +1017,7 @@ proc ::dsz::engine::start_design {block} {
 }
 
 # The design with one branch moved by some grid steps, or "" off the grid
-proc ::dsz::engine::step_branch {block design name steps} {
+proc ::dsz::engine::step_branch {block name design steps} {
     set grid [dict get $block branches $name values]
     set index [lsearch -exact -real $grid [dict get $design branch:$name ratio]]
     set index [expr {$index + $steps}]
@@ -1026,10 +1026,6 @@ proc ::dsz::engine::step_branch {block design name steps} {
     }
     dict set design branch:$name ratio [lindex $grid $index]
     return $design
-}
-
-proc ::dsz::engine::step_one {block name design steps} {
-    return [step_branch $block $design $name $steps]
 }
 
 # The design with every branch moved by the same grid steps, a branch at
@@ -1106,7 +1102,7 @@ proc ::dsz::engine::search {block spec corners {passes 8} {log ""}} {
             if {$kind eq "grid"} {
                 set name [string range $target 7 end]
                 lassign [walk $block $spec $corners $design $best \
-                    [list ::dsz::engine::step_one $block $name] scored] stepped design best
+                    [list ::dsz::engine::step_branch $block $name] scored] stepped design best
                 set moved [expr {$moved || $stepped}]
                 continue
             }
@@ -1118,7 +1114,7 @@ proc ::dsz::engine::search {block spec corners {passes 8} {log ""}} {
                 dict set trial $target $key $value
                 set candidates [list $trial]
                 foreach name $branches {
-                    set lower [step_branch $block $trial $name -1]
+                    set lower [step_branch $block $name $trial -1]
                     if {$lower ne ""} {
                         lappend candidates $lower
                     }

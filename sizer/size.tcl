@@ -81,8 +81,8 @@ if {[catch {
     set temporary [file join $out .$block_name.size]
     file delete -force $temporary
     file mkdir $temporary
-    ::dsz::output::predicted [file join $temporary predicted.txt] $block $spec $sizes $predictions $verdicts \
-        [::dsz::engine::supply_current $block $sizes]
+    set supply [::dsz::engine::supply_current $block $sizes]
+    ::dsz::output::predicted [file join $temporary predicted.txt] $block $spec $sizes $predictions $verdicts $supply
     ::dsz::output::sizes [file join $temporary sizes.tcl] $block $sizes
     ::dsz::commit $temporary $final
 
@@ -96,7 +96,7 @@ if {[catch {
         incr misses
         set row [dict get $verdict row]
         set note ""
-        if {$row ni $binding} {
+        if {[dict get $spec $row stretch]} {
             set note " (stretch)"
         } elseif {[::dsz::topo::pending_holds $pending spec:$row]} {
             set note " (pending)"
@@ -122,7 +122,7 @@ if {[catch {
     }
     ::dsz::say [format "size %s: worst design margin %.3f (%s), supply %.3f uA, %d predicted misses, outputs in %s" \
         $block_name [dict get $best worst] [dict get $best reason] \
-        [expr {[::dsz::engine::supply_current $block $sizes] * 1e6}] $misses $final]
+        [expr {$supply * 1e6}] $misses $final]
     set stopping [lsort -unique $stopping]
     if {[llength $stopping]} {
         error "stopped by predicted misses of [join $stopping {, }], which $pending_path does not hold"

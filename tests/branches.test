@@ -224,7 +224,7 @@ test step-all-ends {every branch steps together, one at the end of its grid stay
     set design [::dsz::engine::start_design $ota]
     set up [::dsz::engine::step_all $ota $design 1]
     list [dict get $up branch:tail ratio] [dict get $up branch:casc ratio] [dict get $up branch:bias ratio] \
-        [::dsz::engine::step_branch $ota $design bias 1]
+        [::dsz::engine::step_branch $ota bias $design 1]
 } -result {12 2.5 0.5 {}}
 
 test ratio-margin {a member whose ratio is no whole number of unit fingers falls short} -body {
@@ -355,7 +355,7 @@ test search-neighbours {no design one branch step lower with one choice moved me
     set cheaper {}
     set tried 0
     foreach name [dict keys [dict get $ota branches]] {
-        set lower [::dsz::engine::step_branch $ota $design $name -1]
+        set lower [::dsz::engine::step_branch $ota $name $design -1]
         if {$lower eq ""} {
             continue
         }

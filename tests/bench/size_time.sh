@@ -8,7 +8,6 @@
 set -u
 cd "$(dirname "$0")/../.."
 blocks=${BLOCKS:-$(sed -n 's/^BLOCKS := //p' Makefile)}
-library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 status=0
@@ -37,18 +36,14 @@ for block in $blocks; do
     sized=$(seconds)
     tclsh sizer/write.tcl "$block" --out "$scratch" > /dev/null || { echo "$block: netlist failed"; status=1; continue; }
 
-    # one operating point with the spec's load
+    # one operating point at tt with the spec's load, under check-predict's header
     run="$scratch/$block.op"
     mkdir -p "$run"
-    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spiceinit"
-    {
-        echo "* $block benchmark at tt"
-        echo ".lib \"$library\" tt"
-        echo ".temp 27"
-        echo ".param vdd=3.3"
-        sed -n 's/^condition name \([A-Za-z_][A-Za-z0-9_]*\) value \(.*\)$/.param \1=\2/p' "$scratch/$block/predicted.txt"
-        echo ".include \"$scratch/$block/$block.spice\""
-    } > "$run/header.spice"
+    if ! tclsh tests/bench/header.tcl "$block" "$scratch" "$run"; then
+        echo "$block: no header for the .op"
+        status=1
+        continue
+    fi
     cp "$deck" "$run/deck.sp"
     begun=$(seconds)
     (cd "$run" && ngspice -b deck.sp > ngspice.txt 2>&1)
