@@ -1,6 +1,6 @@
 # dilslope-sizer
 
-BLOCKS := dsm_ota
+BLOCKS := dsm_ota dsm_comparator
 TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -65,12 +65,14 @@ check-retarget: tables
 			-limits tests/cases/retarget/$$case/limits.toml -corners tt || exit 1; \
 	done
 
-# guard rings of every layout, and the common-centroid pair where a block has one
+# guard rings of every layout, and the common-centroid pairs of each block
 PYTHON_EXE ?= python3
-PAIR_dsm_ota := M1 M2
+PAIRS_dsm_ota := M1 M2
+PAIRS_dsm_comparator := MA1 MA2 MN1 MN2 MP2M MP2P MP3M MP3P MIM MIP
+pair_options = $(if $(1),--pair $(word 1,$(1)) $(word 2,$(1)) $(call pair_options,$(wordlist 3,$(words $(1)),$(1))))
 check-layout: layout
 	$(foreach block,$(BLOCKS),$(PYTHON_EXE) layout/rules/guard_rings.py build/gds/$(block).gds \
-		--cell $(block) $(if $(PAIR_$(block)),--pair $(PAIR_$(block))) &&) true
+		--cell $(block) $(call pair_options,$(PAIRS_$(block))) &&) true
 
 unit-tests:
 	$(TCLSH) tests/all.tcl

@@ -26,8 +26,8 @@ First review
      - high
      - In phase II the inverting input moves by I_REF/gm, so the output crossed vmid 2.5 counts late (+2.0 to +3.4 LSB).
      - The comparator's first preamplifier is a differential-difference stage judging (out − x) against (vmid − vcm).
-     - channel_tran at tt, ss_hot and ff_cold
-     - open, with the comparator
+     - channel_tran at tt, ss_hot and ff_cold; comparator_tran, whose x sits 7.5 mV above vcm, so a comparator that judged out against vmid alone would decide the −1 mV step high
+     - comparator done; channel_tran open, with the channel
    * - R3
      - high
      - The tables stopped at VSB = 1.2 V, while the C_F and vmid switches work at 1.65 V to 2.45 V.
@@ -268,6 +268,84 @@ The change that carries R14 (spec conditions, branch currents in the search, the
      - The committed dsm_ota comes from the new search and is signed off by CI with the faults. The retargeted specs are compared within 20% only. Their simulated figures at tt against their own limits are given in the closing note of the change, not checked.
      - .ci/run
      - done, the retargets' simulated limits are not checked
+
+Review of the comparator change
+-------------------------------
+
+The first sized comparator (sinks that took half of every side, a latch reset to vss and NOR gates on the latch nodes) had a review of its own, in one pass that read only the request, the locked specification, the plan and a description of the change. Each finding is kept here with what the project did about it. The figures of the committed design come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 15 10
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - test or run
+     - status
+   * - K1
+     - high
+     - The three preamplifiers gave 28 to 30 dB, not the 60 dB of the plan, and the first stage gave least.
+     - The loads now bleed three quarters of each side into a sink, and a switch across each stage's outputs clears an overdrive while clk is high, so the gain no longer costs recovery. The topology requires 40 dB, and the design predicts 40.0 to 41.5 dB. 60 dB is not reached.
+     - check-predict gain_db at five corners
+     - partly done
+   * - K2
+     - high
+     - The predicted offset sigma was 5.4 to 5.8 mV, more than five times the 1 mV that the rows decide, and no run measured it.
+     - benches/comparator_offset.sp measures one sample's offset by bisection, for signoff sim with --samples. The committed design predicts 9.1 to 9.5 mV, because the gain took device area. On the schematic at tt, 34 of 40 samples gave offsets from −15.5 mV to +16.1 mV, a sigma of 8.97 mV against 9.38 mV predicted. Samples 5, 13, 22, 25, 26 and 32 decided the same way at −100 mV and at +100 mV, so they gave no offset and the comparator does not work in them. The sinks that take three quarters of a side are the likely cause, because an amplified offset can starve one side of a later stage. The extracted cell has not been run over samples.
+     - signoff sim comparator_offset --schematic --corner tt --samples 40
+     - open
+   * - K3
+     - medium
+     - The decision-time prediction read 13 ns against 5.5 to 8.5 ns on the schematic.
+     - The latch model changed with the reset. It now reads 7.5 to 11 ns, against 20 to 33 ns on the extracted cell with its capacitance only, because the drawn wiring exceeds the 20 fF allowance.
+     - closing note of the change; tests/comparator.test latch-tau compares the time constant within 40%
+     - open
+   * - K4
+     - medium
+     - The output latch's drive was compared in one held state only, and a ratioed NOR fought its own PMOS stack.
+     - Inverters buffer the latch nodes into a NAND latch, so every gate is driven from a rail. Gates that are open in the held state keep a predicted rdrive for the delays but are not compared.
+     - check-predict ron rows; tests/comparator.test
+     - partly done
+   * - K5
+     - medium
+     - An .op with clk high found a decided latch, not its regenerating bias.
+     - The reset switch now joins the latch nodes, so the latch rests at its regenerating bias whenever clk is low, and the check reads the latch devices there.
+     - check-predict MXM, MXP, MIM, MIP gm at five corners
+     - done
+   * - K6
+     - medium
+     - The cell was 269 µm by 136 µm, more than the channel_area stretch for the whole channel.
+     - Shorter tails and sinks and rows of similar length give 87.9 µm by 118.8 µm (12,853 µm², signoff figure dsm_comparator.area_um2).
+     - signoff drc figures
+     - partly done
+   * - K7
+     - medium
+     - Pairs A and B sit 0.55 V apart in common mode, so their gm differ, and the shift of x is not wholly cancelled.
+     - A DC sweep of the committed netlist at tt puts the threshold at +0.38 mV with x 7.5 mV above vcm. No rule bounds the difference yet.
+     - none yet
+     - open
+   * - K8
+     - medium
+     - The recovery rules did not describe a 0.8 V overdrive, which cut off one side of a stage and let its node fall to vss.
+     - The preamplifier resets replace the recovery rules. comparator_tran decides each 1 mV step right after a 0.8 V step of the opposite sign.
+     - comparator_tran at five corners
+     - done
+   * - K9
+     - low
+     - The design drew 29 µA against the planned 10 to 25 µA.
+     - The committed design draws 38 µA as predicted and about 10 µA more in comparator_tran, which the latch buffers draw at the balanced level. No row bounds it.
+     - comparator_tran idd_ua
+     - open
+   * - K10
+     - low
+     - The comparator has its own ibias pin, while the channel has one.
+     - The channel's topology must derive the comparator's reference, counted in its supply.
+     - channel .op, with dsm_channel
+     - open
+
+Three findings came from the extracted cell after the review. The first layout's wiring took 40 to 120 fF on every stage node, and a starved node recovered too slowly, which the compact rows and the preamplifier resets answer. The router stacks each channel's tracks in alphabetical order, so the two latch nodes sit beside different nets and couple differently to the clock, which turned the reset switch's release into a difference of up to 60 mV on the latch nodes. A 1 mV input must therefore reach the latch as more than that, which the 40 dB rule gives. A symmetric track order for matched nets is not built yet.
 
 Second review
 -------------

@@ -8,8 +8,12 @@ namespace eval ::dsz::check {
     variable headroom_limit 0.100
 
     # check deck and compared figures of each block
+    # The comparator's supply current is left out, because its latch buffers
+    # conduct at the latch's balanced level, which the switch model does not
+    # predict; comparator_tran prints the supply current.
     variable blocks {
         dsm_ota {deck benches/ota_check.sp figures {gain_db ugf_mhz idd_ua}}
+        dsm_comparator {deck benches/comparator_check.sp figures {gain_db}}
     }
 
     # record kinds with their required and numeric keys
@@ -24,6 +28,7 @@ namespace eval ::dsz::check {
         branch {required {} numbers {}}
         supply {required {} numbers {}}
         condition {required {name value} numbers {value}}
+        hold {required {net volts} numbers {volts}}
     }
 
     # keys of a simulated device line
@@ -224,6 +229,7 @@ proc ::dsz::check::write_header {path block corner library netlist devices {cond
 proc ::dsz::check::read_simulation {path} {
     variable simulated_keys
     set devices [dict create]
+    set held [dict create]
     set figures [dict create]
     set done 0
     set number 0
@@ -239,7 +245,8 @@ proc ::dsz::check::read_simulation {path} {
         switch -- [lindex $words 0] {
             op {
                 set values [lrange $words 3 end]
-                if {[lindex $words 1] ne "device" || [llength $values] != 2 * [llength $simulated_keys]} {
+                set phase [lindex $words 1]
+                if {$phase ni {device held} || [llength $values] != 2 * [llength $simulated_keys]} {
                     error "$path:$number: cannot parse '$line'"
                 }
                 set record [dict create]
@@ -250,7 +257,11 @@ proc ::dsz::check::read_simulation {path} {
                     dict set record $key $value
                 }
                 set instance [lindex [split [lindex $words 2] .] 0]
-                dict set devices $instance $record
+                if {$phase eq "held"} {
+                    dict set held $instance $record
+                } else {
+                    dict set devices $instance $record
+                }
             }
             figure {
                 if {[llength $words] != 5 || [lindex $words 1] ne "name" ||
@@ -272,7 +283,7 @@ proc ::dsz::check::read_simulation {path} {
     if {[dict size $devices] == 0} {
         error "$path: no device lines"
     }
-    return [dict create devices $devices figures $figures]
+    return [dict create devices $devices held $held figures $figures]
 }
 
 # Verdicts
@@ -340,9 +351,20 @@ proc ::dsz::check::compare {corner prediction simulation devices figures} {
         }
         set op [dict get $simulated $key]
 
-        # a closed switch on its on-resistance, taken as 1/gds near VDS = 0
-        if {[dict get $record role] eq "switch" && [dict exists $record on] && [dict get $record on]} {
-            set gds [dict get $op gds]
+        # A closed switch whose gate sits at a rail is compared on its
+        # on-resistance, taken as 1/gds near VDS = 0, in the held phase where
+        # the deck prints one.
+        set railed [expr {![dict exists $record railed] || [dict get $record railed]}]
+        if {[dict get $record role] eq "switch" && [dict exists $record on] && [dict get $record on] && $railed} {
+            set phaseOp $op
+            if {[dict exists $simulation held] && [dict size [dict get $simulation held]] > 0} {
+                if {![dict exists $simulation held $key]} {
+                    lappend errors "$corner: switch $name not found in the held phase of the simulation output"
+                    continue
+                }
+                set phaseOp [dict get $simulation held $key]
+            }
+            set gds [dict get $phaseOp gds]
             if {![string is double -strict [dict get $record ron]] || $gds <= 0} {
                 lappend errors "$corner: switch $name has no on-resistance to compare"
             } else {
@@ -351,7 +373,10 @@ proc ::dsz::check::compare {corner prediction simulation devices figures} {
                     [expr {[ratio_passes $ratio] ? "pass" : "fail"}]]
             }
         }
-        if {![dict get $record sat]} {
+        # saturated and latch devices on gm, latch devices at their
+        # regenerating bias and without the headroom rule
+        set latch [expr {[dict get $record role] eq "latch" && ![dict exists $record stack]}]
+        if {![dict get $record sat] && !$latch} {
             continue
         }
         set gm [dict get $op gm]
@@ -361,6 +386,9 @@ proc ::dsz::check::compare {corner prediction simulation devices figures} {
             set ratio [expr {double([dict get $record gm]) / $gm}]
             lappend rows [list $corner $name gm [dict get $record gm] $gm $ratio \
                 [expr {[ratio_passes $ratio] ? "pass" : "fail"}]]
+        }
+        if {$latch} {
+            continue
         }
         set headroom [expr {[dict get $op vds] - [dict get $op vdsat]}]
         set forecast [dict get $record headroom]

@@ -4,7 +4,7 @@ namespace eval ::dsz::engine {
     variable tables [dict create]
     variable tabledir build/tables
     variable state
-    variable quantities {gm gmb gds gsub ro ron id vgs vds vsb vdsat vth cgg cgd cdd width sigma}
+    variable quantities {gm gmb gds gsub ro ron rdrive id vgs vds vsb vdsat vth cgg cgd cdd width sigma sigma_vt}
     variable coefficients [dict create]
     variable spread_passes 40
     variable sizing_corners {tt}
@@ -377,7 +377,16 @@ proc ::dsz::engine::switch_op {block corner device size volts} {
     set point [::dsz::table::at [table $corner [dict get $device type]] [dict get $size L] \
         [dict get $size wf] $vsb $switch_vds [expr {min(max($vgs, 0.0), 3.3)}]]
     set ohms [expr {$on ? $switch_vds / ([dict get $point id_w] * $width) : 1e12}]
-    return [dict create id 0.0 gm 0.0 gmb 0.0 gds [expr {1.0 / $ohms}] gsub 0.0 \
+
+    # on-resistance with the gate driven to the supply, as the switch is sized
+    set level [dict get $device vsb]
+    set drive [::dsz::table::at [table $corner [dict get $device type]] [dict get $size L] \
+        [dict get $size wf] $level $switch_vds [expr {[dict get $block pins [dict get $block supply]] - $level}]]
+    set driven [expr {$switch_vds / ([dict get $drive id_w] * $width)}]
+
+    # A closed switch counts as driven when its gate sits at a rail.
+    set railed [expr {$on && $vgs >= [dict get $block pins [dict get $block supply]] - $vsb - 0.05}]
+    return [dict create id 0.0 gm 0.0 gmb 0.0 gds [expr {1.0 / $ohms}] gsub 0.0 rdrive $driven railed $railed \
         vgs $vgs vth [dict get $point vth] vdsat 0.0 vds 0.0 vsb $vsb \
         cgg [expr {[dict get $point cgg_w] * $width}] \
         cgd [expr {[dict get $point cgd_w] * $width}] \
@@ -534,10 +543,11 @@ proc ::dsz::engine::predict {block sizes corner {start ""}} {
         }
 
         # switches at the node voltages
+        set held [dict merge [dict get $state volts] [dict get $block holds]]
         foreach name [switches $block {}] {
             set old [dict get $state ops $name ron]
             set op [switch_op $block $corner [dict get $block devices $name] \
-                [dict get $sizes $name] [dict get $state volts]]
+                [dict get $sizes $name] $held]
             dict set state ops $name $op
             set change [expr {max($change, abs([dict get $op ron] - $old) / $old)}]
         }

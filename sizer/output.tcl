@@ -27,13 +27,16 @@ proc ::dsz::output::record {kind pairs} {
 # predicted.txt: provenance of every size, then every corner
 proc ::dsz::output::predicted {path block spec sizes predictions verdicts supply} {
     set lines [list "# predicted figures of [dict get $block name], written by sizer/size.tcl"]
-    lappend lines "# branch: chosen branch currents as multiples of the reference; condition: values from the spec"
+    lappend lines "# branch: chosen branch currents as multiples of the reference; condition: values from the spec; hold: net levels while switches are predicted"
     dict for {name value} [dict get $block values] {
         lappend lines [record branch [list name $name ratio $value \
             id [expr {$value * [dict get $block reference current]}]]]
     }
     dict for {name value} [dict get $block conditions] {
         lappend lines [record condition [list name $name value $value]]
+    }
+    dict for {net volts} [dict get $block holds] {
+        lappend lines [record hold [list net $net volts $volts]]
     }
     lappend lines [record supply [list id $supply]]
     lappend lines "# size: typical-corner choice of each device and the table rows behind its width"
@@ -66,7 +69,8 @@ proc ::dsz::output::predicted {path block spec sizes predictions verdicts supply
                 vsb [dict get $op vsb] vdsat [dict get $op vdsat] \
                 headroom [dict get $op headroom] sigma [dict get $op sigma]]
             if {[dict exists $op ron]} {
-                lappend pairs ron [dict get $op ron] on [dict get $op on]
+                lappend pairs ron [dict get $op ron] on [dict get $op on] rdrive [dict get $op rdrive] \
+                    railed [dict get $op railed]
             }
             if {$count == 1} {
                 lappend lines [record op [concat [list corner $corner device $name \

@@ -57,9 +57,9 @@ proc ::dsz::topo::load {path} {
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
         flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {} \
-        branches {} conditions {}]
+        branches {} conditions {} holds {}]
     evaluate $path {block ports pin supply ground reference branch device group \
-        choose bias switch flow node figure require row centroid}
+        choose bias switch flow node hold figure require row centroid}
     check
     set starts [dict create]
     dict for {name branch} [dict get $block branches] {
@@ -116,6 +116,11 @@ proc ::dsz::topo::check {} {
     # every net must be a port, a node or a pin
     set known [concat [dict get $block ports] [dict keys [dict get $block nodes]] \
         [dict keys [dict get $block pins]]]
+    dict for {net volts} [dict get $block holds] {
+        if {$net ni $known} {
+            error "[dict get $block places hold:$net]: hold: net '$net' is neither a port nor a node"
+        }
+    }
     dict for {name device} [dict get $block devices] {
         foreach terminal {d g s b} {
             set net [dict get $device $terminal]
@@ -417,6 +422,22 @@ proc ::dsz::topo::cmd_node {net formula} {
     variable where
     dict set block nodes $net $formula
     dict set block places node:$net $where
+}
+
+# hold NET VOLTS: the level of a net while the switches are predicted, for a
+# block whose switches and logic are compared in another phase than its
+# amplifiers (a latch's reset phase)
+proc ::dsz::topo::cmd_hold {net volts} {
+    variable block
+    variable where
+    if {![string is double -strict $volts]} {
+        error "hold $net: level '$volts' is not a number"
+    }
+    if {[dict exists $block holds $net]} {
+        error "hold $net given twice"
+    }
+    dict set block holds $net $volts
+    dict set block places hold:$net $where
 }
 
 proc ::dsz::topo::cmd_figure {name formula} {

@@ -267,6 +267,64 @@ test hand-gm {M1's gm at tt as the check reads it equals 7 times one unit's fini
 } -result 1
 
 # whole runs
+# One device record and one simulated device line of the held-phase cases
+proc held_case {role sat gm ron {heldGds 1e-3} {heldName xmx}} {
+    set record [dict create role $role sat $sat gm $gm headroom -1.0 ron $ron on 1]
+    set prediction [dict create ops [dict create tt [dict create MX $record]] figures {}]
+    set line [dict create id 1e-6 gm 1e-5 gmb 1e-6 gds 1e-5 vgs 1 vds 0.8 vsb 0 vdsat 0.1 m 1]
+    set simulation [dict create devices [dict create xmx $line] \
+        held [dict create $heldName [dict merge $line [dict create gds $heldGds]]] figures {}]
+    return [::dsz::check::compare tt $prediction $simulation {} {}]
+}
+
+test held-switch {a closed switch is compared in the held phase, not at the regenerating bias} -body {
+    lassign [held_case switch 0 0 1000] rows errors
+    list [verdicts $rows] $errors [format %.3f [lindex $rows 0 4]]
+} -result {{{MX ron} pass} {} 1000.000}
+
+test held-switch-off-limit {a held-phase on-resistance 21% off fails} -body {
+    lassign [held_case switch 0 0 1210] rows errors
+    list [verdicts $rows] $errors
+} -result {{{MX ron} fail} {}}
+
+test held-switch-missing {a switch missing from the held phase fails} -body {
+    lassign [held_case switch 0 0 1000 1e-3 xmother] rows errors
+    list $rows $errors
+} -result {{} {{tt: switch MX not found in the held phase of the simulation output}}}
+
+test held-switch-not-railed {a closed switch whose gate rests off the rails is not compared} -body {
+    set record [dict create role switch sat 0 gm 0 headroom -1.0 ron 1000 on 1 railed 0]
+    set prediction [dict create ops [dict create tt [dict create MX $record]] figures {}]
+    set line [dict create id 1e-6 gm 1e-5 gmb 1e-6 gds 1e-5 vgs 1 vds 0.8 vsb 0 vdsat 0.1 m 1]
+    set simulation [dict create devices [dict create xmx $line] held [dict create xmx $line] figures {}]
+    ::dsz::check::compare tt $prediction $simulation {} {}
+} -result {{} {}}
+
+test latch-gm {a latch device is compared on gm and has no headroom row} -body {
+    lassign [held_case latch 0 1.19e-5 0] rows errors
+    list [verdicts $rows] $errors
+} -result {{{MX gm} pass} {}}
+
+test latch-gm-limit {a latch device 21% off in gm fails} -body {
+    lassign [held_case latch 0 1.21e-5 0] rows errors
+    list [verdicts $rows] $errors
+} -result {{{MX gm} fail} {}}
+
+test simulation-held-lines {held-phase device lines go apart from the regenerating bias} -body {
+    set path [file join $work held_output.txt]
+    set line "id 1e-06 gm 2e-05 gmb 1e-06 gds 3e-05 vgs 1 vds 0.8 vsb 0 vdsat 0.1 m 1"
+    spit $path "op held xmr $line\nop device xmr [string map {3e-05 4e-05} $line]\ncheck done\n"
+    set simulation [::dsz::check::read_simulation $path]
+    list [dict get $simulation held xmr gds] [dict get $simulation devices xmr gds]
+} -result {3e-05 4e-05}
+
+test simulation-phase-garbled {a device line of an unknown phase fails} -body {
+    set path [file join $work phase_output.txt]
+    spit $path "op helt xmr id 1e-06 gm 2e-05 gmb 1e-06 gds 3e-05 vgs 1 vds 0.8 vsb 0 vdsat 0.1 m 1\ncheck done\n"
+    catch {::dsz::check::read_simulation $path} message
+    string match "*cannot parse*" $message
+} -result 1
+
 test run-missing-predicted {a block without predicted.txt fails before any simulation} -body {
     file mkdir [file join $work empty dsm_ota]
     lassign [run_check [list dsm_ota -build [file join $work empty]]] code output

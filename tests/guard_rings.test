@@ -166,6 +166,14 @@ test centroid-4nm {centroids 4 nm apart pass} -body {
     lines_like {centroids} centroid_a_4nm --pair M1 M2
 } -result {0 {{pass  pair M1 M2 (2 and 2 fingers): gate centroids 4.00 nm apart, limit 5 nm}}}
 
+test pairs-second-fails {with two pairs, a fault in the second fails the check} -body {
+    verdict clean --pair M1 M2 --pair M7 M8
+} -result {1 {{pair M7 M8: no fingers named M7_f1, M7_f2, ...} {pair M7 M8: no fingers named M8_f1, M8_f2, ...}}}
+
+test pairs-first-fails {with two pairs, a fault in the first fails the check} -body {
+    lines_like {^(FAIL|pass)  pair} clean --pair M7 M8 --pair M1 M2
+} -result {1 {{FAIL  pair M7 M8: no fingers named M7_f1, M7_f2, ...} {FAIL  pair M7 M8: no fingers named M8_f1, M8_f2, ...} {pass  pair M1 M2 (2 and 2 fingers): gate centroids 0.00 nm apart, limit 5 nm} {pass  pair M1 M2: dummy M1_dummyL at the left end of the row} {pass  pair M1 M2: dummy M1_dummyR at the right end of the row}}}
+
 test pair-absent {a pair with no fingers of those names fails} -body {
     verdict clean --pair M7 M8
 } -result {1 {{pair M7 M8: no fingers named M7_f1, M7_f2, ...} {pair M7 M8: no fingers named M8_f1, M8_f2, ...}}}

@@ -44,6 +44,22 @@ test topology-garbled {an unbalanced brace stops with the line where the command
     load_error $cases/garbled.tcl
 } -match glob -result {*garbled.tcl:12: command not complete at end of file}
 
+test topology-hold {a held net level is read} -body {
+    dict get [::dsz::topo::load $cases/hold_good.tcl] holds
+} -result {out 0.5}
+
+test topology-hold-unknown {a held net that is no port, node or pin names file and line} -body {
+    load_error $cases/hold_unknown.tcl
+} -match glob -result {*hold_unknown.tcl:20: hold: net 'nowhere' is neither a port nor a node}
+
+test topology-hold-twice {a net held twice stops} -body {
+    load_error $cases/hold_twice.tcl
+} -match glob -result {*hold_twice.tcl:21: hold out given twice}
+
+test topology-hold-text {a held level that is no number stops} -body {
+    load_error $cases/hold_text.tcl
+} -match glob -result {*hold_text.tcl:20: hold out: level 'high' is not a number}
+
 test topology-bad-choice {a choice that is not a number stops} -body {
     load_error $cases/bad_choice.tcl
 } -match glob -result {*bad_choice.tcl:14: choose sink: gmid value 'eight' is not a positive number}

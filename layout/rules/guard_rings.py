@@ -449,27 +449,28 @@ def run(arguments):
     conductors, links = build_nets(layout, cell, layers)
     check_ties(rings, conductors, links, read_labels(layout, cell), report)
 
-    if arguments.pair is None:
+    if not arguments.pair:
         report.note("no --pair given, so the centroid and dummy checks were not run")
-    else:
-        check_pair(devices, arguments.pair[0], arguments.pair[1], report, dbu)
+    for first, second in arguments.pair or []:
+        check_pair(devices, first, second, report, dbu)
     return report.finish()
 
 
 def main():
-    parser = Parser(description="Check guard rings, their supply ties and a common-centroid pair in a GDS.")
+    parser = Parser(description="Check guard rings, their supply ties and common-centroid pairs in a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell")
-    parser.add_argument("--pair", nargs=2, metavar=("A", "B"))
+    parser.add_argument("--pair", nargs=2, metavar=("A", "B"), action="append")
     try:
         arguments = parser.parse_args()
     except Usage as error:
         parser.print_usage(sys.stderr)
         print(f"guard_rings: {error}", file=sys.stderr)
         return 1
-    if arguments.pair is not None and arguments.pair[0] == arguments.pair[1]:
-        print("guard_rings: --pair needs two different device names", file=sys.stderr)
-        return 1
+    for first, second in arguments.pair or []:
+        if first == second:
+            print("guard_rings: --pair needs two different device names", file=sys.stderr)
+            return 1
     return run(arguments)
 
 

@@ -78,6 +78,7 @@ The topology commands are these:
 | `bias DEVICE vgs EXPR L {...} wf {...} stack {...}` | a diode sized for a gate voltage at the typical corner, optionally as a stack of 20 µm units; of its options, the least gate area within 50 mV of the target is taken, or the nearest gate voltage |
 | `flow DEVICE EXPR` | the device's current at a corner, such as `mirror(MB1)` for a mirror output or `id(MS1) - id(M1)` for a cascode |
 | `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)`, `sigma(MC1)`, `v(vbnc)` and spec conditions such as `cond(cload)` |
+| `hold NET VOLTS` | the level of a net while the switches are predicted, for a block whose switches and gates are compared in another phase than its amplifiers |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
 
 The sizer options are these:
@@ -116,6 +117,8 @@ Matching is part of the prediction. At every corner each biased device gets a cu
 require casc_floor {id(MC1) - 4 * sigma(MC1)} >= {0.5 * id(MC1)}
 ```
 
+A switch has two on-resistances. `ron(NAME)` is taken at the node levels, with the `hold` levels in place, and is 1 TΩ for an open switch. `rdrive(NAME)` is taken with the gate driven to the supply, as the switch is sized, so a gate delay can read the device that drives an edge whatever state the prediction holds it in.
+
 Mirror outputs take their diode's gate voltage at their own VDS, so the systematic error of a mirror is part of the prediction. The sizer writes its outputs only when all of them are complete, so a failed run leaves the previous outputs in place.
 
 Each line of predicted.txt is a record kind followed by key and value pairs:
@@ -124,6 +127,7 @@ Each line of predicted.txt is a record kind followed by key and value pairs:
 |---|---|
 | branch | a chosen branch current, as a ratio of the reference and in amperes |
 | condition | a condition that the spec gives, such as the load capacitance |
+| hold | a net level at which the switches are predicted |
 | supply | the drawn supply current that the search minimized |
 | size | a device's choice, its width and finger count, and the two table rows (VGS `lo` and `hi`) with the `weight` behind its width |
 | op | a device's predicted operating point at one corner, with its headroom VDS − VDSAT and its current sigma |
@@ -158,9 +162,36 @@ benches/ota_startup_sweep.sh netlist/dsm_ota.spice ff_hot 1 40
 
 The sweep classifies each sample as alive, dead (no live operating point) or startup_dead (a live operating point that some start-up does not reach), and exits non-zero when a run fails to simulate. It is a study and not part of `make test`.
 
+## The comparator
+
+dsm_comparator decides the sign of (out − x) − (vmid − vcm) on each rising edge of clk. Three PMOS-input preamplifiers feed a current-mode latch, whose two nodes are buffered by inverters into a NAND output latch that holds cmp until the next decision. The first preamplifier is a differential-difference stage, with pair A on out and vmid and pair B on vcm and x, so the shift of the integrator's inverting input x cancels. Every load is an NMOS diode with a sink that takes three quarters of its side's current, for about 40 dB over the three stages.
+
+| port | description |
+|---|---|
+| vdd, vss | 3.3 V supply and ground |
+| ibias | bias current into the pin, 0.5 µA |
+| out, x | integrator output (0.85 V to 2.45 V) and inverting input (near vcm) |
+| vmid, vcm | 1.65 V and 1.1 V |
+| clk | 10 MHz clock, 3.3 V logic; the latch is reset while clk is low |
+| cmp | decision, high when (out − x) > (vmid − vcm), held until the next rising edge |
+
+While clk is low, a switch joins the two latch nodes, which then rest at the level from which they regenerate, and the preamplifiers amplify. The reset switch is weak enough that the input already parts the nodes before the edge. While clk is high, the latch decides and a switch across each preamplifier's outputs clears any overdrive, so every stage starts the next low half period balanced.
+
+The sizer predicts each stage's gain and pole, the input offset from every device's threshold sigma, the latch's regeneration time constant and the decision time at every corner. The decision time adds the regeneration from the start that the reset leaves, the slew of the winning node to the buffers' threshold and the gate delays, with 20 fF of wiring on every node. `make check-predict` compares the devices and the preamplifier gain with benches/comparator_check.sp, where clk is low, the latch devices sit at their regenerating bias and the switches and gates are compared in a 20 ns transient from a held high decision. tests/comparator.test compares the predicted regeneration time constant with a transient of the latch at tt, with the same 20 fF added to each node.
+
+benches/comparator_tran.sp drives x 7.5 mV above vcm and runs four decisions at 10 MHz: −0.8 V, +1 mV, +0.8 V and −1 mV. It prints decide_pos_ns and decide_neg_ns for the two 1 mV decisions, and prints neither unless every decision went the right way within its period. The input leaves a 0.8 V level 10 ns after the edge that decided it and a 1 mV level at the falling edge, so no step lands on a decision in progress. It also prints idd_ua, the supply current over three periods. benches/comparator_offset.sp finds one sample's input offset by a 14-step bisection between −100 mV and +100 mV and prints offset_mv. Run it over mismatch samples with:
+
+```
+signoff sim signoff/channel.toml comparator_offset --corner tt --samples 40
+```
+
+On the schematic at tt, 34 of 40 samples gave a sigma of 8.97 mV against 9.38 mV predicted (the run above with `--schematic`). In the other six samples the comparator decided the same way at −100 mV and at +100 mV, so the cell does not yet hold over mismatch, and dsm:cell:dsm_comparator stays in signoff/pending.
+
+The predicted decision time reads about a third of the time that comparator_tran gives after extraction, because the wiring of the drawn cell is larger than the allowance. The latch buffers conduct at the latch's balanced level, which the switch model does not predict, so the supply current that comparator_tran prints is about 10 µA above the predicted idd_ua.
+
 ## Prediction check
 
-`make check-predict` runs benches/ota_check.sp on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
+`make check-predict` runs each block's check deck (benches/ota_check.sp, benches/comparator_check.sp) on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device and of every latch device, the on-resistance of every closed switch whose gate sits at a rail, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
 
 ## Retargeted specs
 
@@ -174,7 +205,7 @@ The sized netlist writes `mult` beside `m` on every instance. The kit divides it
 
 ## Provenance and layout checks
 
-`make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and for dsm_ota the input pair's gate centroids within 5 nm with a dummy at each end.
+`make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and the gate centroids of every common-centroid pair within 5 nm with a dummy at each end (`--pair A B`, once for each pair).
 
 ## Planted faults
 
