@@ -36,6 +36,9 @@ Vdecide out shifted pwl(0 {-large} {0.5*period+10n} {-large} {0.5*period+10n+edg
 + {2*period} {small} {2*period+edge} {large} {2.5*period+10n} {large}
 + {2.5*period+10n+edge} {-small})
 
+* Keep ngspice's default Sparse solver. KLU runs this transient of the
+* extracted cell many times slower, though it is faster in the operating
+* points and AC analyses of the OTA benches.
 .control
 set num_threads=1
 let half = @vdd[dc]/2

@@ -27,12 +27,18 @@ Vshift buffered shifted {vmid-vcm}
 Rfeed shifted inn 1e9
 Cfeed inn vss 1
 
+* solve with KLU
+* KLU is several times faster than Sparse in the operating point of the
+* extracted cell, with equal figures.
+.options klu keepopinfo
+
 .control
 set num_threads=1
 
 let gain_worst = 1e30
 let ugf_worst = 1e30
 let pm_worst = 1e30
+let idd_worst = -1e30
 
 * measure every chopper phase and keep the worst
 * The measures of each phase go to a file in the run folder, so that only
@@ -41,6 +47,19 @@ foreach phase 0 1
   let chop_level = $phase * @vdd[dc]
   alter vchop dc = $&chop_level
   ac dec 40 0.01 1e9
+
+  * read the supply current of the analysis's own operating point
+  * keepopinfo leaves that point in a plot just before the AC plot, so no
+  * second operating point is solved. A vector belongs to its plot, so the
+  * value crosses back as text, which starts at a failing value in case the
+  * plot lacks the current.
+  set idd_text = 1e30
+  setplot previous
+  let op_idd_ua = -i(vdd)*1e6
+  set idd_text = "$&op_idd_ua"
+  setplot next
+  let phase_idd_ua = $idd_text
+
   let lag = 180/pi*cph(v(out))
 
   * Start every measure at a failing value, so that a measure that fails
@@ -52,7 +71,7 @@ foreach phase 0 1
   meas ac phase_ugf_hz when vdb(out)=0 cross=1 >> measures.txt
   meas ac phase_lag_deg find lag at=$&phase_ugf_hz >> measures.txt
   let phase_pm_deg = 180 + phase_lag_deg
-  echo "phase $phase: gain $&phase_gain_db dB, ugf $&phase_ugf_hz Hz, pm $&phase_pm_deg deg"
+  echo "phase $phase: gain $&phase_gain_db dB, ugf $&phase_ugf_hz Hz, pm $&phase_pm_deg deg, idd $&phase_idd_ua uA"
   if phase_gain_db < gain_worst
     let gain_worst = phase_gain_db
   end
@@ -62,12 +81,16 @@ foreach phase 0 1
   if phase_pm_deg < pm_worst
     let pm_worst = phase_pm_deg
   end
+  if phase_idd_ua > idd_worst
+    let idd_worst = phase_idd_ua
+  end
 end
 
 let ugf_worst_mhz = ugf_worst/1e6
 echo "gain_db = $&gain_worst"
 echo "ugf_mhz = $&ugf_worst_mhz"
 echo "pm_deg = $&pm_worst"
+echo "idd_ua = $&idd_worst"
 .endc
 
 .end

@@ -17,6 +17,9 @@ Vshift buffered shifted {vmid-vcm}
 Rfeed shifted inn 1e9
 Cfeed inn vss 1
 
+* Keep ngspice's default Sparse solver, because ngspice 45 refuses a noise
+* analysis under KLU.
+
 * A noise analysis holds the chopper still, so the post script takes the
 * chopped density at 1 kHz as the sum of every contribution but flicker
 * noise, which chopping moves up to the chop frequency. Each contribution is

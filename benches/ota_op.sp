@@ -14,6 +14,11 @@ Vchop chop vss 0
 Vinp inp vss {vcm}
 Vshift out inn {vmid-vcm}
 
+* solve with KLU
+* KLU is several times faster than Sparse in the operating point of the
+* extracted cell, with equal figures.
+.options klu
+
 .control
 set num_threads=1
 

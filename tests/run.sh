@@ -6,9 +6,18 @@ cd "$(dirname "$0")/.."
 passed=0
 failed=0
 
+# timed stages go to the CI's log, or to a fresh one of this run's own
+if [ -z "${CI_STAGES:-}" ]; then
+    CI_STAGES=build/tests/stages.txt
+    rm -f "$CI_STAGES"
+fi
+stage() {
+    bash .ci/stage "$CI_STAGES" "$@"
+}
+
 # own unit tests
 echo "== unit tests"
-tclsh tests/all.tcl
+stage unit-tests tclsh tests/all.tcl
 if [ -r build/tests/counts.txt ]; then
     read -r good bad < build/tests/counts.txt
     passed=$((passed + good))
@@ -20,7 +29,7 @@ fi
 # Run one make target as one counted check
 check() {
     echo "== $1"
-    if make --no-print-directory "$1"; then
+    if stage "$1" make --no-print-directory "$1"; then
         passed=$((passed + 1))
     else
         echo "$1 failed"
@@ -37,7 +46,7 @@ check check-retarget
 
 # the project's sign-off, whole
 echo "== signoff run signoff/channel.toml"
-signoff run signoff/channel.toml | tee build/signoff.out
+stage signoff-run signoff run signoff/channel.toml | tee build/signoff.out
 status=${PIPESTATUS[0]}
 verdict=$(tail -n 1 build/signoff.out)
 echo "signoff verdict: $verdict (exit $status)"

@@ -152,7 +152,9 @@ The benches ota_ac, ota_op and ota_noise run both chop phases where the phase ma
 
 The search takes the least supply current that meets every entry with its margin, so the margins decide how much slack the signed-off OTA keeps. With a unity-gain margin of 0.15 MHz the sizer chose a tail of 10 times ibias (8.25 µA in all). Its predicted 1.183 MHz at ss_hot came out as 1.106 MHz after extraction (signoff run), and as 1.015 MHz in the worst of 40 mismatch samples there (signoff sim ota_ac --corner ss_hot --samples 40). The margin is therefore 0.25 MHz, and the committed OTA has a tail of 12 times ibias and 9.25 µA in all. Note that the cell has grown from 13,804 µm² at a tail of 10 times ibias (signoff figure dsm_ota.area_um2) to 27,310 µm² (the bounding box of build/gds/dsm_ota.gds). Each folding sink now carries 48 fingers of 1 µm at L = 8 µm, because the cascode floor needs 384 µm² of gate a sink at ff_cold with the 1 µA cascode that the supply limit leaves, and its unit is a 0.25 µA bias leg of three fingers. The sinks therefore have a row each.
 
-Signoff runs ota_ac and ota_op on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, and ss_hot for the unity-gain frequency, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample.
+Signoff runs ota_ac on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, and ss_hot for the unity-gain frequency, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample. ota_ac also prints idd_ua, the supply current of the operating point that its own AC analysis solves (ngspice's keepopinfo option keeps that point), so each sample costs one run. The locked row ota_supply is read from ota_op, which holds out at vmid with a source. On the extracted OTA at ff_cold the two benches agree within 0.00001 µA (9.11338 µA against 9.11339 µA).
+
+ota_ac and ota_op select ngspice's KLU solver, which solves the operating point of the extracted OTA four to five times faster than the default Sparse solver, with equal figures. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and so does comparator_tran, because KLU is much slower than Sparse on a transient of the extracted comparator. doc/run_times.rst gives the run time of each bench before and after this choice.
 
 benches/ota_startup.sp ramps vdd, ibias and the input level from 0 V over 1, 10 and 100 µs in both chop phases, with the OTA in unity feedback through the 0.55 V shift, and prints the worst distance of out from 1.65 V (start_err_mv) and the least cascode gate drive vbnc − fl (start_drive_v). To run it over mismatch samples on the schematic, with the operating point of each sample beside it:
 
@@ -179,10 +181,10 @@ While clk is low, a switch joins the two latch nodes, which then rest at the lev
 
 The sizer predicts each stage's gain and pole, the input offset from every device's threshold sigma, the latch's regeneration time constant and the decision time at every corner. The decision time adds the regeneration from the start that the reset leaves, the slew of the winning node to the buffers' threshold and the gate delays, with 20 fF of wiring on every node. `make check-predict` compares the devices and the preamplifier gain with benches/comparator_check.sp, where clk is low, the latch devices sit at their regenerating bias and the switches and gates are compared in a 20 ns transient from a held high decision. tests/comparator.test compares the predicted regeneration time constant with a transient of the latch at tt, with the same 20 fF added to each node.
 
-benches/comparator_tran.sp drives x 7.5 mV above vcm and runs four decisions at 10 MHz: −0.8 V, +1 mV, +0.8 V and −1 mV. It prints decide_pos_ns and decide_neg_ns for the two 1 mV decisions, and prints neither unless every decision went the right way within its period. The input leaves a 0.8 V level 10 ns after the edge that decided it and a 1 mV level at the falling edge, so no step lands on a decision in progress. It also prints idd_ua, the supply current over three periods. benches/comparator_offset.sp finds one sample's input offset by a 14-step bisection between −100 mV and +100 mV and prints offset_mv. Run it over mismatch samples with:
+benches/comparator_tran.sp drives x 7.5 mV above vcm and runs four decisions at 10 MHz: −0.8 V, +1 mV, +0.8 V and −1 mV. It prints decide_pos_ns and decide_neg_ns for the two 1 mV decisions, and prints neither unless every decision went the right way within its period. The input leaves a 0.8 V level 10 ns after the edge that decided it and a 1 mV level at the falling edge, so no step lands on a decision in progress. It also prints idd_ua, the supply current over three periods. benches/comparator_offset.sp finds one sample's input offset by a 14-step bisection between −100 mV and +100 mV and prints offset_mv. It is a study on the schematic, outside `make test`, because each sample takes 16 transients and one transient of the extracted cell runs for minutes. No row uses it, so `signoff run` skips it. Run it over mismatch samples with:
 
 ```
-signoff sim signoff/channel.toml comparator_offset --corner tt --samples 40
+signoff sim signoff/channel.toml comparator_offset --schematic --corner tt --samples 40
 ```
 
 On the schematic at tt, 34 of 40 samples gave a sigma of 8.97 mV against 9.38 mV predicted (the run above with `--schematic`). In the other six samples the comparator decided the same way at −100 mV and at +100 mV, so the cell does not yet hold over mismatch, and dsm:cell:dsm_comparator stays in signoff/pending.
