@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, and the sizer's mismatch change and its currents-and-loads change had a review each. This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
+The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, the sizer's mismatch change, its currents-and-loads change and the comparator change had a review each, and runs of the landed OTA and comparator on a fresh clone gave four more findings (R15 to R18). This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
 
 First review
 ------------
@@ -381,3 +381,43 @@ These cases were found by reading the plan. None of their parts is built yet, so
      - After each reset, one phase II without phase I runs and its count is discarded, checked with an offset put into the bench.
      - miss:first_conversion
      - not built yet
+
+Findings at the second review
+-----------------------------
+
+These came from runs of the landed OTA and comparator on a fresh clone, not from reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - R15
+     - high
+     - comparator_offset on the schematic at tt over 40 mismatch samples: 5 of 40 (a seed other than signoff's) and 6 of 40 (signoff's seeds) decide the same way at −100 mV and at +100 mV, so the comparator is dead in them. The live samples give a sigma of 14.1 mV against 9.4 mV predicted. Each load's sink takes three quarters of its side, so an upstream offset amplified by the stages before it can take the rest of a later side's current.
+     - Every current that is a difference of currents keeps a share of itself at four sigma, with the amplified offset of the stages ahead in that sigma. Own rows run a one-run offset and liveness bench on the extracted cell over 40 samples.
+     - not built yet
+     - open (K2), so dsm:cell:dsm_comparator stays in signoff/pending
+   * - R16
+     - high
+     - The CI budget assumed runs of about 4 s. On the extracted OTA (8,033 resistors) ota_ac took about 42 s and ota_op about 31 s a run, mostly the operating point in ngspice's default Sparse solver, and the two-block CI took 219 CPU minutes (35 minutes on eight cores, about 110 on two against CI's 120).
+     - ota_ac and ota_op select KLU. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and comparator_tran keeps it, because KLU is much slower on that transient. ota_supply_mismatch reads idd_ua from the operating point that ota_ac's own AC analysis solves, which removes 120 ota_op runs. .ci/run prints the wall time and CPU minutes of every stage.
+     - .ci/run on a fresh clone of 518c449: 54.9 CPU minutes and 12.1 minutes of wall time on eight cores, with every figure of the OTA rows equal to the Sparse run in every printed digit (doc/run_times.rst); tests/stages.test
+     - done
+   * - R17
+     - medium
+     - The drawn OTA is a strip of about 8 to 1 with a 27,310 µm² bounding box for about 1,400 µm² of gate, and the comparator takes 12,853 µm². The two blocks exceed the 30,000 µm² channel_area stretch for the whole analog half, and their wiring puts 1.6 to 2 pF and thousands of resistors into every extracted run.
+     - The layout writer folds a device's fingers over several rows and places rows to an aspect near 1. Each block reports its bounding box, gate area and wiring.
+     - not built yet
+     - open
+   * - R18
+     - medium
+     - comparator_tran on the extracted comparator at tt prints idd_ua = 57.8 µA, because the inverters that buffer the latch nodes conduct at the balanced reset level and four preamplifier tails take 4 µA each. The predicted decision time reads a third of the extracted one, because a flat 20 fF wiring allowance stands for 40 to 120 fF a node.
+     - An own row bounds the comparator's average supply at 25 µA at every corner, and the latch draws no static current in reset. The sizer reads each net's wiring capacitance from the block's last extraction.
+     - not built yet
+     - open (K3, K9)

@@ -28,6 +28,27 @@ make test
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` means that the channel is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason.
 
+## Tests and CI budget
+
+`.ci/run` runs in timed stages: the tables, the rest of the build, the unit tests, each own check and `signoff run`. As each stage ends it prints its wall time and CPU minutes, the user and sys time of all its processes as GNU time reports them, and before its last line it prints a table of every stage with the totals. The whole run must stay under 180 CPU minutes, so that a machine with two cores finishes within CI's 120 minutes.
+
+The last measured run took 54.9 CPU minutes and 12.1 minutes of wall time on eight cores (`.ci/run` on a fresh clone of 518c449 with an empty HOME):
+
+| stage | wall (s) | CPU (min) |
+|---|---|---|
+| tables | 66 | 8.4 |
+| build | 37 | 0.8 |
+| unit tests | 79 | 1.3 |
+| check-predict | 6 | 0.5 |
+| check-mismatch | 47 | 0.8 |
+| check-provenance | 0 | 0.0 |
+| check-layout | 2 | 0.0 |
+| check-retarget | 50 | 0.8 |
+| signoff run | 440 | 42.3 |
+| total | 727 | 54.9 |
+
+Most of `signoff run` is ngspice on the extracted cells, and doc/run_times.rst gives each bench's run time. Note that signoff copies the project with its build folder for every planted fault and runs the fault's build there. Run `make` before `signoff run`, so that every built file is newer than its sources, because a copy whose tables look out of date rebuilds all 28 table runs one at a time.
+
 ## Flow
 
 | step | command | output |
@@ -152,9 +173,9 @@ The benches ota_ac, ota_op and ota_noise run both chop phases where the phase ma
 
 The search takes the least supply current that meets every entry with its margin, so the margins decide how much slack the signed-off OTA keeps. With a unity-gain margin of 0.15 MHz the sizer chose a tail of 10 times ibias (8.25 µA in all). Its predicted 1.183 MHz at ss_hot came out as 1.106 MHz after extraction (signoff run), and as 1.015 MHz in the worst of 40 mismatch samples there (signoff sim ota_ac --corner ss_hot --samples 40). The margin is therefore 0.25 MHz, and the committed OTA has a tail of 12 times ibias and 9.25 µA in all. Note that the cell has grown from 13,804 µm² at a tail of 10 times ibias (signoff figure dsm_ota.area_um2) to 27,310 µm² (the bounding box of build/gds/dsm_ota.gds). Each folding sink now carries 48 fingers of 1 µm at L = 8 µm, because the cascode floor needs 384 µm² of gate a sink at ff_cold with the 1 µA cascode that the supply limit leaves, and its unit is a 0.25 µA bias leg of three fingers. The sinks therefore have a row each.
 
-Signoff runs ota_ac on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, and ss_hot for the unity-gain frequency, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample. ota_ac also prints idd_ua, the supply current of the operating point that its own AC analysis solves (ngspice's keepopinfo option keeps that point), so each sample costs one run. The locked row ota_supply is read from ota_op, which holds out at vmid with a source. On the extracted OTA at ff_cold the two benches agree within 0.00001 µA (9.11338 µA against 9.11339 µA).
+Signoff runs ota_ac on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, and ss_hot for the unity-gain frequency, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample. ota_ac also prints idd_ua, the supply current of the operating point that its own AC analysis solves (ngspice's keepopinfo option keeps that point), so each sample costs one run. The locked row ota_supply is read from ota_op, which holds out at vmid with a source. On the extracted OTA at ff_cold the two benches agree within 0.00001 µA (9.11338 µA against 9.11339 µA, in the runs of doc/run_times.rst).
 
-ota_ac and ota_op select ngspice's KLU solver, which solves the operating point of the extracted OTA four to five times faster than the default Sparse solver, with equal figures. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and so does comparator_tran, because KLU is much slower than Sparse on a transient of the extracted comparator. doc/run_times.rst gives the run time of each bench before and after this choice.
+ota_ac and ota_op select ngspice's KLU solver, which runs these benches on the extracted OTA about four times faster than the default Sparse solver, with equal figures. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and so does comparator_tran, because KLU is much slower than Sparse on a transient of the extracted comparator. doc/run_times.rst gives the run time of each bench before and after this choice.
 
 benches/ota_startup.sp ramps vdd, ibias and the input level from 0 V over 1, 10 and 100 µs in both chop phases, with the OTA in unity feedback through the 0.55 V shift, and prints the worst distance of out from 1.65 V (start_err_mv) and the least cascode gate drive vbnc − fl (start_drive_v). To run it over mismatch samples on the schematic, with the operating point of each sample beside it:
 
@@ -230,5 +251,6 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | netlist/, lef/ | committed views, generated by `make update-views` |
 | signoff/ | channel.toml, the locked channel.limits.toml and the open items in pending |
 | layout/rules/ | the guard-ring and common-centroid script |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst and run_times.rst |
+| .ci/ | the CI script `run`, and `stage` and stages.tcl, which time each stage and print the table |
 | tests/ | tcltest suites, tests/cases/ (own inputs), tests/faults/ (planted bugs), tests/bench/ (the sizing-time report) |
