@@ -47,7 +47,7 @@ The last measured run took 54.9 CPU minutes and 12.1 minutes of wall time on eig
 | signoff run | 440 | 42.3 |
 | total | 727 | 54.9 |
 
-Most of `signoff run` is ngspice on the extracted cells, and doc/run_times.rst gives each bench's run time. Note that signoff copies the project with its build folder for every planted fault and runs the fault's build there. Run `make` before `signoff run`, so that every built file is newer than its sources, because a copy whose tables look out of date rebuilds all 28 table runs one at a time.
+The same `.ci/run` on a fresh clone of ac82336, pinned to two cores with taskset, took 26.2 minutes of wall time and 46.7 CPU minutes. Most of `signoff run` is ngspice on the extracted cells, and doc/run_times.rst gives each bench's run time. Note that signoff copies the project with its build folder for every planted fault and runs the fault's build there. Run `make` before `signoff run`, so that every built file is newer than its sources, because a copy whose tables look out of date rebuilds all 28 table runs one at a time.
 
 ## Flow
 
