@@ -45,17 +45,20 @@ if {[dict size $stages] == 0} {
 
 # print the table and the totals
 set format "%-24s %6s %9s %9s %9s %9s"
+proc row {name status wall user sys} {
+    puts [format $::format $name $status [format %.0f $wall] [format %.1f [expr {$user / 60.0}]] \
+        [format %.1f [expr {$sys / 60.0}]] [format %.1f [expr {($user + $sys) / 60.0}]]]
+}
 puts [format $format stage exit "wall s" "user min" "sys min" "CPU min"]
-set totals {0.0 0.0 0.0}
+lassign {0.0 0.0 0.0} wall_total user_total sys_total
 dict for {name record} $stages {
     lassign $record status wall user sys
-    puts [format $format $name $status [format %.0f $wall] [format %.1f [expr {$user / 60.0}]] \
-        [format %.1f [expr {$sys / 60.0}]] [format %.1f [expr {($user + $sys) / 60.0}]]]
-    set totals [list [expr {[lindex $totals 0] + $wall}] [expr {[lindex $totals 1] + $user}] \
-        [expr {[lindex $totals 2] + $sys}]]
+    row $name $status $wall $user $sys
+    set wall_total [expr {$wall_total + $wall}]
+    set user_total [expr {$user_total + $user}]
+    set sys_total [expr {$sys_total + $sys}]
 }
-lassign $totals wall user sys
-puts [format $format total "" [format %.0f $wall] [format %.1f [expr {$user / 60.0}]] \
-    [format %.1f [expr {$sys / 60.0}]] [format %.1f [expr {($user + $sys) / 60.0}]]]
+row total "" $wall_total $user_total $sys_total
 puts [format "ci: %.1f CPU minutes (user %.1f, sys %.1f) in %.1f minutes of wall time" \
-    [expr {($user + $sys) / 60.0}] [expr {$user / 60.0}] [expr {$sys / 60.0}] [expr {$wall / 60.0}]]
+    [expr {($user_total + $sys_total) / 60.0}] [expr {$user_total / 60.0}] \
+    [expr {$sys_total / 60.0}] [expr {$wall_total / 60.0}]]
