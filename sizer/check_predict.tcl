@@ -13,7 +13,7 @@ namespace eval ::dsz::check {
     # predict; comparator_tran prints the supply current.
     variable blocks {
         dsm_ota {deck benches/ota_check.sp figures {gain_db ugf_mhz idd_ua}}
-        dsm_comparator {deck benches/comparator_check.sp figures {gain_db}}
+        dsm_comparator {deck benches/comparator_check.sp figures {gain_db idd_ua}}
     }
 
     # record kinds with their required and numeric keys

@@ -4,7 +4,7 @@ namespace eval ::dsz::engine {
     variable tables [dict create]
     variable tabledir build/tables
     variable state
-    variable quantities {gm gmb gds gsub ro ron rdrive id vgs vds vsb vdsat vth cgg cgd cdd width sigma sigma_vt}
+    variable quantities {gm gmb gds gsub ro ron rdrive id vgs vds vsb vdsat vth cgg cgd cdd width sigma sigma_vt chain_sigma}
     variable coefficients [dict create]
     variable spread_passes 40
     variable sizing_corners {tt}
@@ -18,6 +18,7 @@ namespace eval ::dsz::engine {
     variable iterations 40
     variable walk_steps {1 2 4 8}
     variable finger_margin 1.0
+    variable floor_sigmas 4.0
 }
 
 proc ::tcl::mathfunc::pi {} {
@@ -113,6 +114,12 @@ proc ::dsz::engine::q {quantity name} {
     switch -- $quantity {
         ro {
             return [expr {1.0 / [dict get $op gds]}]
+        }
+        chain_sigma {
+            if {![dict exists $op chain_sigma]} {
+                error "chain_sigma($name) is known only after the figures, in a require"
+            }
+            return [dict get $op chain_sigma]
         }
         default {
             return [dict get $op $quantity]
@@ -579,13 +586,14 @@ proc ::dsz::engine::predict {block sizes corner {start ""}} {
     dict for {name formula} [dict get $block figures] {
         dict set state figures $name [evaluate $formula "[place $block figure:$name] figure $name"]
     }
+    chain $block $corner
     set checks [dict create]
     dict for {name require} [dict get $block requires] {
         set left [evaluate [dict get $require left] "[place $block require:$name] require $name"]
         set right [evaluate [dict get $require right] "[place $block require:$name] require $name"]
         dict set checks $name [list $left $right]
     }
-    dict set state requires $checks
+    dict set state requires [dict merge $checks [floors $block]]
     return $state
 }
 
@@ -596,7 +604,6 @@ proc ::dsz::engine::predict {block sizes corner {start ""}} {
 # the currents that its formula reads, weighted by the formula's slopes.
 proc ::dsz::engine::spread {block sizes corner} {
     variable state
-    variable spread_passes
     set names [active $block]
 
     # threshold sigma of each gate area
@@ -621,7 +628,38 @@ proc ::dsz::engine::spread {block sizes corner} {
         }
         dict set slopes $name [flow_slopes $block $name $formula]
     }
+    dict set state slopes $slopes
 
+    # own draws of each mirror output, its diode's threshold and its own
+    set own [dict create]
+    foreach name $names {
+        if {[dict exists $slopes $name] || ![dict exists $block flows $name]} {
+            continue
+        }
+        regexp {mirror\(\s*([A-Za-z_]\w*)\s*\)} [dict get $block flows $name] -> diode
+        set gmOut [q gm $name]
+        set draws [add_scaled {} [dict create $diode [dict get $thresholds $diode]] $gmOut]
+        dict set own $name [add_scaled $draws [dict create $name [dict get $thresholds $name]] [expr {-$gmOut}]]
+    }
+    set deviations [propagate $block $corner $slopes $own]
+
+    # root sum of squares into each operating point
+    foreach name $names {
+        dict set state ops $name sigma [root_sum [dict get $deviations $name]]
+        dict set state ops $name sigma_vt [dict get $thresholds $name]
+    }
+    foreach name [switches $block {}] {
+        dict set state ops $name sigma 0.0
+        dict set state ops $name sigma_vt 0.0
+    }
+}
+
+# Deviations of every biased current from the draws that devices add of
+# their own. A formula flow takes the deviations that it reads by its
+# slopes, and a mirror output its diode's deviation by the ratio of their gm.
+proc ::dsz::engine::propagate {block corner slopes own} {
+    variable spread_passes
+    set names [active $block]
     set deviations [dict create]
     foreach name $names {
         dict set deviations $name [dict create]
@@ -638,10 +676,10 @@ proc ::dsz::engine::spread {block sizes corner} {
                 }
             } elseif {[dict exists $block flows $name]} {
                 regexp {mirror\(\s*([A-Za-z_]\w*)\s*\)} [dict get $block flows $name] -> diode
-                set gmOut [q gm $name]
-                set new [add_scaled $new [dict get $deviations $diode] [expr {$gmOut / [q gm $diode]}]]
-                set new [add_scaled $new [dict create $diode [dict get $thresholds $diode]] $gmOut]
-                set new [add_scaled $new [dict create $name [dict get $thresholds $name]] [expr {-$gmOut}]]
+                set new [add_scaled $new [dict get $deviations $diode] [expr {[q gm $name] / [q gm $diode]}]]
+            }
+            if {[dict exists $own $name]} {
+                set new [add_scaled $new [dict get $own $name] 1.0]
             }
             dict set deviations $name $new
             set scale [expr {max(abs([q id $name]), 1e-15)}]
@@ -659,20 +697,83 @@ proc ::dsz::engine::spread {block sizes corner} {
     if {!$settled} {
         error "corner $corner: current deviations did not settle in $spread_passes passes"
     }
+    return $deviations
+}
 
-    # root sum of squares into each operating point
-    foreach name $names {
-        set sum 0.0
-        dict for {source amps} [dict get $deviations $name] {
-            set sum [expr {$sum + $amps * $amps}]
+# Root sum of squares of a deviation's sources
+proc ::dsz::engine::root_sum {deviation} {
+    set sum 0.0
+    dict for {source amps} $deviation {
+        set sum [expr {$sum + $amps * $amps}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Chain sigma of every biased current: its own sigma with the input that
+# the stages ahead put on each listed pair, one source a statement, fully
+# correlated between the pair's two sides
+proc ::dsz::engine::chain {block corner} {
+    variable state
+    set own [dict create]
+    set index 0
+    foreach ahead [dict get $block aheads] {
+        incr index
+        set positive [dict get $ahead positive]
+        set negative [dict get $ahead negative]
+        set volts [evaluate [dict get $ahead formula] "[place $block ahead:$index] ahead $positive $negative"]
+        foreach name [list $positive $negative] sign {1.0 -1.0} {
+            dict set own $name [dict create ahead:$index [expr {$sign * [q gm $name] * $volts / 2.0}]]
         }
-        dict set state ops $name sigma [expr {sqrt($sum)}]
-        dict set state ops $name sigma_vt [dict get $thresholds $name]
+    }
+    set deviations [dict create]
+    if {[dict size $own]} {
+        set deviations [propagate $block $corner [dict get $state slopes] $own]
+    }
+    foreach name [active $block] {
+        set sigma [q sigma $name]
+        if {[dict exists $deviations $name]} {
+            set sigma [expr {hypot($sigma, [root_sum [dict get $deviations $name]])}]
+        }
+        dict set state ops $name chain_sigma $sigma
     }
     foreach name [switches $block {}] {
-        dict set state ops $name sigma 0.0
-        dict set state ops $name sigma_vt 0.0
+        dict set state ops $name chain_sigma 0.0
     }
+}
+
+# Difference flows: formula flows with a negative slope against a current
+# that they read. Mirror outputs are never among them.
+proc ::dsz::engine::difference_flows {block} {
+    variable state
+    set names {}
+    foreach name [active $block] {
+        if {![dict exists $state slopes $name]} {
+            continue
+        }
+        dict for {source slope} [dict get $state slopes $name] {
+            # A slope taken by a finite step is off zero by rounding, so a
+            # formula that only adds must not count as a difference.
+            if {$slope < -1e-6} {
+                lappend names $name
+                break
+            }
+        }
+    }
+    return $names
+}
+
+# Floor of every difference flow: its current less four chain sigma must
+# keep the block's share of it
+proc ::dsz::engine::floors {block} {
+    variable floor_sigmas
+    set share [dict get $block floor]
+    set checks [dict create]
+    foreach name [difference_flows $block] {
+        set amps [q id $name]
+        dict set checks floor_$name [list [expr {$amps - $floor_sigmas * [q chain_sigma $name]}] \
+            [expr {$share * $amps}]]
+    }
+    return $checks
 }
 
 # Slope of a flow formula against every current that it reads, by a small

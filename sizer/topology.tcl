@@ -5,6 +5,7 @@ namespace eval ::dsz::topo {
     variable where ""
     variable roles {input tail sink cascode mirror load switch latch bias}
     variable types {nfet pfet}
+    variable default_floor 0.25
 }
 
 # Evaluate a block file command by command in a safe child, so that an error
@@ -54,12 +55,13 @@ proc ::dsz::topo::evaluate {path commands} {
 # Read blocks/BLOCK/topology.tcl into a fresh block dict
 proc ::dsz::topo::load {path} {
     variable block
+    variable default_floor
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
         flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {} \
-        branches {} conditions {} holds {}]
+        branches {} conditions {} holds {} floor $default_floor aheads {}]
     evaluate $path {block ports pin supply ground reference branch device group \
-        choose bias switch flow node hold figure require row centroid}
+        choose bias switch flow node hold figure require floor ahead row centroid}
     check
     set starts [dict create]
     dict for {name branch} [dict get $block branches] {
@@ -134,6 +136,13 @@ proc ::dsz::topo::check {} {
         if {![dict exists $block choices $name] && ![dict exists $device group]
             && ![dict exists $device vgs_target] && ![dict exists $device switch_ron]} {
             error "[dict get $device where]: device $name has no choices"
+        }
+    }
+
+    # keep the names floor_DEVICE for the engine's floors
+    dict for {name require} [dict get $block requires] {
+        if {[regexp {^floor_(.+)$} $name -> device] && [dict exists $block devices $device]} {
+            error "[dict get $block places require:$name]: require $name: the name is kept for the floor of $device"
         }
     }
 
@@ -458,6 +467,48 @@ proc ::dsz::topo::cmd_require {name left relation right} {
     dict set block places require:$name $where
 }
 
+# floor SHARE: the share of its current that every difference flow keeps
+# at four sigma
+proc ::dsz::topo::cmd_floor {share} {
+    variable block
+    variable where
+    if {[dict exists $block places floor]} {
+        error "floor given twice, first at [dict get $block places floor]"
+    }
+    if {![string is double -strict $share] || !($share > 0 && $share < 1)} {
+        error "floor: share '$share' is not a number between 0 and 1"
+    }
+    dict set block floor [expr {double($share)}]
+    dict set block places floor $where
+}
+
+# ahead POSITIVE NEGATIVE FORMULA: the differential input, in volts at one
+# sigma, that the stages ahead put on a pair
+proc ::dsz::topo::cmd_ahead {positive negative formula} {
+    variable block
+    variable where
+    if {$positive eq $negative} {
+        error "ahead $positive $negative: the two sides are one device"
+    }
+    foreach name [list $positive $negative] {
+        if {![dict exists $block devices $name]} {
+            error "ahead: unknown device '$name'"
+        }
+        set role [dict get $block devices $name role]
+        if {$role ne "input"} {
+            error "ahead $positive $negative: $name has role $role, not input"
+        }
+        foreach earlier [dict get $block aheads] {
+            if {$name in [list [dict get $earlier positive] [dict get $earlier negative]]} {
+                error "ahead $positive $negative: $name is already in the ahead statement at [dict get $earlier where]"
+            }
+        }
+    }
+    dict lappend block aheads [dict create positive $positive negative $negative \
+        formula $formula where $where]
+    dict set block places ahead:[llength [dict get $block aheads]] $where
+}
+
 # centroid A B: the two devices of a matched group are drawn interleaved
 # ABBA in their row with a dummy at each end, so their finger count is even
 proc ::dsz::topo::cmd_centroid {first second} {
@@ -614,6 +665,13 @@ proc ::dsz::topo::check_conditions {block spec} {
                 if {![dict exists $given $condition]} {
                     lappend problems "[dict get $block places require:$name]: require $name reads condition $condition, which no spec entry gives"
                 }
+            }
+        }
+    }
+    foreach ahead [dict get $block aheads] {
+        foreach condition [formula_conditions $block [dict get $ahead formula]] {
+            if {![dict exists $given $condition]} {
+                lappend problems "[dict get $ahead where]: ahead [dict get $ahead positive] [dict get $ahead negative] reads condition $condition, which no spec entry gives"
             }
         }
     }

@@ -65,15 +65,15 @@ proc simulate_tau {} {
 
 puts "latch and switches of dsm_comparator"
 
-test hold-opens-gate {a gate whose input is held high is predicted open, not at its node level} -body {
+test hold-opens-gate {a gate whose input is held low is predicted open, not at its node level} -body {
     set node {}
     foreach record [records $built node] {
-        if {[dict get $record corner] eq "tt" && [dict get $record net] eq "dmb"} {
+        if {[dict get $record corner] eq "tt" && [dict get $record net] eq "dm"} {
             set node [dict get $record volts]
         }
     }
-    list $node [dict get [predicted_op $built tt MQB1] on] [dict get [predicted_op $built tt MQB3] on]
-} -result {0 0 1}
+    list [expr {$node > 0.5}] [dict get [predicted_op $built tt MIMN] on] [dict get [predicted_op $built tt MRM] on]
+} -result {1 0 1}
 
 test drive-equals-on {a switch whose gate is held at a full level has rdrive equal to ron} -body {
     set record [predicted_op $built ss_hot MOP]
@@ -85,10 +85,10 @@ test drive-of-open-switch {an open switch keeps a finite rdrive for the gate del
     list [dict get $record on] [expr {[dict get $record rdrive] < 1e5}]
 } -result {0 1}
 
-test buffer-not-railed {a latch buffer, whose input rests at the balanced level, is closed but not railed} -body {
+test precharge-railed {a buffer's precharge device, whose gate is clk, is closed and railed in reset} -body {
     set record [predicted_op $built tt MIMP]
-    list [dict get $record on] [dict get $record railed] [dict get [predicted_op $built tt MOP] railed]
-} -result {1 0 1}
+    list [dict get $record on] [dict get $record railed] [dict get [predicted_op $built tt MTS] on]
+} -result {1 1 0}
 
 test latch-tau {the predicted regeneration time constant lies within 40% of a simulation of the latch} -body {
     set forecast [predicted_figure $built tt tau_latch_ns]

@@ -17,10 +17,10 @@ Vclk clk vss pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Xdut vdd vss ibias out x vmid vcm clk cmp dsm_comparator
 Ccmp cmp vss 10f
 
-* The prediction counts 20 fF of wiring on each latch node, which the
+* The prediction counts 40 fF of wiring on each latch node, which the
 * schematic lacks, so the deck adds it.
-Cwire_m xdut.dm vss 20f
-Cwire_p xdut.dp vss 20f
+Cwire_m xdut.dm vss 40f
+Cwire_p xdut.dp vss 40f
 
 .control
 * resolve the first decision

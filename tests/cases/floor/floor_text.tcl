@@ -1,0 +1,8 @@
+# floor share that is no number
+
+block garbled
+ports vdd vss
+supply vdd
+ground vss
+
+floor quarter

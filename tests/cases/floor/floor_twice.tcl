@@ -1,0 +1,9 @@
+# floor given twice
+
+block garbled
+ports vdd vss
+supply vdd
+ground vss
+
+floor 0.25
+floor 0.3
