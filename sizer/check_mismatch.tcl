@@ -10,10 +10,9 @@ namespace eval ::dsz::spread {
     # The cold fast corner has the highest gm/ID, so it shows a wrong
     # temperature dependence of the sigma that the typical corner hides.
     # The comparator runs open loop, so its pair halves and load diodes split
-    # by the amplified input offset, which the offset figure predicts. A later
-    # stage's sink, which takes three quarters of its side, leaves saturation
-    # where that split starves its side. Only the tails and the first stage's
-    # sinks, which pair B always feeds, are compared here.
+    # by the amplified input offset, which the offset figure predicts. Only
+    # the tails, the latch tail and the first stage's sinks, which pair B
+    # always feeds, are compared here.
     variable blocks {
         dsm_ota {fixture benches/ota_spread.sp subckt ota_spread_fixture corners {tt ff_cold}
             copies 40 seed 100101 devices {MTAIL MS1 MS2 M1 M2 MC1 MC2 MB2 MB3}}

@@ -371,16 +371,21 @@ centroid MP2M MP2P
 centroid MP3M MP3P
 centroid MIM MIP
 
-# layout rows, bottom to top, with the latch's NMOS and PMOS rows adjacent
-# and each latch node's devices placed as the mirror image of the other's
+# layout rows, bottom to top, with each latch node's devices placed as the
+# mirror image of the other's
+# The latch's switched PMOS row and the gate row sit below the latch pair,
+# so that the pair's row lies next to the third stage's. The router stacks
+# each channel's tracks in name order, and with the pair next to its tail
+# switch, the tail nodes ts and dt ran beside o3p and o3m and kicked them
+# apart by tens of mV at every rising clock edge.
 row nfet MB1 MB2 MB4 MK1M MK1P
 row nfet ML1M ML1P ML2M ML2P ML3M ML3P
 row nfet MZ1 MZ2 MZ3 MZA MZB
 row nfet MCN MQ3 MQ4 MQB3 MQB4 MON
 row nfet MIMN MRM MXM MXP MRP MIPN
-row pfet MIM MIP
 row pfet MIMP MTS MIPP
 row pfet MCP MZC MZD MQ1 MQ2 MQB1 MQB2 MOP
+row pfet MIM MIP
 row pfet MP3M MP3P
 row pfet MP2M MP2P
 row pfet MN1 MN2

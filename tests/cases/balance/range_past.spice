@@ -1,0 +1,4 @@
+* stand-in with an offset of 205 mV, past the servo's range
+.param stand_offset=205m stand_gain=100 stand_sense=1 stand_tau=10n
+.param stand_i1m=2u stand_i1p=2u stand_i2m=1u stand_i2p=1u stand_i3=1u
+.include standin.spice
