@@ -242,13 +242,13 @@ The change that carries R14 (spec conditions, branch currents in the search, the
      - medium
      - Pending rows narrowed to a corner could exempt a whole row, test specs could read the project's pending rows, and nothing tested the exit status.
      - A pending item holds a miss only when its pattern matches `spec:ROW` whole. Test specs and the retargeted specs read a pending file of their own, and the retargeted specs repeat their own limits.
-     - tests/branches.test pending-*, miss-stops, miss-pending, miss-other-pending, miss-stretch, miss-no-pending-file
+     - tests/branches.test ``pending-*``, miss-stops, miss-pending, miss-other-pending, miss-stretch, miss-no-pending-file
      - done
    * - C7
      - medium
      - The objective's terms were not defined, and a stretch row could make the search spend current.
      - The shortfall sums margins as fractions of their limits over the binding rows, the design rules, headroom, on-resistance, bias gate voltages, finger rounding and mirror ratios. Stretch rows are predicted and printed and left out of the search. Supply ties are exact at equal branch values, so area decides between them.
-     - tests/branches.test better-*, miss-stretch
+     - tests/branches.test ``better-*``, miss-stretch
      - done
    * - C8
      - medium
@@ -287,21 +287,21 @@ The first sized comparator (sinks that took half of every side, a latch reset to
    * - K1
      - high
      - The three preamplifiers gave 28 to 30 dB, not the 60 dB of the plan, and the first stage gave least.
-     - The loads now bleed three quarters of each side into a sink, and a switch across each stage's outputs clears an overdrive while clk is high, so the gain no longer costs recovery. The topology requires 40 dB, and the design predicts 40.0 to 41.5 dB. 60 dB is not reached.
+     - The first stage's loads bleed half of each side into a sink, and the later stages have plain diode loads, because the floor rule (K11) bounds the gain that a chain with a bleed in every stage can keep over mismatch. The topology requires 30 dB, and the design predicts 30.6 to 33.7 dB. 60 dB is not reached.
      - check-predict gain_db at five corners
      - partly done
    * - K2
      - high
      - The predicted offset sigma was 5.4 to 5.8 mV, more than five times the 1 mV that the rows decide, and no run measured it.
-     - benches/comparator_offset.sp measures one sample's offset by bisection, for signoff sim with --samples. The committed design predicts 9.1 to 9.5 mV, because the gain took device area. On the schematic at tt, 34 of 40 samples gave offsets from −15.5 mV to +16.1 mV, a sigma of 8.97 mV against 9.38 mV predicted. Samples 5, 13, 22, 25, 26 and 32 decided the same way at −100 mV and at +100 mV, so they gave no offset and the comparator does not work in them. The sinks that take three quarters of a side are the likely cause, because an amplified offset can starve one side of a later stage. The extracted cell has not been run over samples.
-     - signoff sim comparator_offset --schematic --corner tt --samples 40
-     - open
+     - The six dead samples of the former design (5, 13, 22, 25, 26 and 32 of comparator_offset on the schematic of 888f9ce at tt) were decided by the latch's own mismatch. At the rising edge the preamplifier resets joined o3m and o3p within 1 ns, so the latch regenerated with no input, and the threshold difference of MIM and MIP (23.6 to 38.7 mV in those samples, 17 mV a sigma) outweighed the 40 to 76 mV lead that the reset phase had left. Levelling the pair's two threshold draws, or holding the resets open through clk high, made all six decide correctly at both ends. Starved loads were not the cause: both loads of one stage carried no current during clk high in nine samples, and only two of them were dead. The resets now close only after the latch has decided, through the NAND of the buffer outputs. comparator_balance measures the offset in one operating point a sample, and comparator_offset by bisection on the schematic, and the two agree within 0.69 mV over ten samples.
+     - comparator_alive and comparator_offset_bound over 40 samples at tt, ss_hot and ff_cold (signoff run on 157d9d8: every sample alive, least share 0.66, offsets −25.2 to +20.8 mV); signoff sim comparator_offset --schematic --corner tt --samples 40 (every sample alive, sigma 9.86 mV)
+     - done
    * - K3
      - medium
      - The decision-time prediction read 13 ns against 5.5 to 8.5 ns on the schematic.
-     - The latch model changed with the reset. It now reads 7.5 to 11 ns, against 20 to 33 ns on the extracted cell with its capacitance only, because the drawn wiring exceeds the 20 fF allowance.
-     - closing note of the change; tests/comparator.test latch-tau compares the time constant within 40%
-     - open
+     - The latch now climbs from vss at every edge, and the prediction counts that climb on the tail current with 40 fF of wiring on each latch node. It reads 27 to 29 ns against 14 to 20 ns after extraction, on the safe side, because the drawn latch nodes carry 13 to 15 fF and the tail's drain node gives up its charge at the edge. The regeneration time constant is within 10% of a simulation with the same wiring.
+     - tests/comparator.test latch-tau; comparator_rise and comparator_fall after extraction
+     - partly done
    * - K4
      - medium
      - The output latch's drive was compared in one held state only, and a ratioed NOR fought its own PMOS stack.
@@ -335,9 +335,9 @@ The first sized comparator (sinks that took half of every side, a latch reset to
    * - K9
      - low
      - The design drew 29 µA against the planned 10 to 25 µA.
-     - The committed design draws 38 µA as predicted and about 10 µA more in comparator_tran, which the latch buffers draw at the balanced level. No row bounds it.
-     - comparator_tran idd_ua
-     - open
+     - The latch's tail is switched off and both latch nodes sit at vss while clk is low, and the buffers are precharged, so the latch and its gates draw nothing in reset (10.6 µA in the clk-low half period at tt, all of it preamplifier tails and bias). The own row comparator_supply bounds the average at 25 µA. Extraction adds 5 to 6 µA, mostly in the 10 ns after each decision, while the slow buffer output passes through the output latch and the reset NAND.
+     - comparator_supply at five corners (signoff run on 157d9d8: 22.0 to 24.0 µA); check-predict idd_ua within 20% of the clocked schematic
+     - done
    * - K10
      - low
      - The comparator has its own ibias pin, while the channel has one.
@@ -345,7 +345,20 @@ The first sized comparator (sinks that took half of every side, a latch reset to
      - channel .op, with dsm_channel
      - open
 
-Three findings came from the extracted cell after the review. The first layout's wiring took 40 to 120 fF on every stage node, and a starved node recovered too slowly, which the compact rows and the preamplifier resets answer. The router stacks each channel's tracks in alphabetical order, so the two latch nodes sit beside different nets and couple differently to the clock, which turned the reset switch's release into a difference of up to 60 mV on the latch nodes. A 1 mV input must therefore reach the latch as more than that, which the 40 dB rule gives. A symmetric track order for matched nets is not built yet.
+   * - K11
+     - high
+     - A later stage's load that takes its side less a bleed sink starves when the amplified offset of the stages ahead takes more than the rest of the side, and no rule of the sizer saw it.
+     - Every difference flow of every block keeps a quarter of its current at four sigma, with the offset of the stages ahead, amplified to each pair's input, in that sigma (`floor` and `ahead`). With a bleed in every stage the rule held the chain to about 20 dB, so the later stages lost their sinks.
+     - tests/floor.test: a starving chain is refused and the repaired one passes, the share just past its bound both ways, the sigma against a hand calculation
+     - done
+   * - K12
+     - high
+     - comparator_trip decides trip + 1 mV low after 0.8 V below it in 12 of 40 extracted samples at ff_hot, though every sample decides on the schematic at tt, ss_hot and ff_hot.
+     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule.
+     - comparator_rise_trip and comparator_fall_trip, listed in signoff/pending with the best figure
+     - open
+
+Three findings came from the first extracted cell after the review. Its wiring took 40 to 120 fF on every stage node, and a starved node recovered too slowly, which the compact rows and the preamplifier resets answered. The router stacks each channel's tracks in alphabetical order, so the two latch nodes sat beside different nets and coupled differently to the clock, which turned the former reset switch's release into a difference of up to 60 mV on the latch nodes. The latch now climbs from vss with its own input current, and the latch pair's row lies beside the third stage's, away from the tail switch (K12). A symmetric track order for matched nets is not built yet.
 
 Second review
 -------------
@@ -400,9 +413,9 @@ These came from runs of the landed OTA and comparator on a fresh clone, not from
    * - R15
      - high
      - comparator_offset on the schematic at tt over 40 mismatch samples: 5 of 40 (a seed other than signoff's) and 6 of 40 (signoff's seeds) decide the same way at −100 mV and at +100 mV, so the comparator is dead in them. The live samples give a sigma of 14.1 mV against 9.4 mV predicted. Each load's sink takes three quarters of its side, so an upstream offset amplified by the stages before it can take the rest of a later side's current.
-     - Every current that is a difference of currents keeps a share of itself at four sigma, with the amplified offset of the stages ahead in that sigma. Own rows run a one-run offset and liveness bench on the extracted cell over 40 samples.
-     - not built yet
-     - open (K2), so dsm:cell:dsm_comparator stays in signoff/pending
+     - The dead samples came from the preamplifier resets, which closed at the rising edge and left the latch to decide on its own mismatch (K2). They now close after the decision. The sizer's floor rule (K11) covers the starving sides that the finding suspected. Own rows run the one-run balance bench on the extracted cell over 40 samples, and the trip-point rows decide about each sample's own balance.
+     - comparator_alive and comparator_offset_bound (met); comparator_rise_trip and comparator_fall_trip (listed, K12); tests/floor.test
+     - done but for the trip-point rows (K12), so dsm:cell:dsm_comparator stays in signoff/pending
    * - R16
      - high
      - The CI budget assumed runs of about 4 s. On the extracted OTA (8,033 resistors) ota_ac took about 42 s and ota_op about 31 s a run, mostly the operating point in ngspice's default Sparse solver, and the two-block CI took 219 CPU minutes (35 minutes on eight cores, about 110 on two against CI's 120).
@@ -418,6 +431,6 @@ These came from runs of the landed OTA and comparator on a fresh clone, not from
    * - R18
      - medium
      - comparator_tran on the extracted comparator at tt prints idd_ua = 57.8 µA, because the inverters that buffer the latch nodes conduct at the balanced reset level and four preamplifier tails take 4 µA each. The predicted decision time reads a third of the extracted one, because a flat 20 fF wiring allowance stands for 40 to 120 fF a node.
-     - An own row bounds the comparator's average supply at 25 µA at every corner, and the latch draws no static current in reset. The sizer reads each net's wiring capacitance from the block's last extraction.
-     - not built yet
-     - open (K3, K9)
+     - The latch and its buffers draw nothing in reset, the preamplifier tails take 3 and 2 µA, and comparator_supply bounds the average at 25 µA. The allowance is now 40 fF, and the prediction reads high (K3). Wiring read from the block's last extraction is not built yet.
+     - comparator_supply at five corners (22.0 to 24.0 µA after extraction)
+     - partly done, the wiring from extraction is open

@@ -100,6 +100,8 @@ The topology commands are these:
 | `flow DEVICE EXPR` | the device's current at a corner, such as `mirror(MB1)` for a mirror output or `id(MS1) - id(M1)` for a cascode |
 | `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)`, `sigma(MC1)`, `v(vbnc)` and spec conditions such as `cond(cload)` |
 | `hold NET VOLTS` | the level of a net while the switches are predicted, for a block whose switches and gates are compared in another phase than its amplifiers |
+| `floor SHARE` | the share of its current that every difference flow keeps at four sigma, 0.25 when the statement is absent |
+| `ahead POSITIVE NEGATIVE EXPR` | the differential input, in volts at one sigma, that the stages ahead put on a pair inside an amplifier chain, such as `{fig(offset1) * fig(gain1)}` |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
 
 The sizer options are these:
@@ -137,6 +139,8 @@ Matching is part of the prediction. At every corner each biased device gets a cu
 ```
 require casc_floor {id(MC1) - 4 * sigma(MC1)} >= {0.5 * id(MC1)}
 ```
+
+Every current that is a difference of currents must keep a share of itself at four sigma, at every corner and in every block. A difference flow is a formula flow with a negative slope against a current that it reads, such as a load that takes its side less a bleed sink, or a cascode that takes a sink less a pair half. For a pair inside an amplifier chain, an `ahead` statement gives the offset of the stages ahead, amplified to the pair's input. It moves one device's current by gm times half that voltage and the other's by the same amount the other way, and these deviations reach every difference flow through the same slopes as the threshold draws. The sizer adds a rule `floor_DEVICE`, id − 4 · chain sigma ≥ share · id, for each difference flow, where the chain sigma is the root sum of squares of the device's current sigma and the deviations from the stages ahead. It is predicted, reported and refused like any `require`, and a `require` can read the chain sigma as `chain_sigma(DEVICE)`. In dsm_ota the four floors hold with room, and casc_floor, which asks for half the cascode current, still binds. tests/floor.test covers the rule on small chains.
 
 A switch has two on-resistances. `ron(NAME)` is taken at the node levels, with the `hold` levels in place, and is 1 TΩ for an open switch. `rdrive(NAME)` is taken with the gate driven to the supply, as the switch is sized, so a gate delay can read the device that drives an edge whatever state the prediction holds it in.
 
@@ -187,7 +191,7 @@ The sweep classifies each sample as alive, dead (no live operating point) or sta
 
 ## The comparator
 
-dsm_comparator decides the sign of (out − x) − (vmid − vcm) on each rising edge of clk. Three PMOS-input preamplifiers feed a current-mode latch, whose two nodes are buffered by inverters into a NAND output latch that holds cmp until the next decision. The first preamplifier is a differential-difference stage, with pair A on out and vmid and pair B on vcm and x, so the shift of the integrator's inverting input x cancels. Every load is an NMOS diode with a sink that takes three quarters of its side's current, for about 40 dB over the three stages.
+dsm_comparator decides the sign of (out − x) − (vmid − vcm) on each rising edge of clk. Three PMOS-input preamplifiers feed a clocked latch, whose two nodes are buffered into a NAND output latch that holds cmp until the next decision. The first preamplifier is a differential-difference stage, with pair A on out and vmid and pair B on vcm and x, so the shift of the integrator's inverting input x cancels. Its loads are NMOS diodes with a sink that bleeds half of each side's current. The second and third stages have plain diode loads, so no current of theirs is a difference of currents, and the chain gives 30 to 34 dB.
 
 | port | description |
 |---|---|
@@ -198,19 +202,41 @@ dsm_comparator decides the sign of (out − x) − (vmid − vcm) on each rising
 | clk | 10 MHz clock, 3.3 V logic; the latch is reset while clk is low |
 | cmp | decision, high when (out − x) > (vmid − vcm), held until the next rising edge |
 
-While clk is low, a switch joins the two latch nodes, which then rest at the level from which they regenerate, and the preamplifiers amplify. The reset switch is weak enough that the input already parts the nodes before the edge. While clk is high, the latch decides and a switch across each preamplifier's outputs clears any overdrive, so every stage starts the next low half period balanced.
+While clk is low, the preamplifiers amplify, the latch's tail is switched off and both latch nodes are pulled to vss, so the latch and the gates that it drives draw no current. Each buffer output is precharged high. At the rising edge the PMOS input pair charges the two latch nodes from its own tail, which has a bias branch of its own, and the input's imbalance parts them until the cross-coupled NMOS pair regenerates. The winning node climbs towards the tail node, near 2 V, and its long buffer NMOS pulls the buffer output low, which sets the output latch. The NAND of the two buffer outputs then closes a switch across each preamplifier's outputs, so an overdrive leaves nothing behind, and the switches open again when the latch is reset at the falling edge. The switches close only after the decision, because resets that closed at the rising edge left the latch deciding on its own mismatch (doc/design_review.rst, K2).
 
-The sizer predicts each stage's gain and pole, the input offset from every device's threshold sigma, the latch's regeneration time constant and the decision time at every corner. The decision time adds the regeneration from the start that the reset leaves, the slew of the winning node to the buffers' threshold and the gate delays, with 20 fF of wiring on every node. `make check-predict` compares the devices and the preamplifier gain with benches/comparator_check.sp, where clk is low, the latch devices sit at their regenerating bias and the switches and gates are compared in a 20 ns transient from a held high decision. tests/comparator.test compares the predicted regeneration time constant with a transient of the latch at tt, with the same 20 fF added to each node.
+The sizer predicts each stage's gain and pole, the input offset from every device's threshold sigma, the latch's time constant, the decision time and the average supply current at every corner, with 40 fF of wiring on every node. The decision time adds the climb of both latch nodes to the cross pair's threshold, the regeneration from the imbalance that the climb leaves, the slew of the winning node to half the supply and the gate delays. The supply current adds the preamplifier tails, the bias branches, half the latch tail, which flows only while clk is high, and the charge of the reset line, one buffer output and the preamplifier reset line in every cycle. The topology requires 30 dB of preamplifier gain, an offset sigma of 10 mV at most, 21 µA of predicted supply, which leaves 4 µA of the 25 µA row for the extracted wiring, and the floor rule of the sizer (see Matching) on the first stage's loads, with the offset of the stages ahead at the second and third pairs.
 
-benches/comparator_tran.sp drives x 7.5 mV above vcm and runs four decisions at 10 MHz: −0.8 V, +1 mV, +0.8 V and −1 mV. It prints decide_pos_ns and decide_neg_ns for the two 1 mV decisions, and prints neither unless every decision went the right way within its period. The input leaves a 0.8 V level 10 ns after the edge that decided it and a 1 mV level at the falling edge, so no step lands on a decision in progress. It also prints idd_ua, the supply current over three periods. benches/comparator_offset.sp finds one sample's input offset by a 14-step bisection between −100 mV and +100 mV and prints offset_mv. It is a study on the schematic, outside `make test`, because each sample takes 16 transients and one transient of the extracted cell runs for minutes. No row uses it, so `signoff run` skips it. Run it over mismatch samples with:
+`make check-predict` compares the devices, the preamplifier gain and the supply current with benches/comparator_check.sp. The switches and gates are compared in a 40 ns transient with clk low from a held high decision. The supply current is averaged over three clocked decisions of ±100 mV. The latch devices are compared at their regenerating bias, an operating point with clk high and the input balanced, where the bench joins the two latch nodes with 1 Ω, which carries no current there, because the operating point otherwise finds a decided latch at the hot corners. tests/comparator.test compares the predicted regeneration time constant with a transient of the latch at tt, with the same 40 fF added to each latch node.
 
-```
-signoff sim signoff/channel.toml comparator_offset --schematic --corner tt --samples 40
-```
+### Benches
 
-On the schematic at tt, 34 of 40 samples gave a sigma of 8.97 mV against 9.38 mV predicted (the run above with `--schematic`). In the other six samples the comparator decided the same way at −100 mV and at +100 mV, so the cell does not yet hold over mismatch, and dsm:cell:dsm_comparator stays in signoff/pending.
+| bench | what it prints | how |
+|---|---|---|
+| comparator_tran | decide_pos_ns, decide_neg_ns, idd_ua | four decisions at 10 MHz with x 7.5 mV above vcm: −0.8 V, +1 mV, +0.8 V and −1 mV; no time is printed unless every decision went the right way within its period |
+| comparator_balance | offset_mv, alive_share1 to alive_share3, alive_share | one operating point with clk low, with a bench-side servo on the decision input that balances o3p against o3m |
+| comparator_trip | offset_mv, decide_pos_ns, decide_neg_ns, idd_ua | the balance of comparator_balance, then, in the same run with the servo off, the four decisions of comparator_tran about the sample's own trip point |
+| comparator_offset | offset_mv | a 14-step bisection of the input between −100 mV and +100 mV, 16 transients a sample, a study on the schematic that no row uses |
 
-The predicted decision time reads about a third of the time that comparator_tran gives after extraction, because the wiring of the drawn cell is larger than the allowance. The latch buffers conduct at the latch's balanced level, which the switch model does not predict, so the supply current that comparator_tran prints is about 10 µA above the predicted idd_ua.
+In comparator_balance, a servo of ±250 mV reach holds the third stage's outputs equal, and the decision input that it settles at is the offset. A balance beyond ±200 mV, or a chain gain at the balance below 10, prints no figure, so a chain pinned at the servo's limit or dead on both sides never reads as an offset. Because device currents can't be read on the extracted cell, each side's load current is measured by a bench-side replica: a diode-connected device of the load's L and finger width with 1000 times its fingers, whose gate and drain follow the side's node. alive_share is the least side current of any stage over that stage's designed load current (1.5 µA in the first stage, 1 µA in the others), so it catches one side starving and both sides starving together. The replicas read only the node voltage, so a load's own threshold draw is not seen. tests/balance.test fails when the replica sizes or the designed currents in the deck differ from the sized netlist and predicted.txt, and checks the deck on stand-in circuits of set offset, gain and side currents.
+
+### Results
+
+The figures after extraction come from `signoff run signoff/channel.toml` on 157d9d8, the mismatch rows over signoff's 40 fixed-seed samples.
+
+| row | corners | result |
+|---|---|---|
+| comparator_rise | five | 17.5 to 19.7 ns (worst ss_hot) |
+| comparator_fall | five | 14.3 to 16.2 ns (worst ss_hot) |
+| comparator_supply | five | 22.0 to 24.0 µA (worst ff_hot), predicted 19.2 µA at tt |
+| comparator_alive | tt, ss_hot, ff_cold | least share 0.66 (ff_cold), every sample alive |
+| comparator_offset_bound | tt, ss_hot, ff_cold | −25.2 mV to +20.8 mV, sigma 11.5 mV against 8.5 mV predicted |
+| comparator_rise_trip, comparator_fall_trip | ff_hot | 28 of 40 samples decide in 15.2 to 21.4 ns and 13.6 to 17.9 ns, 12 decide trip + 1 mV low |
+
+On the schematic at tt (`signoff sim signoff/channel.toml comparator_offset --schematic --corner tt --samples 40`), every sample is alive and the bisection gives offsets from −16.5 mV to +21.9 mV, a sigma of 9.86 mV. For the first ten of these samples, comparator_balance and the bisection agree within 0.69 mV, inside 1 mV plus the latch's predicted share of 0.36 mV. comparator_trip decides every one of the 40 samples at tt, ss_hot and ff_hot on the schematic.
+
+The predicted decision time reads 27 to 29 ns against 14 to 20 ns after extraction, because the climb of the latch nodes counts 40 fF of wiring on each and the tail current alone, while the drawn nodes carry 13 to 15 fF and the tail's drain node gives up its charge at the edge. The predicted supply current, 19.2 µA at tt, reads 16% below comparator_tran's 22.8 µA there and 10% above the 17.4 µA of the schematic.
+
+The trip-point rows stay in signoff/pending. After extraction, the first stage settles more slowly than the later ones, so at the deciding edge the later stages' own offsets are not yet cancelled by the first stage's output, and the clocked trip point of some samples lies more than 1 mV from the balance. doc/design_review.rst (K12) records the layouts and sizings that were tried.
 
 ## Prediction check
 
