@@ -354,7 +354,7 @@ The first sized comparator (sinks that took half of every side, a latch reset to
    * - K12
      - high
      - comparator_trip decides trip + 1 mV low after 0.8 V below it in 12 of 40 extracted samples at ff_hot, though every sample decides on the schematic at tt, ss_hot and ff_hot.
-     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule.
+     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. The committed cell, run the same way at ss_cold (`signoff sim signoff/channel.toml comparator_trip --corner ss_cold --samples 40` on be2faaf), missed in 8 of 40, with the 32 others deciding in 15.8 to 22.7 ns and 14.1 to 19.0 ns. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule.
      - comparator_rise_trip and comparator_fall_trip, listed in signoff/pending with the best figure
      - open
 

@@ -32,20 +32,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` means
 
 `.ci/run` runs in timed stages: the tables, the rest of the build, the unit tests, each own check and `signoff run`. As each stage ends it prints its wall time and CPU minutes, the user and sys time of all its processes as GNU time reports them, and before its last line it prints a table of every stage with the totals. The whole run must stay under 180 CPU minutes, so that a machine with two cores finishes within CI's 120 minutes.
 
-The last measured run took 54.9 CPU minutes and 12.1 minutes of wall time on eight cores (`.ci/run` on a fresh clone of 518c449 with an empty HOME):
+The last measured run took 67.8 CPU minutes and 19.9 minutes of wall time on eight cores, which other jobs shared (`.ci/run` on a fresh clone of be2faaf with an empty HOME):
 
 | stage | wall (s) | CPU (min) |
 |---|---|---|
-| tables | 66 | 8.4 |
-| build | 37 | 0.8 |
-| unit tests | 79 | 1.3 |
-| check-predict | 6 | 0.5 |
-| check-mismatch | 47 | 0.8 |
+| tables | 81 | 9.3 |
+| build | 84 | 1.7 |
+| unit tests | 207 | 3.4 |
+| check-predict | 13 | 0.9 |
+| check-mismatch | 64 | 1.1 |
 | check-provenance | 0 | 0.0 |
 | check-layout | 2 | 0.0 |
-| check-retarget | 50 | 0.8 |
-| signoff run | 440 | 42.3 |
-| total | 727 | 54.9 |
+| check-retarget | 62 | 1.0 |
+| signoff run | 679 | 50.4 |
+| total | 1193 | 67.8 |
 
 The same `.ci/run` on a fresh clone of ac82336, pinned to two cores with taskset, took 26.2 minutes of wall time and 46.7 CPU minutes. Most of `signoff run` is ngspice on the extracted cells, and doc/run_times.rst gives each bench's run time. Note that signoff copies the project with its build folder for every planted fault and runs the fault's build there. Run `make` before `signoff run`, so that every built file is newer than its sources, because a copy whose tables look out of date rebuilds all 28 table runs one at a time.
 
@@ -231,6 +231,8 @@ The figures after extraction come from `signoff run signoff/channel.toml` on 157
 | comparator_alive | tt, ss_hot, ff_cold | least share 0.66 (ff_cold), every sample alive |
 | comparator_offset_bound | tt, ss_hot, ff_cold | −25.2 mV to +20.8 mV, sigma 11.5 mV against 8.5 mV predicted |
 | comparator_rise_trip, comparator_fall_trip | ff_hot | 28 of 40 samples decide in 15.2 to 21.4 ns and 13.6 to 17.9 ns, 12 decide trip + 1 mV low |
+| (study) comparator_trip | ss_cold | 32 of 40 samples decide in 15.8 to 22.7 ns and 14.1 to 19.0 ns, 8 decide trip + 1 mV low (`signoff sim ... comparator_trip --corner ss_cold --samples 40` on be2faaf) |
+| (study) comparator_balance | ss_cold, ff_hot | every sample alive, least share 0.71 and 0.78, offset −25.2 mV to +20.7 mV (`signoff sim ... comparator_balance --corner C --samples 40` on be2faaf) |
 
 On the schematic at tt (`signoff sim signoff/channel.toml comparator_offset --schematic --corner tt --samples 40`), every sample is alive and the bisection gives offsets from −16.5 mV to +21.9 mV, a sigma of 9.86 mV. For the first ten of these samples, comparator_balance and the bisection agree within 0.69 mV, inside 1 mV plus the latch's predicted share of 0.36 mV. comparator_trip decides every one of the 40 samples at tt, ss_hot and ff_hot on the schematic.
 
