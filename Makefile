@@ -1,6 +1,6 @@
 # dilslope-sizer
 
-BLOCKS := dsm_ota dsm_comparator
+BLOCKS := dsm_ota dsm_comparator dsm_iref
 TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -65,14 +65,18 @@ check-retarget: tables
 			-limits tests/cases/retarget/$$case/limits.toml -corners tt || exit 1; \
 	done
 
-# guard rings of every layout, and the common-centroid pairs of each block
+# guard rings of every layout, the common-centroid pairs of each block and
+# its interdigitated stacks, one group a comma-separated word
 PYTHON_EXE ?= python3
+comma := ,
 PAIRS_dsm_ota := M1 M2
 PAIRS_dsm_comparator := MA1 MA2 MN1 MN2 MP2M MP2P MP3M MP3P MIM MIP
+STACKS_dsm_iref := MN0,MN1,MN2,MNB,MN3 MP0,MP1,MPB MNT,ML1,ML2,ML4,ML8,MLP MPT,MPT2
 pair_options = $(if $(1),--pair $(word 1,$(1)) $(word 2,$(1)) $(call pair_options,$(wordlist 3,$(words $(1)),$(1))))
+stack_options = $(foreach group,$(1),--interdigitated $(subst $(comma), ,$(group)))
 check-layout: layout
 	$(foreach block,$(BLOCKS),$(PYTHON_EXE) layout/rules/guard_rings.py build/gds/$(block).gds \
-		--cell $(block) $(call pair_options,$(PAIRS_$(block))) &&) true
+		--cell $(block) $(call pair_options,$(PAIRS_$(block))) $(call stack_options,$(STACKS_$(block))) &&) true
 
 unit-tests:
 	$(TCLSH) tests/all.tcl

@@ -50,8 +50,8 @@ First review
      - high
      - Weak-inversion mirrors of 100 µm² give 3.1% sigma, and a trim at 27 °C drifts with gm/ID over temperature.
      - Mirrors near gm/ID = 5 as stacks of long units, trim legs from a scaled-down branch, and a trim study over temperature.
-     - iref_trim with 40 samples at all five corners
-     - stack table done and used by the OTA's cascode bias diodes; the rest open, with dsm_iref
+     - iref_trim with 40 samples at all five corners (iref_balance); tests/trim.test refuses a weak-inversion pair of 12 µm and 14 µm at L = 8 µm (3.2% sigma) and accepts the stacked pair
+     - done: dsm_iref's mirrors are stacks of four 20 µm units at gm/ID = 5, its legs come from the branch MN3, MPT, MPT2 and MNT, and the sizer's trim study sets the step
    * - R7
      - high
      - Tables at one finger width mis-size ratioed PMOS mirrors, because narrow fingers carry more current per width.
@@ -62,8 +62,8 @@ First review
      - high
      - The trim_sign fault could not fail while the bench searched all 16 codes.
      - The code is the tool's choice from the error at code 8 and the rule in trim.txt.
-     - the trim_sign fault on a copy
-     - open, with dsm_iref
+     - the trim_sign fault on a copy, which gives each leg's on switch the inverted pin
+     - done: benches/iref_trim.sp takes the code from the rule in build/dsm_iref/trim.txt and never searches
    * - R9
      - high
      - cascode_min_l planted before sizing is hidden by the sizer.

@@ -18,6 +18,8 @@ namespace eval ::dsz::spread {
             copies 40 seed 100101 devices {MTAIL MS1 MS2 M1 M2 MC1 MC2 MB2 MB3}}
         dsm_comparator {fixture benches/comparator_spread.sp subckt comparator_spread_fixture corners {tt ff_cold}
             copies 40 seed 100201 devices {MT1A MT2 MTL MK1M MB3}}
+        dsm_iref {fixture benches/iref_spread.sp subckt iref_spread_fixture corners {tt ff_cold}
+            copies 40 seed 100301 devices {MN1_1 MN2_1 MP0_1 MP1_1 MPB_1 MNT_1}}
     }
 }
 

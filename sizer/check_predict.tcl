@@ -14,6 +14,7 @@ namespace eval ::dsz::check {
     variable blocks {
         dsm_ota {deck benches/ota_check.sp figures {gain_db ugf_mhz idd_ua}}
         dsm_comparator {deck benches/comparator_check.sp figures {gain_db idd_ua}}
+        dsm_iref {deck benches/iref_check.sp figures {idd_ua}}
     }
 
     # record kinds with their required and numeric keys
@@ -29,6 +30,8 @@ namespace eval ::dsz::check {
         supply {required {} numbers {}}
         condition {required {name value} numbers {value}}
         hold {required {net volts} numbers {volts}}
+        trim {required {} numbers {}}
+        trim_code {required {} numbers {}}
     }
 
     # keys of a simulated device line
@@ -373,6 +376,21 @@ proc ::dsz::check::compare {corner prediction simulation devices figures} {
                     [expr {[ratio_passes $ratio] ? "pass" : "fail"}]]
             }
         }
+        # units of a biased stack on their drain current
+        # A unit's gm is not the stack's, but every unit carries the stack's
+        # current, which for a mirror output is the predicted figure itself.
+        if {[dict exists $record stack] && [dict get $record role] ne "switch"} {
+            set amps [expr {abs([dict get $op id])}]
+            if {$amps <= 0} {
+                lappend errors "$corner: stack unit $name has simulated current $amps"
+            } else {
+                set ratio [expr {abs(double([dict get $record id])) / $amps}]
+                lappend rows [list $corner $name id [dict get $record id] $amps $ratio \
+                    [expr {[ratio_passes $ratio] ? "pass" : "fail"}]]
+            }
+            continue
+        }
+
         # saturated and latch devices on gm, latch devices at their
         # regenerating bias and without the headroom rule
         set latch [expr {[dict get $record role] eq "latch" && ![dict exists $record stack]}]

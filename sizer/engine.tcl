@@ -62,6 +62,26 @@ proc ::dsz::engine::avt {corner type} {
     return [dict get $coefficients $key]
 }
 
+# Refuse a chosen stack count that the stack table does not hold, before
+# the search would drop every design that uses it as a failed trial
+proc ::dsz::engine::check_stacks {block} {
+    dict for {target choice} [dict get $block choices] {
+        if {![dict exists $choice stack]} {
+            continue
+        }
+        set type [dict get $block devices [lindex [dict get $choice members] 0] type]
+        foreach count [dict get $choice stack] {
+            if {$count == 1} {
+                continue
+            }
+            set handle [table tt $type $count]
+            if {[lsearch -exact -real [::dsz::table::info $handle l] $count] < 0} {
+                error "[dict get $choice where]: choose $target: stack $count is not on the grid of [table_path tt $type $count] ([::dsz::table::info $handle l])"
+            }
+        }
+    }
+}
+
 # Table handle and length key of a sized device
 proc ::dsz::engine::size_table {corner device size} {
     set stack [expr {[dict exists $size stack] ? [dict get $size stack] : 1}]
@@ -220,10 +240,14 @@ proc ::dsz::engine::size {block design} {
             set unit $target
         }
         set device [dict get $block devices $unit]
-        set handle [table tt [dict get $device type]]
-        if {[catch {::dsz::table::vgs_for_gmid $handle [dict get $pick L] \
-                [dict get $pick wf] [dict get $device vsb] [dict get $device vds] \
-                [dict get $pick gmid]} found]} {
+        set stack [expr {[dict exists $pick stack] ? [dict get $pick stack] : 1}]
+        if {[catch {
+            set handle [table tt [dict get $device type] $stack]
+            set length [expr {$stack > 1 ? $stack : [dict get $pick L]}]
+            set unitLength [expr {$stack > 1 ? [::dsz::table::info $handle unit_l] : [dict get $pick L]}]
+            ::dsz::table::vgs_for_gmid $handle $length [dict get $pick wf] \
+                [dict get $device vsb] [dict get $device vds] [dict get $pick gmid]
+        } found]} {
             error "[dict get $choice where]: choose $target: $found"
         }
         set amps [current $block $unit]
@@ -236,20 +260,23 @@ proc ::dsz::engine::size {block design} {
         foreach member $members {
             set ratio [expr {[current $block $member] / $amps}]
             set fingers [expr {round($ratio * $unitFingers)}]
-            dict set sizes $member [dict create L [dict get $pick L] even $even \
+            dict set sizes $member [dict create L $unitLength stack $stack even $even \
                 wf [dict get $pick wf] nf $fingers via gmid target [dict get $pick gmid] \
                 unit $unit unit_fingers $unitFingers ratio $ratio \
                 exact [expr {$exact * $ratio}] lo [dict get $found lo] \
                 hi [dict get $found hi] weight [dict get $found weight] \
                 idw [dict get $found id_w] vds [dict get $device vds] \
-                vsb [dict get $device vsb] table [table_path tt [dict get $device type]]]
+                vsb [dict get $device vsb] table [table_path tt [dict get $device type] $stack]]
         }
     }
 
     # switches sized for their on-resistance at the worst corner
     dict for {name device} [dict get $block devices] {
         if {[dict exists $device switch_ron]} {
-            dict set sizes $name [size_switch $block $name $device [dict get $design $name]]
+            if {[catch {size_switch $block $name $device [dict get $design $name]} size]} {
+                error "[dict get $device where]: switch $name: $size"
+            }
+            dict set sizes $name $size
         }
     }
 
@@ -642,6 +669,7 @@ proc ::dsz::engine::spread {block sizes corner} {
         dict set own $name [add_scaled $draws [dict create $name [dict get $thresholds $name]] [expr {-$gmOut}]]
     }
     set deviations [propagate $block $corner $slopes $own]
+    dict set state deviations $deviations
 
     # root sum of squares into each operating point
     foreach name $names {
@@ -1099,6 +1127,9 @@ proc ::dsz::engine::variables {block} {
         foreach key {gmid L wf} {
             lappend variables [list $target $key [dict get $choice $key] list]
         }
+        if {[dict exists $choice stack] && [dict get $choice stack] ne {1}} {
+            lappend variables [list $target stack [dict get $choice stack] list]
+        }
     }
     dict for {name device} [dict get $block devices] {
         if {[dict exists $device switch_ron]} {
@@ -1106,10 +1137,19 @@ proc ::dsz::engine::variables {block} {
             lappend variables [list $name wf [dict get $device switch_wf] list]
         }
     }
-    dict for {name branch} [dict get $block branches] {
-        lappend variables [list branch:$name ratio [dict get $branch values] grid]
+    foreach name [searched_branches $block] {
+        lappend variables [list branch:$name ratio [dict get $block branches $name values] grid]
     }
     return $variables
+}
+
+# Branches that the search moves, the one that the trim study sets left out
+proc ::dsz::engine::searched_branches {block} {
+    set names [dict keys [dict get $block branches]]
+    if {[dict exists $block trim] && [dict size [dict get $block trim]]} {
+        set names [lsearch -all -inline -exact -not $names [dict get $block trim branch]]
+    }
+    return $names
 }
 
 # First design: every branch at its start, every list at its first value
@@ -1143,7 +1183,7 @@ proc ::dsz::engine::step_branch {block name design steps} {
 # the end of its grid staying there, or "" when none can move
 proc ::dsz::engine::step_all {block design steps} {
     set moved 0
-    foreach name [dict keys [dict get $block branches]] {
+    foreach name [searched_branches $block] {
         set grid [dict get $block branches $name values]
         set index [lsearch -exact -real $grid [dict get $design branch:$name ratio]]
         set target [expr {min(max($index + $steps, 0), [llength $grid] - 1)}]
@@ -1204,7 +1244,7 @@ proc ::dsz::engine::search {block spec corners {passes 8} {log ""}} {
     set warm [dict create]
     set design [start_design $block]
     set best [score $block $spec $corners $design]
-    set branches [dict keys [dict get $block branches]]
+    set branches [searched_branches $block]
     set scored 0
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set moved 0

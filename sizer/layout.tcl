@@ -251,7 +251,12 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         if {![string is integer -strict $fingers] || $fingers < 1} {
             Fail "nf of $name must be a whole number of at least 1, got \"$fingers\""
         }
-        set entry [dict create name $name type $type length $length width $width fingers $fingers]
+        set parent $name
+        if {[dict exists $device device]} {
+            set parent [dict get $device device]
+            Identifier $parent "device of $name"
+        }
+        set entry [dict create name $name type $type length $length width $width fingers $fingers parent $parent]
         foreach terminal {d g s b} {
             set net [dict get $device $terminal]
             Identifier $net "net on $terminal of $name"
@@ -307,7 +312,17 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         if {[dict exists $row centroid]} {
             set pair [CentroidPair $table $row $index]
         }
-        lappend rowList [dict create type $type devices [dict get $row devices] limit $limit pair $pair]
+        set matched {}
+        if {[dict exists $row interdigitate]} {
+            if {[llength $pair]} {
+                Fail "row $index: a row takes a centroid pair or interdigitated stacks, not both"
+            }
+            set matched [dict get $row interdigitate]
+            if {[catch {llength $matched} count] || $count < 2} {
+                Fail "row $index: interdigitate must name at least two devices, got \"$matched\""
+            }
+        }
+        lappend rowList [dict create type $type devices [dict get $row devices] limit $limit pair $pair matched $matched]
         incr index
     }
     dict for {name entry} $table {
@@ -334,15 +349,19 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         }
     }
 
-    # Split centroid pairs into fingers
+    # Split centroid pairs into fingers and matched devices into stacks
     set expanded {}
     set index 0
     foreach row $rowList {
         dict set row group {}
+        dict set row stacks {}
         if {[llength [dict get $row pair]]} {
             set row [Interleave table $row $index]
         }
-        lappend expanded [dict remove $row pair]
+        if {[llength [dict get $row matched]]} {
+            set row [SplitStacks table $row $index [MatchedChains $table $row $index $uses $ports]]
+        }
+        lappend expanded [dict remove $row pair matched]
         incr index
     }
     set uses [dict create]
@@ -435,6 +454,306 @@ proc ::dsz::layout::Interleave {tableName row index} {
     return [dict merge $row [dict create devices $devices group $group]]
 }
 
+# Check the series units of every device of an interdigitated row
+proc ::dsz::layout::MatchedChains {table row index uses ports} {
+    set names [dict get $row matched]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        Fail "row $index: interdigitate names a device twice in \"$names\""
+    }
+
+    # Collect each device's units in row order
+    set chains [dict create]
+    foreach name [dict get $row devices] {
+        set parent [dict get $table $name parent]
+        if {$parent ni $names} {
+            Fail "row $index: device $parent is in the row but not interdigitated"
+        }
+        dict lappend chains $parent $name
+    }
+    foreach name $names {
+        if {[dict exists $chains $name]} {
+            continue
+        }
+        dict for {other entry} $table {
+            if {[dict get $entry parent] eq $name} {
+                Fail "row $index: interdigitated device $name is not in the row"
+            }
+        }
+        Fail "row $index: interdigitate names unknown device \"$name\""
+    }
+
+    # Every unit must match the first device's, and each chain must run in series
+    set first [lindex $names 0]
+    set reference [dict get $table [lindex [dict get $chains $first] 0]]
+    foreach name $names {
+        set chain [dict get $chains $name]
+        foreach key {length width} what {L wf} {
+            foreach unit $chain {
+                set values [list [dict get $reference $key] [dict get $table $unit $key]]
+                if {[lindex $values 0] != [lindex $values 1]} {
+                    Fail "row $index: interdigitated devices $first and $name have $what [join [lmap value $values {Um $value}] { and }], which must be equal"
+                }
+            }
+        }
+        set counts [list [llength [dict get $chains $first]] [llength $chain]]
+        if {[lindex $counts 0] != [lindex $counts 1]} {
+            Fail "row $index: interdigitated devices $first and $name have [join $counts { and }] units in series, which must be equal"
+        }
+        foreach upper [lrange $chain 0 end-1] lower [lrange $chain 1 end] {
+            set fingers [list [dict get $table $upper fingers] [dict get $table $lower fingers]]
+            if {[lindex $fingers 0] != [lindex $fingers 1]} {
+                Fail "row $index: units $upper and $lower of $name have nf [join $fingers { and }], which must be equal"
+            }
+            set net [dict get $table $upper s]
+            if {$net ne [dict get $table $lower d] || $net in $ports || [llength [dict get $uses $net]] != 2} {
+                Fail "row $index: units $upper and $lower of $name are not joined in series by a net of their own"
+            }
+        }
+    }
+    return [lmap name $names {list $name [dict get $chains $name]}]
+}
+
+# Replace the units of an interdigitated row by single-finger cells, one
+# series stack for each finger of a unit
+proc ::dsz::layout::SplitStacks {tableName row index chains} {
+    upvar 1 $tableName table
+
+    set cells [dict create]
+    set stacks {}
+    foreach item $chains {
+        lassign $item name chain
+        set count [dict get $table [lindex $chain 0] fingers]
+        for {set stack 1} {$stack <= $count} {incr stack} {
+            set members {}
+            foreach unit $chain {
+                set cell ${unit}_f$stack
+                dict set cells $cell [dict merge [dict get $table $unit] [dict create name $cell fingers 1]]
+                lappend members $cell
+            }
+            lappend stacks [list $name $members]
+        }
+    }
+    dict for {cell entry} $cells {
+        if {[dict exists $table $cell]} {
+            Fail "row $index: stack cell $cell has the name of a device"
+        }
+    }
+    foreach item $chains {
+        foreach unit [lindex $item 1] {
+            dict unset table $unit
+        }
+    }
+    set table [dict merge $table $cells]
+
+    set first [lindex $chains 0 0]
+    set template [dict get $cells [lindex $stacks 0 1 0]]
+    set supply [dict get $template b]
+    dict set template d $supply
+    dict set template g $supply
+    dict set template s $supply
+    dict set template parent $first
+    return [dict merge $row [dict create devices [dict keys $cells] stacks $stacks \
+        dummy $template source $index]]
+}
+
+# Shortest and longest drawn row of an interdigitated group
+proc ::dsz::layout::MatchedLengths {row} {
+    variable cellGap
+    set width [lindex [CellWidths [dict get $row dummy]] 0]
+    set least 3
+    set most [expr {[llength [dict get $row stacks]] + 2}]
+    return [lmap cells [list $least $most] {expr {$cells * $width + ($cells - 1) * $cellGap}}]
+}
+
+# Arrange interdigitated stacks as columns, one unit a row with the source
+# end at the bottom, in bands of equal width between dummy units. A device
+# takes slots in mirror pairs through the group's centre, and the stack that
+# an odd count leaves over takes the centre or an innermost pair, the
+# devices of fewest stacks first. Spare slots take the outermost pairs.
+proc ::dsz::layout::Arrange {tableName rows default} {
+    upvar 1 $tableName table
+    variable cellGap
+    variable gateContactOffset
+    variable gateViaRise
+    variable sourceBarDrop
+    variable metal2Half
+    variable trackMargin
+    variable trackPitch
+
+    set arranged {}
+    foreach row $rows {
+        set stacks [dict get $row stacks]
+        if {![llength $stacks]} {
+            lappend arranged $row
+            continue
+        }
+        set limit [dict get $row limit]
+        if {$limit eq ""} {
+            set limit $default
+        }
+        set template [dict get $row dummy]
+        set first [dict get $template parent]
+        set units [llength [lindex $stacks 0 1]]
+        set count [llength $stacks]
+        set width [lindex [CellWidths $template] 0]
+
+        # Take the fewest bands that fit. An odd count of stacks needs an odd
+        # number of bands and of columns, so that a centre slot exists.
+        set fit [expr {max(1, min(($limit + $cellGap) / ($width + $cellGap) - 2, $count))}]
+        for {set bands 1} {$bands <= $count} {incr bands} {
+            set columns [expr {($count + $bands - 1) / $bands}]
+            if {$count % 2} {
+                if {$bands % 2 == 0} {
+                    continue
+                }
+                incr columns [expr {1 - $columns % 2}]
+            }
+            if {$columns <= $fit} {
+                break
+            }
+        }
+        set slots [expr {$bands * $columns}]
+
+        # Rank mirror pairs by their distance from the centre, with the band
+        # pitch estimated from rows with a channel of a few tracks
+        set pitchX [expr {$width + $cellGap}]
+        set half [expr {[dict get $template width] / 2}]
+        set pitchY [expr {$units * (2 * $half + $sourceBarDrop + 2 * $metal2Half + $gateViaRise \
+            + [dict get $gateContactOffset [dict get $template type]] + 2 * $trackMargin + 2 * $trackPitch)}]
+        set pairs {}
+        set centre {}
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            set mirror [expr {$slots - 1 - $slot}]
+            set dx [expr {($slot % $columns - ($columns - 1) / 2.0) * $pitchX}]
+            set dy [expr {($slot / $columns - ($bands - 1) / 2.0) * $pitchY}]
+            if {$slot == $mirror} {
+                set centre $slot
+            } elseif {$slot < $mirror} {
+                lappend pairs [list $slot [expr {hypot($dx, $dy)}]]
+            }
+        }
+        set pairs [lmap pair [lsort -real -index 1 [lsort -integer -index 0 $pairs]] {lindex $pair 0}]
+
+        # Count stacks, leaving one over for each odd count
+        set order {}
+        set tally [dict create]
+        foreach item $stacks {
+            lassign $item name
+            if {![dict exists $tally $name]} {
+                lappend order $name
+            }
+            dict incr tally $name
+        }
+        set odd {}
+        set position 0
+        foreach name $order {
+            if {[dict get $tally $name] % 2} {
+                lappend odd [list $name [dict get $tally $name] $position]
+            }
+            incr position
+        }
+        set singles [lmap item [lsort -integer -index 1 [lsort -integer -index 2 $odd]] {lindex $item 0}]
+        set spare [expr {$slots - $count}]
+        if {$spare % 2} {
+            lappend singles ""
+        }
+
+        # Centre first, then the innermost pairs for single stacks
+        set grid [dict create]
+        if {$centre ne ""} {
+            dict set grid $centre [lindex $singles 0]
+            set singles [lrange $singles 1 end]
+        }
+        foreach {low high} $singles {
+            set slot [lindex $pairs 0]
+            set pairs [lrange $pairs 1 end]
+            dict set grid $slot $low
+            dict set grid [expr {$slots - 1 - $slot}] $high
+        }
+
+        # Fill the outermost pairs
+        for {set fill 0} {$fill < $spare / 2} {incr fill} {
+            set slot [lindex $pairs end]
+            set pairs [lrange $pairs 0 end-1]
+            dict set grid $slot ""
+            dict set grid [expr {$slots - 1 - $slot}] ""
+        }
+
+        # Spread the pairs of each device along the rest in grid order
+        set total [llength $pairs]
+        set given [dict create]
+        foreach name $order {
+            dict set given $name 0
+        }
+        set step 0
+        foreach slot [lsort -integer $pairs] {
+            incr step
+            set chosen ""
+            foreach name $order {
+                set wanted [expr {[dict get $tally $name] / 2}]
+                if {[dict get $given $name] >= $wanted} {
+                    continue
+                }
+                set lag [expr {$wanted * $step - [dict get $given $name] * $total}]
+                if {$chosen eq "" || $lag > $chosenLag} {
+                    set chosen $name
+                    set chosenLag $lag
+                }
+            }
+            dict incr given $chosen
+            dict set grid $slot $chosen
+            dict set grid [expr {$slots - 1 - $slot}] $chosen
+        }
+
+        # Give every slot its column of cells, drain end first
+        set queue [dict create]
+        foreach item $stacks {
+            dict lappend queue [lindex $item 0] [lindex $item 1]
+        }
+        set fills 0
+        set columnCells {}
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            set name [dict get $grid $slot]
+            if {$name ne ""} {
+                lappend columnCells [lindex [dict get $queue $name] 0]
+                dict set queue $name [lrange [dict get $queue $name] 1 end]
+                continue
+            }
+            incr fills
+            set cells {}
+            for {set unit 1} {$unit <= $units} {incr unit} {
+                lappend cells ${first}_fill${fills}_$unit
+            }
+            lappend columnCells $cells
+        }
+
+        # Write the rows of each band, bottom to top
+        set line 0
+        for {set band 0} {$band < $bands} {incr band} {
+            for {set unit [expr {$units - 1}]} {$unit >= 0} {incr unit -1} {
+                incr line
+                set cells [list ${first}_dummyL$line]
+                for {set column 0} {$column < $columns} {incr column} {
+                    lappend cells [lindex $columnCells [expr {$band * $columns + $column}] $unit]
+                }
+                lappend cells ${first}_dummyR$line
+                foreach cell $cells {
+                    if {[dict exists $table $cell]} {
+                        if {[string match ${first}_dummy* $cell] || [string match ${first}_fill* $cell]} {
+                            Fail "row [dict get $row source]: dummy $cell has the name of a device"
+                        }
+                        continue
+                    }
+                    dict set table $cell [dict merge $template [dict create name $cell]]
+                }
+                lappend arranged [dict create type [dict get $row type] devices $cells group {} \
+                    limit $limit fixed 1 matched [dict get $row source]]
+            }
+        }
+    }
+    return $arranged
+}
+
 # Drawn widths of a device cell and of its diffusion
 proc ::dsz::layout::CellWidths {entry} {
     variable fingerExtra
@@ -463,6 +782,10 @@ proc ::dsz::layout::Fold {table rows uses ports default} {
 
     set folded {}
     foreach row $rows {
+        if {[dict exists $row fixed]} {
+            lappend folded $row
+            continue
+        }
         set limit [dict get $row limit]
         if {$limit eq ""} {
             set limit $default
@@ -825,6 +1148,30 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
     }
 
     set rowCount [llength $rows]
+
+    # Give the channels inside an interdigitated group one height, room for
+    # a tap bar included, so that a mirror pair of stacks lies exactly
+    # opposite about the centre
+    set innerGroup [dict create]
+    set innerHeight [dict create]
+    for {set channel 1} {$channel < $rowCount} {incr channel} {
+        set below [lindex $rows [expr {$channel - 1}]]
+        set above [lindex $rows $channel]
+        if {![dict exists $below matched] || ![dict exists $above matched]
+                || [dict get $below matched] != [dict get $above matched]} {
+            continue
+        }
+        set group [dict get $above matched]
+        set count [llength [dict get $channelNets $channel]]
+        set needed [expr {$count ? 2 * $trackMargin + ($count - 1) * $trackPitch : 0}]
+        set least [expr {max($rowGap, 2 * $ringGap + $ringWidth)}]
+        if {[dict exists $innerHeight $group]} {
+            set least [dict get $innerHeight $group]
+        }
+        dict set innerHeight $group [expr {max($least, $needed)}]
+        dict set innerGroup $channel $group
+    }
+
     set y 0
     set trackY [dict create]
     set rowPlaces {}
@@ -841,6 +1188,9 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
         } else {
             set minimum $rowGap
             set inside 1
+            if {[dict exists $innerGroup $channel]} {
+                set minimum [dict get $innerHeight [dict get $innerGroup $channel]]
+            }
         }
         set needed [expr {[llength $nets] ? 2 * $trackMargin + ([llength $nets] - 1) * $trackPitch : 0}]
         set height [expr {max($minimum, $needed)}]
@@ -921,6 +1271,12 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
         if {[dict get $row limit] ne ""} {
             continue
         }
+        if {[llength [dict get $row stacks]]} {
+            lassign [MatchedLengths $row] least most
+            set widest [expr {max($widest, $least)}]
+            set longest [expr {$longest eq "" ? $most : max($longest, $most)}]
+            continue
+        }
         set length [expr {-$cellGap}]
         set groupLength [expr {-$cellGap}]
         foreach name [dict get $row devices] {
@@ -997,7 +1353,7 @@ proc ::dsz::layout::Build {inputs limit} {
     set cell [dict get $inputs cell]
     set ports [dict get $inputs ports]
     set table [dict get $inputs devices]
-    set rows [Fold $table [dict get $inputs rows] [dict get $inputs uses] $ports $limit]
+    set rows [Fold $table [Arrange table [dict get $inputs rows] $limit] [dict get $inputs uses] $ports $limit]
     set groups [Groups $rows $table]
 
     PlaceColumns table $rows

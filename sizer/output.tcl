@@ -25,10 +25,16 @@ proc ::dsz::output::record {kind pairs} {
 }
 
 # predicted.txt: provenance of every size, then every corner
-proc ::dsz::output::predicted {path block spec sizes predictions verdicts supply} {
+proc ::dsz::output::predicted {path block spec sizes predictions verdicts supply {study {}}} {
     set lines [list "# predicted figures of [dict get $block name], written by sizer/size.tcl"]
-    lappend lines "# branch: chosen branch currents as multiples of the reference; condition: values from the spec; hold: net levels while switches are predicted"
+    lappend lines "# branch: chosen branch currents as multiples of the reference, or the trim study's divider; condition: values from the spec; hold: net levels while switches are predicted"
+    # The trim study's branch divides a current, so it has no current of its own.
+    set divider [expr {[dict exists $block trim branch] ? [dict get $block trim branch] : ""}]
     dict for {name value} [dict get $block values] {
+        if {$name eq $divider} {
+            lappend lines [record branch [list name $name divider $value]]
+            continue
+        }
         lappend lines [record branch [list name $name ratio $value \
             id [expr {$value * [dict get $block reference current]}]]]
     }
@@ -101,6 +107,24 @@ proc ::dsz::output::predicted {path block spec sizes predictions verdicts supply
 
     foreach verdict $verdicts {
         lappend lines [record spec $verdict]
+    }
+
+    # add the trim rule and every code's nominal ratio
+    if {[llength $study]} {
+        lappend lines "# trim: the step and nominal code of the rule, and each code's I_REF- over I_REF+ at [dict get $study measure]"
+        lappend lines [record trim [list branch [dict get $study branch] ratio [dict get $study value] \
+            step [dict get $study step] nominal [dict get $study nominal] \
+            width [dict get $study width] needed [dict get $study needed] \
+            samples [dict get $study samples] seed [dict get $study seed] \
+            reference [dict get $study reference] measure [dict get $study measure] \
+            pins [join [dict get $study pins] ,]]]
+
+        # Bits keep their leading zeros and ratios six decimals, so these
+        # records bypass the number format of the others.
+        dict for {code entry} [dict get $study codes] {
+            lappend lines [format "trim_code code %d bits %s ratio %.6f" $code \
+                [dict get $entry bits] [dict get $entry ratio]]
+        }
     }
     spit $path "[join $lines \n]\n"
 }
@@ -176,12 +200,31 @@ proc ::dsz::output::stack_of {size} {
     return [expr {[dict exists $size stack] ? [dict get $size stack] : 1}]
 }
 
+# Gate nets of the on and dump switches of trim bit K
+proc ::dsz::output::trim_gates {block bit} {
+    set pin [lindex [dict get $block trim pins] $bit]
+    return [list $pin ${pin}b]
+}
+
 # Drawn devices: a stack of k units becomes k series devices NAME_1 to
 # NAME_k from drain to source, joined by nets NAME_n1 to NAME_n(k-1)
 proc ::dsz::output::units {block sizes} {
+    set gates [dict create]
+    if {[dict exists $block trim] && [dict size [dict get $block trim]]} {
+        set bit 0
+        foreach on [dict get $block trim on] dump [dict get $block trim dump] {
+            lassign [trim_gates $block $bit] onGate dumpGate
+            dict set gates $on $onGate
+            dict set gates $dump $dumpGate
+            incr bit
+        }
+    }
     set devices {}
     foreach name [dict get $block order] {
         set info [dict get $block devices $name]
+        if {[dict exists $gates $name]} {
+            dict set info g [dict get $gates $name]
+        }
         set size [dict get $sizes $name]
         set count [stack_of $size]
         for {set unit 1} {$unit <= $count} {incr unit} {
@@ -246,12 +289,36 @@ proc ::dsz::output::layout_rows {block sizes} {
                 dict set drawn centroid $pair
             }
         }
+        foreach statement [dict get $block interdigitated] {
+            if {[lsort [dict get $statement devices]] eq [lsort [dict get $row devices]]} {
+                dict set drawn interdigitate [dict get $statement devices]
+            }
+        }
         lappend rows $drawn
     }
     return $rows
 }
 
-# trim.txt: a header only for a block without trim
-proc ::dsz::output::trim {path block} {
-    spit $path "# trim table of [dict get $block name], written by sizer/write.tcl\n# code bits ratio\n"
+# trim.txt, which a bench can include: every code with its bits and its
+# nominal ratio in comment lines, and the rule as parameters. A block
+# without trim gets the header alone.
+proc ::dsz::output::trim {path block {study {}}} {
+    set lines [list "* trim table of [dict get $block name], written by sizer/write.tcl"]
+    if {![llength $study]} {
+        lappend lines "* no trim"
+        spit $path "[join $lines \n]\n"
+        return
+    }
+    set pins [dict get $study pins]
+    set count [dict size [dict get $study codes]]
+    set reference [format %.4g [expr {[dict get $study reference] * 1e9}]]
+    lappend lines "* each code with its bits from [lindex $pins end] to [lindex $pins 0] and its nominal I_REF- / I_REF+ at [dict get $study measure]"
+    dict for {code entry} [dict get $study codes] {
+        lappend lines "* code $code bits [dict get $entry bits] ratio [format %.6f [dict get $entry ratio]]"
+    }
+    lappend lines "* e = 100 (I_REF+ - I_REF-) / $reference nA, measured at code [dict get $study nominal] at 27 C"
+    lappend lines "* code = min(max(trim_nominal + round(e / trim_step_pct), 0), [expr {$count - 1}])"
+    lappend lines [format ".param trim_step_pct = %.6g trim_nominal = %d" \
+        [expr {100.0 * [dict get $study step]}] [dict get $study nominal]]
+    spit $path "[join $lines \n]\n"
 }

@@ -61,18 +61,34 @@ if {[catch {
         lappend corners [dict get $corner name]
     }
     set ::dsz::engine::sizing_corners $corners
+    ::dsz::engine::check_stacks $block
     ::dsz::say "size $block_name: [llength [dict get $block order]] devices, corners [join $corners {, }]"
 
     # search the choices
-    lassign [::dsz::engine::search $block $spec $corners $passes ::dsz::say] design best
+    set searched [::dsz::trim::searched_spec $block $spec]
+    lassign [::dsz::engine::search $block $searched $corners $passes ::dsz::say] design best
     if {[dict get $best shortfall] <= -1e7} {
         error "no choice of the topology sizes the block: [dict get $best reason]"
     }
-    set block [::dsz::engine::resolve $block $design]
+    set loaded $block
+    set block [::dsz::engine::resolve $loaded $design]
     set sizes [::dsz::engine::size $block $design]
     set predictions [dict create]
     foreach corner $corners {
         dict set predictions $corner [::dsz::engine::predict $block $sizes $corner]
+    }
+
+    # run the trim study, which may search again at its own branch value
+    set study {}
+    if {[dict size [dict get $block trim]]} {
+        lassign [::dsz::trim::run $loaded $spec $corners $passes $design $predictions ::dsz::say] \
+            design searchedAgain study
+        if {$searchedAgain ne ""} {
+            set best $searchedAgain
+        }
+        set block [::dsz::engine::resolve $loaded $design]
+        set sizes [::dsz::engine::size $block $design]
+        set predictions [dict get $study predictions]
     }
     set verdicts [::dsz::output::verdicts $spec $predictions]
 
@@ -82,7 +98,7 @@ if {[catch {
     file delete -force $temporary
     file mkdir $temporary
     set supply [::dsz::engine::supply_current $block $sizes]
-    ::dsz::output::predicted [file join $temporary predicted.txt] $block $spec $sizes $predictions $verdicts $supply
+    ::dsz::output::predicted [file join $temporary predicted.txt] $block $spec $sizes $predictions $verdicts $supply $study
     ::dsz::output::sizes [file join $temporary sizes.tcl] $block $sizes
     ::dsz::commit $temporary $final
 
@@ -124,6 +140,9 @@ if {[catch {
         $block_name [dict get $best worst] [dict get $best reason] \
         [expr {$supply * 1e6}] $misses $final]
     set stopping [lsort -unique $stopping]
+    if {[llength $study] && [dict get $study failure] ne ""} {
+        error [dict get $study failure]
+    }
     if {[llength $stopping]} {
         error "stopped by predicted misses of [join $stopping {, }], which $pending_path does not hold"
     }

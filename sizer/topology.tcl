@@ -6,6 +6,7 @@ namespace eval ::dsz::topo {
     variable roles {input tail sink cascode mirror load switch latch bias}
     variable types {nfet pfet}
     variable default_floor 0.25
+    variable study_figures {balance_pct untrimmed_pct}
 }
 
 # Evaluate a block file command by command in a safe child, so that an error
@@ -59,9 +60,9 @@ proc ::dsz::topo::load {path} {
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
         flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {} \
-        branches {} conditions {} holds {} floor $default_floor aheads {}]
+        interdigitated {} branches {} conditions {} holds {} floor $default_floor aheads {} trim {}]
     evaluate $path {block ports pin supply ground reference branch device group \
-        choose bias switch flow node hold figure require floor ahead row centroid}
+        choose bias switch flow node hold figure require floor ahead row centroid interdigitate trim}
     check
     set starts [dict create]
     dict for {name branch} [dict get $block branches] {
@@ -159,6 +160,25 @@ proc ::dsz::topo::check {} {
     foreach name [dict get $block order] {
         if {$name ni $placed} {
             error "$path: device $name is in no row"
+        }
+    }
+
+    # match each interdigitate statement to one row
+    foreach statement [dict get $block interdigitated] {
+        set names [dict get $statement devices]
+        set match {}
+        foreach row [dict get $block rows] {
+            if {[lsort [dict get $row devices]] eq [lsort $names]} {
+                set match $row
+            }
+        }
+        if {![llength $match]} {
+            error "[dict get $statement where]: interdigitate [join $names]: no row holds exactly these devices"
+        }
+        foreach pair [dict get $block centroids] {
+            if {[lindex $pair 0] in $names} {
+                error "[dict get $statement where]: interdigitate [join $names]: the row also holds the centroid pair [join $pair]"
+            }
         }
     }
 }
@@ -318,11 +338,19 @@ proc ::dsz::topo::cmd_group {name args} {
     dict set block groups $name [dict create members $args unit [lindex $args 0] where $where]
 }
 
-# choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}
+# choose DEVICE-OR-GROUP gmid {...} L {...} wf {...} stack {...}
 proc ::dsz::topo::cmd_choose {target args} {
     variable block
     variable where
-    set given [options $args {gmid L wf}]
+    set given [options $args {gmid L wf stack}]
+    if {![dict exists $given stack]} {
+        dict set given stack {1}
+    }
+    foreach count [dict get $given stack] {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "choose $target: stack count '$count' is not a whole number above zero"
+        }
+    }
     foreach key {gmid L wf} {
         if {![dict exists $given $key] || [llength [dict get $given $key]] == 0} {
             error "choose $target: missing '$key'"
@@ -509,6 +537,98 @@ proc ::dsz::topo::cmd_ahead {positive negative formula} {
     dict set block places ahead:[llength [dict get $block aheads]] $where
 }
 
+# trim plus P minus M legs {...} pedestal D on {...} dump {...} pins {...}
+# branch B nominal CODE samples N seed S: binary legs steered into the minus
+# source when their pin is high, a pedestal under the plus source, and the
+# branch that the trim study sets
+proc ::dsz::topo::cmd_trim {args} {
+    variable block
+    variable where
+    set keys {plus minus legs pedestal on dump pins branch nominal samples seed}
+    if {[dict size [dict get $block trim]]} {
+        error "trim given twice, first at [dict get $block trim where]"
+    }
+    set given [options $args $keys]
+    foreach key $keys {
+        if {![dict exists $given $key]} {
+            error "trim: missing '$key'"
+        }
+    }
+
+    # check the devices and their roles
+    foreach key {plus minus pedestal legs on dump} {
+        foreach name [dict get $given $key] {
+            if {![dict exists $block devices $name]} {
+                error "trim: $key: unknown device '$name'"
+            }
+            set switching [expr {[dict get $block devices $name role] eq "switch"}]
+            if {$switching != ($key in {on dump})} {
+                error "trim: $key device $name has role [dict get $block devices $name role]"
+            }
+        }
+    }
+    foreach key {plus minus pedestal} {
+        if {[llength [dict get $given $key]] != 1} {
+            error "trim: $key names [llength [dict get $given $key]] devices, not one"
+        }
+    }
+    set pins [dict get $given pins]
+    if {[llength $pins] == 0} {
+        error "trim: no pins"
+    }
+    foreach key {legs on dump} {
+        if {[llength [dict get $given $key]] != [llength $pins]} {
+            error "trim: [llength [dict get $given $key]] $key for [llength $pins] pins"
+        }
+    }
+    foreach pin $pins {
+        if {$pin ni [dict get $block ports]} {
+            error "trim: pin '$pin' is not a port"
+        }
+    }
+    if {![dict exists $block branches [dict get $given branch]]} {
+        error "trim: unknown branch '[dict get $given branch]'"
+    }
+
+    # check the numbers
+    set codes [expr {1 << [llength $pins]}]
+    set nominal [dict get $given nominal]
+    if {![string is integer -strict $nominal] || $nominal < 0 || $nominal >= $codes} {
+        error "trim: nominal code '$nominal' is not a whole number from 0 to [expr {$codes - 1}]"
+    }
+    if {![string is integer -strict [dict get $given samples]] || [dict get $given samples] < 2} {
+        error "trim: samples '[dict get $given samples]' is not a whole number of two or more"
+    }
+    if {![string is wideinteger -strict [dict get $given seed]] || [dict get $given seed] < 0} {
+        error "trim: seed '[dict get $given seed]' is not a whole number"
+    }
+
+    # Each leg's on switch joins its drain to the minus source and its dump
+    # switch joins it elsewhere, with the gates that the writer decodes.
+    set sink [dict get $block devices [dict get $given minus] d]
+    foreach leg [dict get $given legs] on [dict get $given on] dump [dict get $given dump] pin $pins {
+        set drain [dict get $block devices $leg d]
+        set onEnds [list [dict get $block devices $on d] [dict get $block devices $on s]]
+        if {[lsort $onEnds] ne [lsort [list $drain $sink]]} {
+            error "trim: on switch $on does not join leg $leg's drain $drain to $sink"
+        }
+        if {$drain ni [list [dict get $block devices $dump d] [dict get $block devices $dump s]]} {
+            error "trim: dump switch $dump does not reach leg $leg's drain $drain"
+        }
+        foreach switch [list $on $dump] gate [list $pin ${pin}b] {
+            if {[dict get $block devices $switch g] ne $gate} {
+                error "trim: switch $switch has gate [dict get $block devices $switch g], not $gate"
+            }
+        }
+    }
+    set pedestal [dict get $given pedestal]
+    set diode [dict get $block devices [dict get $given plus] g]
+    if {[dict get $block devices $pedestal d] ne $diode} {
+        error "trim: pedestal $pedestal does not feed $diode, the gate of [dict get $given plus]"
+    }
+    dict set block trim [dict merge $given [dict create where $where]]
+}
+
 # centroid A B: the two devices of a matched group are drawn interleaved
 # ABBA in their row with a dummy at each end, so their finger count is even
 proc ::dsz::topo::cmd_centroid {first second} {
@@ -528,6 +648,41 @@ proc ::dsz::topo::cmd_centroid {first second} {
     }
     dict set block groups $group even 1
     dict lappend block centroids [list $first $second]
+}
+
+# interdigitate DEVICE...: the stacks of one matched group are drawn as
+# columns in their own row, in mirror-pair order between dummies
+proc ::dsz::topo::cmd_interdigitate {args} {
+    variable block
+    variable where
+    if {[llength $args] < 2} {
+        error "interdigitate needs two devices at least"
+    }
+    set group ""
+    foreach name $args {
+        if {[llength [lsearch -all -exact $args $name]] > 1} {
+            error "interdigitate: device $name is named twice"
+        }
+        if {![dict exists $block devices $name]} {
+            error "interdigitate: unknown device '$name'"
+        }
+        if {![dict exists $block devices $name group]} {
+            error "interdigitate: device $name is in no group"
+        }
+        set own [dict get $block devices $name group]
+        if {$group eq ""} {
+            set group $own
+            set first $name
+        } elseif {$own ne $group} {
+            error "interdigitate: $first is in group $group and $name in group $own"
+        }
+        foreach earlier [dict get $block interdigitated] {
+            if {$name in [dict get $earlier devices]} {
+                error "interdigitate: device $name is already interdigitated at [dict get $earlier where]"
+            }
+        }
+    }
+    dict lappend block interdigitated [dict create devices $args where $where]
 }
 
 proc ::dsz::topo::cmd_row {type args} {
@@ -636,10 +791,17 @@ proc ::dsz::topo::formula_conditions {block formula {seen {}}} {
 # Every entry names exactly the conditions that its figure reads, and every
 # rule reads only conditions that the spec gives
 proc ::dsz::topo::check_conditions {block spec} {
+    variable study_figures
     set problems {}
     set given [conditions $spec]
     dict for {row entry} $spec {
         set figure [dict get $entry figure]
+        if {[dict exists $block trim] && [dict size [dict get $block trim]] && $figure in $study_figures} {
+            if {[dict size [dict get $entry when]]} {
+                lappend problems "[dict get $entry where]: $row: figure $figure comes from the trim study, which reads no condition"
+            }
+            continue
+        }
         if {![dict exists $block figures $figure]} {
             if {[dict get $entry predicted]} {
                 lappend problems "[dict get $entry where]: $row: the topology has no figure $figure"

@@ -32,7 +32,14 @@ if {[catch {
     file delete -force $temporary
     file mkdir $temporary
     ::dsz::output::netlist [file join $temporary $block_name.spice] $block $sizes
-    ::dsz::output::trim [file join $temporary trim.txt] $block
+    set study {}
+    if {[dict size [dict get $block trim]]} {
+        set study [::dsz::trim::read_study [file join $final predicted.txt]]
+        if {![dict size $study]} {
+            error "[file join $final predicted.txt]: no trim records; run make size first"
+        }
+    }
+    ::dsz::output::trim [file join $temporary trim.txt] $block $study
     ::dsz::layout::write [file join $temporary layout.tcl] $block_name \
         [dict get $block ports] [::dsz::output::layout_devices $block $sizes] \
         [::dsz::output::layout_rows $block $sizes]

@@ -310,6 +310,38 @@ test latch-gm-limit {a latch device 21% off in gm fails} -body {
     list [verdicts $rows] $errors
 } -result {{{MX gm} fail} {}}
 
+# One unit of a stack against its simulated current
+proc stack_case {predicted simulated} {
+    set record [dict create role mirror sat 0 stack MS id $predicted gm 1e-6 headroom 0.3]
+    set prediction [dict create ops [dict create tt [dict create MS_1 $record]] figures {}]
+    set line [dict create id $simulated gm 1e-5 gmb 1e-6 gds 1e-8 vgs 1 vds 0.2 vsb 0 vdsat 0.3 m 1]
+    set simulation [dict create devices [dict create xms_1 $line] figures {}]
+    return [::dsz::check::compare tt $prediction $simulation {} {}]
+}
+
+test stack-current {a stack unit is compared on its current, not on gm or headroom} -body {
+    lassign [stack_case 3.0e-7 3.1e-7] rows errors
+    list [verdicts $rows] $errors [lindex $rows 0 2]
+} -result {{{MS_1 id} pass} {} id}
+
+test stack-current-high {a stack unit predicted 21% above its current fails} -body {
+    lassign [stack_case 1.21e-7 1.0e-7] rows errors
+    verdicts $rows
+} -result {{MS_1 id} fail}
+
+test stack-current-low {a stack unit predicted 21% below its current fails} -body {
+    lassign [stack_case 0.79e-7 1.0e-7] rows errors
+    verdicts $rows
+} -result {{MS_1 id} fail}
+
+test stack-current-inside {a stack unit 19% off either way passes} -body {
+    list [verdicts [lindex [stack_case 1.19e-7 1.0e-7] 0]] [verdicts [lindex [stack_case 0.81e-7 1.0e-7] 0]]
+} -result {{{MS_1 id} pass} {{MS_1 id} pass}}
+
+test stack-current-dead {a stack unit without simulated current fails} -body {
+    lindex [stack_case 1.0e-7 0.0] 1
+} -result {{tt: stack unit MS_1 has simulated current 0.0}}
+
 test simulation-held-lines {held-phase device lines go apart from the regenerating bias} -body {
     set path [file join $work held_output.txt]
     set line "id 1e-06 gm 2e-05 gmb 1e-06 gds 3e-05 vgs 1 vds 0.8 vsb 0 vdsat 0.1 m 1"

@@ -197,6 +197,57 @@ test dummy-twice {a dummy drawn twice fails} -body {
     verdict dummy_twice --pair M1 M2
 } -result {1 {{pair M1 M2: dummy M1_dummyL is drawn 2 times} {pair M1 M2: dummy M1_dummyR is missing}}}
 
+# Interdigitated stacks
+
+test matched-built {the generator writes every interdigitated case} -body {
+    lmap name {matched_clean matched_a_5p5nm matched_a_minus_5p5nm matched_a_5nm matched_y_5p5nm matched_c_5p5nm
+            matched_c_5nm matched_odd_clean matched_odd_out matched_stack_short matched_dummy_missing} {
+        file exists [file join $work $name.gds]
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test matched-clean {the clean group passes with every device at the centre and dummies on both rows} -body {
+    lines_like {interdigitated} matched_clean --interdigitated A B C
+} -result {0 {{pass  interdigitated A B C: 5 stacks of equal gate area} {pass  interdigitated A B C: A (2 stacks) centroid 0.00 nm from the group centre, limit 5.00 nm} {pass  interdigitated A B C: B (2 stacks) centroid 0.00 nm from the group centre, limit 5.00 nm} {pass  interdigitated A B C: C (1 stack) centroid 0.00 nm from the group centre, limit 5.00 nm} {pass  interdigitated A B C: row 1 has dummy A_dummyL1 at its left end} {pass  interdigitated A B C: row 1 has dummy A_dummyR1 at its right end} {pass  interdigitated A B C: row 2 has dummy A_dummyL2 at its left end} {pass  interdigitated A B C: row 2 has dummy A_dummyR2 at its right end}}}
+
+test matched-order {the devices named in another order give the same centroids, and dummies go by the first name} -body {
+    lassign [verdict matched_a_5p5nm --interdigitated C B A] code findings
+    list $code [lsearch -all -inline $findings *centroid*] [llength [lsearch -all -inline $findings {*has no C_dummy*}]]
+} -result {1 {{interdigitated C B A: B (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm} {interdigitated C B A: A (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm}} 4}
+
+test matched-5p5nm {even devices 5.5 nm off centre either way fail, 5 nm pass} -body {
+    lmap name {matched_a_5p5nm matched_a_minus_5p5nm matched_y_5p5nm matched_a_5nm} {
+        verdict $name --interdigitated A B C
+    }
+} -result {{1 {{interdigitated A B C: A (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm} {interdigitated A B C: B (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm}}} {1 {{interdigitated A B C: A (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm} {interdigitated A B C: B (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm}}} {1 {{interdigitated A B C: A (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm} {interdigitated A B C: B (2 stacks) centroid 5.50 nm from the group centre, limit 5.00 nm}}} {0 {}}}
+
+test matched-centre-stack {a lone centre stack 5.5 nm off fails, 5 nm passes} -body {
+    list [verdict matched_c_5p5nm --interdigitated A B C] [lines_like {C \(1 stack\)} matched_c_5nm --interdigitated A B C]
+} -result {{1 {{interdigitated A B C: C (1 stack) centroid 5.50 nm from the group centre, limit 5.00 nm}}} {0 {{pass  interdigitated A B C: C (1 stack) centroid 5.00 nm from the group centre, limit 5.00 nm}}}}
+
+test matched-lone-stacks {lone stacks pass in the innermost pair of places and fail one place further out} -body {
+    list [lines_like {[BC] \(1 stack\)} matched_odd_clean --interdigitated A B C] [verdict matched_odd_out --interdigitated A B C]
+} -result {{0 {{pass  interdigitated A B C: B (1 stack) centroid 750.00 nm from the group centre, limit 755.00 nm} {pass  interdigitated A B C: C (1 stack) centroid 750.00 nm from the group centre, limit 755.00 nm}}} {1 {{interdigitated A B C: A (2 stacks) centroid 750.00 nm from the group centre, limit 5.00 nm} {interdigitated A B C: B (1 stack) centroid 2250.00 nm from the group centre, limit 755.00 nm}}}}
+
+test matched-short-stack {a stack missing a unit fails} -body {
+    verdict matched_stack_short --interdigitated A B C
+} -result {1 {{interdigitated A B C: stacks have unequal gate areas (1.000, 2.000 um2)}}}
+
+test matched-dummy-missing {a row without its right dummy fails} -body {
+    verdict matched_dummy_missing --interdigitated A B C
+} -result {1 {{interdigitated A B C: row 2 (2.750, 4.500) to (9.250, 6.500) um has no A_dummyR at its right end}}}
+
+test matched-absent {a device without stacks fails} -body {
+    verdict matched_clean --interdigitated A B Z
+} -result {1 {{interdigitated A B Z: no stacks named Z_f1 or Z_1_f1, ...}}}
+
+test matched-usage {a group of one device or a device named twice is refused} -body {
+    lmap names {A {A A}} {
+        list [catch {exec $python $script [file join $work matched_clean.gds] --interdigitated {*}$names 2>@1} output] \
+            [lindex [split $output \n] 0]
+    }
+} -result {{1 {guard_rings: --interdigitated needs two or more different device names}} {1 {guard_rings: --interdigitated needs two or more different device names}}}
+
 # Devices and wells
 
 test nmos-outside {an NMOS outside the p-tap ring fails} -body {

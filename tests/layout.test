@@ -111,6 +111,74 @@ proc gds_instance_names {path} {
     return [lsort $names]
 }
 
+# Gate-area distance of each named device from the centre of all of them, nm
+proc matched_offsets {plan names} {
+    set sums [dict create]
+    set all {0.0 0.0 0.0}
+    dict for {name entry} [dict get $plan devices] {
+        foreach device $names {
+            if {![regexp "^${device}(_\\d+)?_f\\d+\$" $name]} {
+                continue
+            }
+            set gate [expr {double([dict get $entry length]) * [dict get $entry width]}]
+            set x [expr {[dict get $entry diffusionLeft] + [dict get $entry diffusionWidth] / 2.0}]
+            set moment [list $gate [expr {$gate * $x}] [expr {$gate * [dict get $entry centre]}]]
+            if {![dict exists $sums $device]} {
+                dict set sums $device {0.0 0.0 0.0}
+            }
+            dict set sums $device [lmap a [dict get $sums $device] b $moment {expr {$a + $b}}]
+            set all [lmap a $all b $moment {expr {$a + $b}}]
+        }
+    }
+    lassign $all area sumX sumY
+    lmap device $names {
+        lassign [dict get $sums $device] deviceArea deviceX deviceY
+        format %.2f [expr {hypot($deviceX / $deviceArea - $sumX / $area, $deviceY / $deviceArea - $sumY / $area)}]
+    }
+}
+
+# Set a key on every unit of one stacked device
+proc with_units {devices parent key value} {
+    lmap device $devices {
+        if {[dict get $device device] eq $parent} {
+            dict set device $key $value
+        }
+        set device
+    }
+}
+
+# Schematic of a case, one instance a unit with its fingers as m
+proc case_netlist {path cell ports devices} {
+    set lines [list "* $cell layout case" ".subckt $cell $ports"]
+    foreach entry $devices {
+        lassign [lmap key {name d g s b type L wf nf} {dict get $entry $key}] name d g s b type length width fingers
+        lappend lines "X$name $d $g $s $b sky130_fd_pr__${type}_g5v0d10v5 L=$length W=$width nf=1 mult=$fingers m=$fingers"
+    }
+    lappend lines ".ends $cell"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Run layout/rules/drc_lvs.tcl, echoing its lines, and give its exit code and last line
+proc drc_lvs {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root layout rules drc_lvs.tcl] {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] ne "CHILDSTATUS"} {
+            error "drc_lvs.tcl did not run: $output"
+        }
+        set code [lindex $errorCode 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    foreach line [split [string trimright $output \n] \n] {
+        puts "    $line"
+    }
+    list $code [lindex [split [string trimright $output \n] \n] end]
+}
+
 set pairPorts {vdd vss in out}
 set pairDevices {
     {name MN type nfet L 0.5 wf 1 nf 2 d out g in s vss b vss}
@@ -578,5 +646,196 @@ test layout-9.12 {magic draws a centroid case, and the GDS names every finger an
     set names [gds_instance_names [file join $pairDir build gds centroid.gds]]
     lsearch -all -inline -regexp $names {_(f\d+|dummy[LR])$}
 } -result {MA_dummyL MA_dummyR MA_f1 MA_f2 MB_f1 MB_f2 MLA_dummyL MLA_dummyR MLA_f1 MLA_f2 MLB_f1 MLB_f2}
+
+# Interdigitated stacks
+lassign [load_case stack_mirror] mirrorPorts mirrorDevices mirrorRows
+
+test layout-10.1 {interdigitated units become single-finger columns, one a stack, between dummies} -body {
+    set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices $mirrorRows]
+    list [row_names $plan] [dict exists [dict get $plan devices] MA_1] [dict exists [dict get $plan devices] MP1_2]
+} -result {{{MA_dummyL1 MA_3_f1 MB_3_f1 MC_3_f1 MB_3_f2 MA_3_f2 MA_dummyR1} {MA_dummyL2 MA_2_f1 MB_2_f1 MC_2_f1 MB_2_f2 MA_2_f2 MA_dummyR2} {MA_dummyL3 MA_1_f1 MB_1_f1 MC_1_f1 MB_1_f2 MA_1_f2 MA_dummyR3} {MP0_dummyL1 MP1_2_f1 MP0_2_f1 MP1_2_f2 MP1_2_f3 MP0_dummyR1} {MP0_dummyL2 MP1_1_f1 MP0_1_f1 MP1_1_f2 MP1_1_f3 MP0_dummyR2}} 0 0}
+
+test layout-10.2 {a stack keeps its units' nets and sizes in one column, source end at the bottom} -body {
+    set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices $mirrorRows]
+    set cells [lmap name {MA_1_f2 MA_2_f2 MA_3_f2} {dict get $plan devices $name}]
+    list [lmap entry $cells {
+        lmap key {type length width fingers d g s b} {dict get $entry $key}
+    }] [llength [lsort -unique [lmap entry $cells {dict get $entry left}]]] \
+        [expr {[lsort -integer -decreasing [lmap entry $cells {dict get $entry centre}]] eq [lmap entry $cells {dict get $entry centre}]}]
+} -result {{{nfet 4000 1000 1 ibias ibias MA_n1 vss} {nfet 4000 1000 1 MA_n1 ibias MA_n2 vss} {nfet 4000 1000 1 MA_n2 ibias vss vss}} 1 1}
+
+test layout-10.3 {the dummies at both ends of every row take the unit size and tie every terminal to the well supply} -body {
+    set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices $mirrorRows]
+    lsort -unique [concat {*}[lmap row [dict get $plan rows] {
+        lmap name [list [lindex [dict get $row devices] 0] [lindex [dict get $row devices] end]] {
+            set entry [dict get $plan devices $name]
+            list [regexp {_dummy[LR]\d+$} $name] {*}[lmap key {type length width fingers d g s b} {dict get $entry $key}]
+        }
+    }]]
+} -result {{1 nfet 4000 1000 1 vss vss vss vss} {1 pfet 2000 2000 1 vdd vdd vdd vdd}}
+
+test layout-10.4 {even counts and the centre stack sit at the group centre, with the statement in either order} -body {
+    lmap order {{MA MB MC} {MC MB MA}} {
+        set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices \
+            [with_row $mirrorRows 0 interdigitate $order]]
+        list [matched_offsets $plan {MA MB MC}] [matched_offsets $plan {MP0 MP1}]
+    }
+} -result {{{0.00 0.00 0.00} {2240.00 746.67}} {{0.00 0.00 0.00} {2240.00 746.67}}}
+
+test layout-10.5 {the devices of fewest stacks take the innermost slots and the rest stay centred} -body {
+    set devicesOdd [with_units [with_units [with_units $mirrorDevices MA nf 3] MB nf 1] MC nf 2]
+    set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $devicesOdd $mirrorRows]
+    list [lindex [row_names $plan] 0] [matched_offsets $plan {MA MB MC}]
+} -result {{MA_dummyL1 MA_3_f1 MC_3_f1 MB_3_f1 MA_3_f2 MC_3_f2 MA_3_f3 MA_dummyR1} {896.67 2690.00 0.00}}
+
+# Seven cells of 4.58 um with 0.8 um gaps make the NMOS group 36.86 um wide
+test layout-10.6 {a group just past its limit folds into bands of odd size round a centre slot} -body {
+    lmap limit {36.86 36.85} {
+        set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices \
+            [with_row $mirrorRows 0 max_width $limit]]
+        set group [lrange [dict get $plan rows] 0 end-2]
+        list [llength $group] [lsort -unique [lrange [row_lengths $plan] 0 end-2]] [matched_offsets $plan {MA MB MC}] \
+            [lmap row [lrange $group 3 5] {lindex [dict get $row devices] 2}]
+    }
+} -result {{3 36860 {0.00 0.00 0.00} {}} {9 26100 {0.00 0.00 0.00} {MC_3_f1 MC_2_f1 MC_1_f1}}}
+
+test layout-10.7 {the rows of a folded group sit at one pitch} -body {
+    set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices \
+        [with_row $mirrorRows 0 max_width 36.85]]
+    set centres [lmap row [lrange [dict get $plan rows] 0 8] {dict get $plan devices [lindex [dict get $row devices] 0] centre}]
+    llength [lsort -unique [lmap low [lrange $centres 0 end-1] high [lrange $centres 1 end] {expr {$high - $low}}]]
+} -result 1
+
+# Six PMOS cells of 3.68 um make a group of 26.08 um
+test layout-10.8 {an even group just past its limit folds into two bands, the lone stack innermost} -body {
+    lmap limit {26.08 26.07} {
+        set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices \
+            [with_row $mirrorRows 1 max_width $limit]]
+        list [lsearch -all -inline [lmap row [row_names $plan] {string match MP0_dummyL* [lindex $row 0]}] 1] \
+            [matched_offsets $plan {MP0 MP1}]
+    }
+} -result {{{1 1} {2240.00 746.67}} {{1 1 1 1} {7602.49 2534.16}}}
+
+test layout-10.9 {the nets between units meet on one track in the channel between them, with no side column} -body {
+    set plan [::dsz::layout::write [file join $work mirror.tcl] mirror $mirrorPorts $mirrorDevices $mirrorRows]
+    set channels {}
+    foreach track [dict get $plan tracks] {
+        if {[string match *_n* [dict get $track net]]} {
+            dict lappend channels [dict get $track net] [dict get $track channel]
+        }
+    }
+    list $channels [lsearch -all -inline [dict keys [dict get $plan columns]] *_n*]
+} -result {{MA_n2 1 MB_n2 1 MC_n2 1 MA_n1 2 MB_n1 2 MC_n1 2 MP0_n1 4 MP1_n1 4} {}}
+
+test layout-10.10 {unequal L or wf is refused in either order} -body {
+    list [refusal $mirrorPorts [with_units $mirrorDevices MB L 4.01] $mirrorRows] \
+        [refusal $mirrorPorts [with_units $mirrorDevices MA L 4.01] $mirrorRows] \
+        [refusal $mirrorPorts [with_units $mirrorDevices MP1 wf 2.01] $mirrorRows] \
+        [refusal $mirrorPorts [with_units $mirrorDevices MP0 wf 2.01] $mirrorRows]
+} -match glob -result {{*row 0: interdigitated devices MA and MB have L 4.000 and 4.010, which must be equal} {*row 0: interdigitated devices MA and MB have L 4.010 and 4.000, which must be equal} {*row 1: interdigitated devices MP0 and MP1 have wf 2.000 and 2.010, which must be equal} {*row 1: interdigitated devices MP0 and MP1 have wf 2.010 and 2.000, which must be equal}}
+
+test layout-10.11 {unequal numbers of units in series are refused in either order} -body {
+    set shorter [lrange $mirrorDevices 0 8]
+    lset shorter 7 [dict replace [lindex $shorter 7] s vss]
+    set shorter [concat [lreplace $shorter 8 8] [lrange $mirrorDevices 9 end]]
+    set rowsShort [with_row $mirrorRows 0 devices {MA_1 MA_2 MA_3 MB_1 MB_2 MB_3 MC_1 MC_2}]
+    list [refusal $mirrorPorts $shorter $rowsShort] \
+        [refusal $mirrorPorts $shorter [with_row $rowsShort 0 interdigitate {MC MA MB}]]
+} -match glob -result {{*row 0: interdigitated devices MA and MC have 3 and 2 units in series, which must be equal} {*row 0: interdigitated devices MC and MA have 2 and 3 units in series, which must be equal}}
+
+test layout-10.12 {units of one device with unequal finger counts are refused} -body {
+    refusal $mirrorPorts [with_device $mirrorDevices MB_2 nf 3] $mirrorRows
+} -match glob -result {*row 0: units MB_1 and MB_2 of MB have nf 2 and 3, which must be equal}
+
+test layout-10.13 {units out of order or with a net that another device taps are refused} -body {
+    list [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 devices {MA_2 MA_1 MA_3 MB_1 MB_2 MB_3 MC_1 MC_2 MC_3}]] \
+        [refusal $mirrorPorts [linsert $mirrorDevices end {name MT type nfet L 1 wf 1 nf 1 d out1 g MA_n1 s vss b vss}] \
+            [linsert $mirrorRows end {type nfet devices MT}]]
+} -match glob -result {{*row 0: units MA_2 and MA_1 of MA are not joined in series by a net of their own} {*row 0: units MA_1 and MA_2 of MA are not joined in series by a net of their own}}
+
+test layout-10.14 {a statement naming an unknown device, a device of another row or leaving one out is refused} -body {
+    list [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 interdigitate {MA MB MC MZ}]] \
+        [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 interdigitate {MA MB MC MP0}]] \
+        [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 interdigitate {MA MB}]]
+} -match glob -result {{*row 0: interdigitate names unknown device "MZ"} {*row 0: interdigitated device MP0 is not in the row} {*row 0: device MC is in the row but not interdigitated}}
+
+test layout-10.15 {a statement of one device, a device twice or a garbled list is refused} -body {
+    list [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 interdigitate MA]] \
+        [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 interdigitate {MA MB MC MA}]] \
+        [string match {*row 0: interdigitate must name at least two devices, got "?MA MB"} \
+            [refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 interdigitate "\{MA MB"]]]
+} -match glob -result {{*row 0: interdigitate must name at least two devices, got "MA"} {*row 0: interdigitate names a device twice in "MA MB MC MA"} 1}
+
+test layout-10.16 {a row with a centroid pair and interdigitated stacks is refused} -body {
+    refusal $mirrorPorts $mirrorDevices [with_row $mirrorRows 0 centroid {MA_1 MB_1}]
+} -match glob -result {*row 0: a row takes a centroid pair or interdigitated stacks, not both}
+
+test layout-10.17 {a device with the name of a dummy is refused} -body {
+    refusal [linsert $mirrorPorts end spare] [linsert $mirrorDevices end {name MA_dummyR2 type nfet L 1 wf 1 nf 1 d spare g ibias s vss b vss}] \
+        [linsert $mirrorRows end {type nfet devices MA_dummyR2}]
+} -match glob -result {*row 0: dummy MA_dummyR2 has the name of a device}
+
+test layout-10.18 {magic draws the case in one band and folded, and both are clean and match their schematic} -body {
+    set results {}
+    foreach {name limit} {mirror {} mirror_folded 36.85} {
+        set folder [file join $work $name]
+        file delete -force $folder
+        set rowsDrawn [expr {$limit eq "" ? $mirrorRows : [with_row $mirrorRows 0 max_width $limit]}]
+        ::dsz::layout::write [file join $folder layout.tcl] mirror $mirrorPorts $mirrorDevices $rowsDrawn
+        case_netlist [file join $folder mirror.spice] mirror $mirrorPorts $mirrorDevices
+        set elapsed [::dsz::layout::run [file join $folder layout.tcl] mirror $folder]
+        puts [format "    magic drew $name in %.1f s" [expr {$elapsed / 1000.0}]]
+        lappend results [drc_lvs [file join $folder build gds mirror.gds] mirror [file join $folder mirror.spice] \
+            --work [file join $folder check]]
+    }
+    set results
+} -result {{0 {drc_lvs: mirror: 0 DRC errors, LVS match (Circuits match uniquely.)}} {0 {drc_lvs: mirror: 0 DRC errors, LVS match (Circuits match uniquely.)}}}
+
+# DRC and LVS script, on the case drawn above
+set mirrorFolder [file join $work mirror]
+set mirrorGds [file join $mirrorFolder build gds mirror.gds]
+set mirrorSpice [file join $mirrorFolder mirror.spice]
+
+test layout-11.1 {a missing, a garbled or a cell-less input fails the check} -body {
+    set text [file join $work garbled.gds]
+    set channel [open $text w]
+    puts $channel "this is not a layout"
+    close $channel
+    list [drc_lvs [file join $work nowhere.gds] mirror $mirrorSpice] \
+        [drc_lvs $text mirror $mirrorSpice] \
+        [drc_lvs $mirrorGds other $mirrorSpice] \
+        [drc_lvs $mirrorGds mirror [file join $work nowhere.spice]]
+} -match glob -result {{1 {drc_lvs: cannot read *nowhere.gds}} {1 {drc_lvs: * is not a GDS file}} {1 {drc_lvs: *mirror.spice has no subcircuit other}} {1 {drc_lvs: cannot read *nowhere.spice}}}
+
+test layout-11.2 {a schematic with one size 20% off fails LVS on its property} -body {
+    set channel [open $mirrorSpice]
+    set text [read $channel]
+    close $channel
+    set wider [file join $work mirror_wider.spice]
+    set channel [open $wider w]
+    puts -nonewline $channel [regsub -all -line {^(XMB_\d .*) W=1 } $text {\1 W=1.2 }]
+    close $channel
+    drc_lvs $mirrorGds mirror $wider --work [file join $work mirror_wider]
+} -result {1 {drc_lvs: mirror: 0 DRC errors, LVS mismatch (Circuits match uniquely. Property errors were found.)}}
+
+test layout-11.3 {one metal1 patch under the minimum width and area fails DRC} -body {
+    set folder [file join $work mirror_patch]
+    file delete -force $folder
+    set path [file join $folder layout.tcl]
+    ::dsz::layout::write $path mirror $mirrorPorts $mirrorDevices $mirrorRows
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list "# Write GDS and LEF\n" "rect m1 -5.000 -5.000 -4.900 -4.900\n# Write GDS and LEF\n"] $text]
+    close $channel
+    ::dsz::layout::run $path mirror $folder
+    lassign [drc_lvs [file join $folder build gds mirror.gds] mirror $mirrorSpice --work [file join $folder check]] code last
+    list $code [regexp {: [1-9]\d* DRC errors, LVS match} $last]
+} -result {1 1}
+
+test layout-11.4 {wrong arguments are refused} -body {
+    list [drc_lvs] [drc_lvs $mirrorGds mirror $mirrorSpice --depth 2]
+} -match glob -result {{2 {usage: *}} {1 {drc_lvs: unknown option --depth}}}
 
 cleanupTests

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach part {toml topology} {
+foreach part {toml topology output} {
     source sizer/$part.tcl
 }
 set cases tests/cases/topology
@@ -67,6 +67,76 @@ test topology-bad-choice {a choice that is not a number stops} -body {
 test topology-missing {a missing file stops} -body {
     load_error $cases/absent.tcl
 } -match glob -result {*absent.tcl: no such file}
+
+puts "interdigitate statements"
+
+# Write the stack block with its last rows and the given statements
+proc stack_case {name lines} {
+    global cases
+    set channel [open $cases/stacks.tcl r]
+    set text [read $channel]
+    close $channel
+    return [makeFile "$text[join $lines \n]" $name.tcl]
+}
+
+proc stack_error {name lines} {
+    set message [load_error [stack_case $name $lines]]
+    removeFile $name.tcl
+    return $message
+}
+
+set stackRows {{row nfet MN3 MN4} {row nfet MN5}}
+
+test interdigitate-good {a statement that names one row's devices reaches that row alone} -body {
+    set block [::dsz::topo::load [stack_case interdigitate_good [concat $stackRows {{interdigitate MN4 MN3}}]]]
+    set sizes [dict create]
+    foreach name {MN1 MN2 MN3 MN4} {
+        dict set sizes $name {L 4 wf 2 nf 1 stack 2}
+    }
+    dict set sizes MN5 {L 1 wf 1 nf 1 stack 1}
+    list [lmap statement [dict get $block interdigitated] {dict get $statement devices}] \
+        [lmap row [::dsz::output::layout_rows $block $sizes] {
+            expr {[dict exists $row interdigitate] ? [dict get $row interdigitate] : "-"}
+        }]
+} -result {{{MN4 MN3}} {- {MN4 MN3} -}} -cleanup {
+    removeFile interdigitate_good.tcl
+}
+
+test interdigitate-one {a statement of one device, or of one braced word, is refused} -body {
+    list [stack_error interdigitate_one [concat $stackRows {{interdigitate MN3}}]] \
+        [stack_error interdigitate_braced [concat $stackRows {{interdigitate {MN3 MN4}}}]] \
+        [stack_error interdigitate_none [concat $stackRows {interdigitate}]]
+} -match glob -result {{*interdigitate_one.tcl:31: interdigitate needs two devices at least} {*interdigitate_braced.tcl:31: interdigitate needs two devices at least} {*interdigitate_none.tcl:31: interdigitate needs two devices at least}}
+
+test interdigitate-repeated {a device named twice in a statement is refused} -body {
+    stack_error interdigitate_repeated [concat $stackRows {{interdigitate MN3 MN4 MN3}}]
+} -match glob -result {*interdigitate_repeated.tcl:31: interdigitate: device MN3 is named twice}
+
+test interdigitate-unknown {an unknown device is refused} -body {
+    stack_error interdigitate_unknown [concat $stackRows {{interdigitate MN3 MN6}}]
+} -match glob -result {*interdigitate_unknown.tcl:31: interdigitate: unknown device 'MN6'}
+
+test interdigitate-groups {devices of two groups are refused in either order} -body {
+    list [stack_error interdigitate_groups [concat $stackRows {{interdigitate MN2 MN3}}]] \
+        [stack_error interdigitate_swapped [concat $stackRows {{interdigitate MN3 MN2}}]]
+} -match glob -result {{*interdigitate_groups.tcl:31: interdigitate: MN2 is in group mirror and MN3 in group sink} {*interdigitate_swapped.tcl:31: interdigitate: MN3 is in group sink and MN2 in group mirror}}
+
+test interdigitate-ungrouped {a device in no group is refused} -body {
+    stack_error interdigitate_ungrouped {{row nfet MN3 MN4 MN5} {interdigitate MN3 MN4 MN5}}
+} -match glob -result {*interdigitate_ungrouped.tcl:30: interdigitate: device MN5 is in no group}
+
+test interdigitate-twice {a device in two statements is refused} -body {
+    stack_error interdigitate_twice [concat $stackRows {{interdigitate MN3 MN4} {interdigitate MN4 MN3}}]
+} -match glob -result {*interdigitate_twice.tcl:32: interdigitate: device MN4 is already interdigitated at *interdigitate_twice.tcl:31}
+
+test interdigitate-row {a statement one device short of its row, or one row short, is refused} -body {
+    list [stack_error interdigitate_short {{row nfet MN3 MN4 MN5} {interdigitate MN3 MN4}}] \
+        [stack_error interdigitate_split {{row nfet MN3} {row nfet MN4 MN5} {interdigitate MN3 MN4}}]
+} -match glob -result {{*interdigitate_short.tcl:30: interdigitate MN3 MN4: no row holds exactly these devices} {*interdigitate_split.tcl:31: interdigitate MN3 MN4: no row holds exactly these devices}}
+
+test interdigitate-centroid {a statement over a centroid pair is refused} -body {
+    stack_error interdigitate_centroid [concat $stackRows {{centroid MN3 MN4} {interdigitate MN3 MN4}}]
+} -match glob -result {*interdigitate_centroid.tcl:32: interdigitate MN3 MN4: the row also holds the centroid pair MN3 MN4}
 
 puts "spec against the lock"
 

@@ -409,6 +409,123 @@ def check_pair(devices, first, second, report, dbu):
             report.fail(f"pair {first} {second}: dummy {dummy_name} at {box_text(box, dbu)} is not at the {end} end of the row {box_text(row, dbu)}")
 
 
+def stacks_of(devices, name):
+    pattern = re.compile(re.escape(name) + r"(?:_[0-9]+)?_f([0-9]+)")
+    stacks = {}
+    for device in devices:
+        found = pattern.fullmatch(device.name)
+        if found:
+            stacks.setdefault(int(found.group(1)), []).append(device)
+    return [stacks[number] for number in sorted(stacks)]
+
+
+def centroid(moment):
+    twice_area, sum_x, sum_y = moment
+    return Fraction(sum_x, 3 * twice_area), Fraction(sum_y, 3 * twice_area)
+
+
+def check_matched(devices, names, report, dbu):
+    title = "interdigitated " + " ".join(names)
+    found = {name: stacks_of(devices, name) for name in names}
+    missing = [name for name in names if not found[name]]
+    for name in missing:
+        report.fail(f"{title}: no stacks named {name}_f1 or {name}_1_f1, ...")
+    if missing:
+        return
+
+    # Gate moments of every stack, which must all be equal in area
+    scale = Fraction(str(dbu))
+    moments_of = {}
+    areas = set()
+    for name in names:
+        moments_of[name] = []
+        for stack in found[name]:
+            region = db.Region()
+            for device in stack:
+                region += device.gates
+            moment = moments(region)
+            moments_of[name].append(moment)
+            areas.add(moment[0])
+    if len(areas) > 1:
+        sizes = ", ".join(f"{float(Fraction(area, 2) * scale * scale):.3f}" for area in sorted(areas))
+        report.fail(f"{title}: stacks have unequal gate areas ({sizes} um2)")
+        return
+    report.passed(f"{title}: {sum(len(found[name]) for name in names)} stacks of equal gate area")
+
+    # Measure every device from the group's centre
+    total = [sum(moment[index] for name in names for moment in moments_of[name]) for index in range(3)]
+    centre_x, centre_y = centroid(total)
+    offsets = {}
+    for name in names:
+        x, y = centroid([sum(moment[index] for moment in moments_of[name]) for index in range(3)])
+        offsets[name] = float(((x - centre_x) ** 2 + (y - centre_y) ** 2) * scale * scale) ** 0.5
+
+    # Find the columns and bands of stacks, and the distances of their
+    # places from the middle of that grid at its mean pitches
+    places = []
+    for name in names:
+        for stack, moment in zip(found[name], moments_of[name]):
+            box = db.Box()
+            for device in stack:
+                box += device.box()
+            places.append((centroid(moment), box))
+    spans = []
+    for axis in (0, 1):
+        values = sorted(place[0][axis] for place in places)
+        tolerance = min(place[1].width() if axis == 0 else place[1].height() for place in places) / 2
+        groups = [[values[0]]]
+        for value in values[1:]:
+            if value - groups[-1][-1] > tolerance:
+                groups.append([])
+            groups[-1].append(value)
+        means = [sum(group) / len(group) for group in groups]
+        pitch = (means[-1] - means[0]) / (len(means) - 1) if len(means) > 1 else 0
+        spans.append([float((number - (len(means) - 1) / 2) * pitch * scale) for number in range(len(means))])
+    distances = sorted((x * x + y * y) ** 0.5 for x in spans[0] for y in spans[1])
+
+    # An odd count keeps one stack unpaired, and those of the fewest stacks
+    # may take the innermost places in turn
+    bounds = {name: 0.0 for name in names}
+    odd = sorted((name for name in names if len(found[name]) % 2), key=lambda name: (len(found[name]), offsets[name]))
+    for place, name in enumerate(odd):
+        bounds[name] = distances[place] / len(found[name])
+    for name in names:
+        count = len(found[name])
+        distance = offsets[name]
+        limit = bounds[name] + float(CENTROID_LIMIT_UM)
+        stacks = "stack" if count == 1 else "stacks"
+        text = f"{title}: {name} ({count} {stacks}) centroid {distance * 1000:.2f} nm from the group centre, limit {limit * 1000:.2f} nm"
+        if distance <= limit + 1e-9:
+            report.passed(text)
+        else:
+            report.fail(text)
+
+    # Find a dummy at both ends of every row of units
+    rows = []
+    for name in names:
+        for stack in found[name]:
+            for device in stack:
+                box = device.box()
+                for number, row in enumerate(rows):
+                    if box.bottom < row.top and box.top > row.bottom:
+                        rows[number] = row + box
+                        break
+                else:
+                    rows.append(box)
+    rows.sort(key=lambda box: box.bottom)
+    pattern = re.compile(re.escape(names[0]) + r"_dummy([LR])[0-9]+")
+    dummies = [(pattern.fullmatch(device.name).group(1), device) for device in devices if pattern.fullmatch(device.name)]
+    for number, row in enumerate(rows, 1):
+        for side, end in (("L", "left"), ("R", "right")):
+            at_end = [device for kind, device in dummies if kind == side
+                      and device.box().bottom < row.top and device.box().top > row.bottom
+                      and (device.box().right <= row.left if side == "L" else device.box().left >= row.right)]
+            if at_end:
+                report.passed(f"{title}: row {number} has dummy {at_end[0].name} at its {end} end")
+            else:
+                report.fail(f"{title}: row {number} {box_text(row, dbu)} has no {names[0]}_dummy{side} at its {end} end")
+
+
 def run(arguments):
     report = Report(arguments.gds)
     layout, cell = load(arguments.gds, arguments.cell, report)
@@ -449,10 +566,12 @@ def run(arguments):
     conductors, links = build_nets(layout, cell, layers)
     check_ties(rings, conductors, links, read_labels(layout, cell), report)
 
-    if not arguments.pair:
+    if not arguments.pair and not arguments.interdigitated:
         report.note("no --pair given, so the centroid and dummy checks were not run")
     for first, second in arguments.pair or []:
         check_pair(devices, first, second, report, dbu)
+    for names in arguments.interdigitated or []:
+        check_matched(devices, names, report, dbu)
     return report.finish()
 
 
@@ -461,6 +580,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--pair", nargs=2, metavar=("A", "B"), action="append")
+    parser.add_argument("--interdigitated", nargs="+", metavar="DEVICE", action="append")
     try:
         arguments = parser.parse_args()
     except Usage as error:
@@ -470,6 +590,10 @@ def main():
     for first, second in arguments.pair or []:
         if first == second:
             print("guard_rings: --pair needs two different device names", file=sys.stderr)
+            return 1
+    for names in arguments.interdigitated or []:
+        if len(names) < 2 or len(set(names)) != len(names):
+            print("guard_rings: --interdigitated needs two or more different device names", file=sys.stderr)
             return 1
     return run(arguments)
 

@@ -170,6 +170,44 @@ def build(options):
     return case.layout
 
 
+# Interdigitated stacks of two units as columns, source end at the bottom
+def build_matched(options):
+    case = Case(options)
+    order = options.get("order", ["A", "B", "C", "B", "A"])
+    units = 2
+    right = 1000 + (len(order) + 2) * PITCH + 1000
+    case.ring("p-tap", 0, 0, right, (units + 1) * 3000)
+    stack(case, 3000, 250)
+    numbers = []
+    seen = {}
+    for name in order:
+        seen[name] = seen.get(name, 0) + 1
+        numbers.append(seen[name])
+    for row in range(units):
+        y = 1500 + row * 3000
+        unit = units - row
+        case.place("nfet", f"A_dummyL{row + 1}", 1000, y)
+        for index, (name, number) in enumerate(zip(order, numbers)):
+            case.place("nfet", f"{name}_{unit}_f{number}", 1000 + (index + 1) * PITCH, y)
+        case.place("nfet", f"A_dummyR{row + 1}", 1000 + (len(order) + 1) * PITCH, y)
+    case.text("met3.label", "vss", 3000, 250)
+    return case.layout
+
+
+MATCHED = {
+    "matched_clean": {},
+    "matched_a_5p5nm": {"shift": {"A_1_f1": (22, 0), "B_1_f1": (-22, 0)}},
+    "matched_a_minus_5p5nm": {"shift": {"A_1_f1": (-22, 0), "B_1_f1": (22, 0)}},
+    "matched_a_5nm": {"shift": {"A_1_f1": (20, 0), "B_1_f1": (-20, 0)}},
+    "matched_y_5p5nm": {"shift": {"A_1_f1": (0, 22), "B_1_f1": (0, -22)}},
+    "matched_c_5p5nm": {"shift": {"C_1_f1": (11, 0), "A_1_f1": (-11, 0)}},
+    "matched_c_5nm": {"shift": {"C_1_f1": (10, 0), "A_1_f1": (-10, 0)}},
+    "matched_odd_clean": {"order": ["A", "B", "C", "A"]},
+    "matched_odd_out": {"order": ["B", "A", "C", "A"]},
+    "matched_stack_short": {"omit": {"A_2_f2"}},
+    "matched_dummy_missing": {"omit": {"A_dummyR2"}},
+}
+
 CASES = {
     "clean": {},
     "gap_ptap_1nm": {"ptap_gap": (3, 2000, 1)},
@@ -209,6 +247,9 @@ def main():
 
     for name, options in CASES.items():
         build(options).write(os.path.join(folder, name + ".gds"))
+        print(f"make_cases: wrote {name}.gds", flush=True)
+    for name, options in MATCHED.items():
+        build_matched(options).write(os.path.join(folder, name + ".gds"))
         print(f"make_cases: wrote {name}.gds", flush=True)
 
     # Write an empty library, a cut-off GDS and a text file

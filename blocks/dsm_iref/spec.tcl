@@ -1,0 +1,5 @@
+# dsm_iref design entries
+
+# The trim study predicts both figures from its 200 samples.
+entry iref_balance figure balance_pct max 1.0 margin 0.25
+entry iref_mismatch figure untrimmed_pct max 1.0 margin 0

@@ -61,6 +61,8 @@ The same `.ci/run` on a fresh clone of ac82336, pinned to two cores with taskset
 | prediction check | `make check-predict` | predicted gm, gain, unity-gain frequency and supply current against ngspice at every corner |
 | retargeted specs | `make check-retarget` | dsm_ota sized for the specs under tests/cases/retarget, each checked against ngspice at tt |
 | mismatch check | `make check-mismatch` | predicted current sigma against fixed-seed ngspice samples |
+| provenance check | `make check-provenance` | every width derived again from its table rows |
+| layout check | `make check-layout` | guard rings, common-centroid pairs and interdigitated stacks of every GDS |
 
 After a change that moves a size, run `make update-views` and commit netlist/ and lef/, because signoff's rebuilt check holds the committed views equal to the built ones.
 
@@ -93,15 +95,17 @@ The topology commands are these:
 | `branch NAME start RATIO values {...}` | a branch current that the search chooses, in multiples of the reference, stepped on its sorted grid from the start value |
 | `device NAME nfet\|pfet d D g G s S b B role ROLE current EXPR vds V vsb V` | a device, its current as a ratio of the reference or a formula over branches such as `{tail / 2 + casc}`, and the grid VDS and VSB at which it is sized |
 | `group NAME DEVICE...` | devices that share one L and one finger width, whose currents become finger counts |
-| `choose DEVICE-OR-GROUP gmid {...} L {...} wf {...}` | the choices that the search may make, preferred first |
+| `choose DEVICE-OR-GROUP gmid {...} L {...} wf {...} stack {...}` | the choices that the search may make, preferred first; with a stack count k above 1 each finger is k series units of the stack table (1 when `stack` is absent) |
 | `switch DEVICE ron OHMS L {...} wf {...}` | a switch sized from the VDS = 0.05 V rows so that its on-resistance stays below OHMS at every corner |
 | `centroid A B` | two devices of one group drawn ABBA with a dummy at each end, so their finger count is even |
+| `interdigitate DEVICE...` | two or more devices of one group, exactly the devices of one row, drawn as interleaved columns of series units (see Interdigitated stacks) |
 | `bias DEVICE vgs EXPR L {...} wf {...} stack {...}` | a diode sized for a gate voltage at the typical corner, optionally as a stack of 20 µm units; of its options, the least gate area within 50 mV of the target is taken, or the nearest gate voltage |
 | `flow DEVICE EXPR` | the device's current at a corner, such as `mirror(MB1)` for a mirror output or `id(MS1) - id(M1)` for a cascode |
 | `node NET EXPR`, `figure NAME EXPR`, `require NAME LEFT >= RIGHT` | node voltages, block figures and design rules over device quantities such as `gm(M1)`, `gsub(MC2)`, `sigma(MC1)`, `v(vbnc)` and spec conditions such as `cond(cload)` |
 | `hold NET VOLTS` | the level of a net while the switches are predicted, for a block whose switches and gates are compared in another phase than its amplifiers |
 | `floor SHARE` | the share of its current that every difference flow keeps at four sigma, 0.25 when the statement is absent |
 | `ahead POSITIVE NEGATIVE EXPR` | the differential input, in volts at one sigma, that the stages ahead put on a pair inside an amplifier chain, such as `{fig(offset1) * fig(gain1)}` |
+| `trim plus P minus M legs {...} pedestal D on {...} dump {...} pins {...} branch B nominal CODE samples N seed S` | the binary trim of a reference pair and the branch that the trim study sets (see The reference sources) |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
 
 The sizer options are these:
@@ -122,7 +126,7 @@ A formula reads a condition as `cond(NAME)`. The sizer refuses a spec in which a
 
 The search chooses the branch currents together with gm/ID, L and finger width. It first removes every shortfall below the binding entries' margins, the 150 mV headroom target and the design rules, then takes the least supply current, then the least footprint. The footprint counts every finger as its gate widened by 1 µm in W and in L for its contacts and diffusion, because gate area alone rates 48 fingers of 1 µm as well as 24 of 2 µm, and the longer row makes a wider cell. The supply current is counted as drawn, from every device on the supply net at its group's finger ratio, plus the reference, which enters from the supply as well. Stretch rows are predicted and printed, and the search leaves them out.
 
-Each pass tries every value of each gm/ID, L and finger-width choice. A trial that does not improve the design is tried once more with each branch one grid step lower, because a higher gm/ID or a longer device is worth its area only when the current can then drop. Each branch then walks its grid in steps of 1, 2, 4 and 8 values while the design improves, and so do all branches stepped together, because one current raised alone can break a rule that ties it to another (a cascode's share of its sink). The search ends after a pass that moves nothing, or after `--passes`.
+Each pass tries every value of each gm/ID, L, finger-width and stack choice. A chosen stack is sized from the stack table, with the unit count in place of L, and a count that the table's grid does not hold stops the sizer with the file and line of its `choose`. The branch that a `trim` statement names is left to the trim study. A trial that does not improve the design is tried once more with each branch one grid step lower, because a higher gm/ID or a longer device is worth its area only when the current can then drop. Each branch then walks its grid in steps of 1, 2, 4 and 8 values while the design improves, and so do all branches stepped together, because one current raised alone can break a rule that ties it to another (a cascode's share of its sink). The search ends after a pass that moves nothing, or after `--passes`.
 
 The search keeps the score of every design that it visits, and a design whose supply current and area cannot beat a best design that already meets every margin is never predicted. It predicts the corners in the order of the best design's worst margins and stops a trial once its shortfall is below the best's. A corner starts from the settled voltages and currents of the design predicted before it, and from the ideal currents when that start does not settle. tests/bench/size_time.sh sizes every block and runs one ngspice .op of each sized netlist with its load in the same job, and prints the ratio of the two times. It reports and never fails on time.
 
@@ -146,6 +150,12 @@ A switch has two on-resistances. `ron(NAME)` is taken at the node levels, with t
 
 Mirror outputs take their diode's gate voltage at their own VDS, so the systematic error of a mirror is part of the prediction. The sizer writes its outputs only when all of them are complete, so a failed run leaves the previous outputs in place.
 
+### Interdigitated stacks
+
+An `interdigitate` statement names two or more devices of one group that are exactly the devices of one row. The layout writer turns each finger of these devices into a stack, a column of its series units with the source end at the bottom, and places the stacks in bands of equal width with a dummy unit at both ends of every row of units. A device takes its slots in mirror pairs through the group's centre, so its gate centroid lies on that centre. A device with an odd count of stacks leaves one stack over, which takes the centre slot or an innermost pair, the devices of fewest stacks first. The writer refuses devices of unequal L, finger width or count of series units.
+
+The sizer refuses, with the file and line, a statement of fewer than two devices, a device named twice or already named by an earlier statement, an unknown device, a device in no group or in another group than the first, a statement whose devices are not exactly those of one row, and a row that also holds a `centroid` pair. tests/topology.test covers each of these refusals.
+
 Each line of predicted.txt is a record kind followed by key and value pairs:
 
 | kind | contents |
@@ -160,6 +170,8 @@ Each line of predicted.txt is a record kind followed by key and value pairs:
 | figure | a block figure at one corner |
 | require | a design rule of the topology at one corner, such as the folding pole at three times the unity-gain frequency |
 | spec | a spec entry at one corner with its verdict |
+| trim | the trim study's branch value, step, nominal code, widest error and seed |
+| trim_code | one trim code with its bits and its nominal I_REF− over I_REF+ at tt |
 
 ## The OTA
 
@@ -240,6 +252,95 @@ The predicted decision time reads 27 to 29 ns against 14 to 20 ns after extracti
 
 The trip-point rows stay in signoff/pending. After extraction, the first stage settles more slowly than the later ones, so at the deciding edge the later stages' own offsets are not yet cancelled by the first stage's output, and the clocked trip point of some samples lies more than 1 mV from the balance. doc/design_review.rst (K12) records the layouts and sizings that were tried.
 
+## The reference sources
+
+dsm_iref holds the integrator's two reference currents. I_REF+ is a cascoded PMOS source and I_REF− a cascoded NMOS sink, both mirrored from the reference that enters iref, and each is steered either into the virtual ground or into vcm. I_REF− has four binary trim legs, and each code step adds one trim step to it.
+
+| port | description |
+|---|---|
+| vdd, vss | 3.3 V supply and ground |
+| iref | reference current into the pin, 300 nA |
+| x | integrator's virtual ground, 1.1 V |
+| vcm | 1.1 V |
+| sup | I_REF+ into x when high, into vcm when low |
+| sdn | I_REF− out of x when high, out of vcm when low |
+| trim0 to trim3 | trim code, 3.3 V logic, code 8 at the nominal balance |
+
+The sizer writes build/dsm_iref/trim.txt with every code's bits and nominal ratio in comment lines and one card, such as `.param trim_step_pct = 0.158049 trim_nominal = 8`. A code is taken from the error e = (I_REF+ − I_REF−) / 300 nA × 100, measured at code 8 at 27 °C, as clamp(trim_nominal + round(e / trim_step_pct), 0, 15), with halves rounded away from zero. A positive e means that I_REF− is short and asks for a higher code.
+
+### Sizing and trim
+
+The mirror devices are stacks of four 20 µm units near gm/ID = 5, so that a source's error, gm/ID times its threshold shift, is small and moves little with temperature. The trim legs ML1, ML2, ML4 and ML8 (1, 2, 4 and 8 units) and the pedestal MLP (8 units) mirror the diode MNT, which the scaled-down branch MN3, MPT and MPT2 feeds. The pedestal adds 8 units to the PMOS diode MP0, so I_REF+ equals I_REF− at code 8. One unit is 1/(32 · trimdiv) of I_REF, and the trim study sets the branch trimdiv, never the search. The topology's `trim` statement names these parts:
+
+```
+trim plus MP1 minus MN1 legs {ML1 ML2 ML4 ML8} pedestal MLP on {MT0 MT1 MT2 MT3} dump {MD0 MD1 MD2 MD3} pins {trim0 trim1 trim2 trim3} branch trimdiv nominal 8 samples 200 seed 100001
+```
+
+The sizer refuses, with the file and line, a `trim` statement that names an unknown device or branch, or whose legs, on switches and dump switches are not one a pin. Each on switch must join its leg's drain to the minus device's drain with its pin on the gate, and each dump switch must reach the leg's drain with the inverted pin (trimKb) on the gate. The study also refuses legs that are not 1, 2, 4 and 8 units, a pedestal of other than 8 units, and a plus device that does not carry the minus device's current and the pedestal. The netlist and layout writer takes the gates of bit K's on and dump switches from one small procedure, trim_gates, and the study never calls it.
+
+The study runs after the search, on the predictions of every signoff corner. Sample i draws one standard-normal threshold shift for every biased device, in topology order, from Tcl's generator seeded with seed + i − 1, and keeps those draws at every corner, so each sample is one chip. A current of the sample is its predicted nominal current plus the engine's deviation coefficients times the draws, which is the linear model behind `sigma(DEVICE)`. The error e is taken at code 8 at tt and turned into a code by the rule of trim.txt, and that code is evaluated again at every corner. Note that the tables hold ss and ff only at −40 °C and 125 °C, so the 27 °C measurement of every chip is taken at tt.
+
+The codes reach seven steps above code 8 and eight below. The range of 15 steps is therefore twice the widest |e| at code 8 plus one step, so the step must be at least the widest |e| over seven. trimdiv takes the grid value with the finest step that is still that coarse, the block is searched again at that value, and the study runs once more with the new legs and their own draws. The step in trim.txt is the legs' nominal current at tt over 15 steps. At each corner balance_pct is the worst residue of the 200 samples plus half a step, and untrimmed_pct is the sample sigma of e at code 8. Both are written to predicted.txt as figures, so iref_balance and iref_mismatch are judged like any entry. The sizer stops with the figures when balance_pct exceeds the limit less its margin (0.75%) at any corner.
+
+The search takes the least footprint and never sees the study, so the topology gives nmir and pmir stacks of four alone. With stacks of two the study predicted 1.01% at ff_cold, and stacks of eight took four times the gate area for a worst balance of 0.51%. MPB and MBN take half of MP0's current, so the ratios of pmir stay whole at every trimdiv. `make` sizes dsm_iref and writes its netlist, trim.txt and layout script.
+
+| group | devices | stack | fingers | finger width | gm/ID |
+|---|---|---|---|---|---|
+| nmir | MN0, MN1, MN2, MNB, MN3 | 4 | 4, 4, 4, 2, 1 | 1 µm | 5 |
+| pmir | MP0, MP1, MPB | 4 | 6, 6, 3 | 2 µm | 5 |
+| ptrim | MPT, MPT2 | 8 | 16, 1 | 1 µm | 8 |
+| ntrim | MNT, ML1, ML2, ML4, ML8, MLP | 8 | 8, 1, 2, 4, 8, 8 | 1 µm | 16 |
+
+The widest error at code 8 is 1.128% of 200 samples, which needs a step of at least 0.161%, so trimdiv is 16, with a designed step of 0.195% and a predicted step of 0.198% at tt. The study predicts these figures (`make size` on the commit that carries this table):
+
+| corner | balance_pct | untrimmed_pct |
+|---|---|---|
+| tt | 0.207 | 0.405 |
+| ss_cold | 0.650 | 0.472 |
+| ss_hot | 0.647 | 0.327 |
+| ff_cold | 0.665 | 0.494 |
+| ff_hot | 0.644 | 0.341 |
+
+tests/trim.test sizes a stacked pair and a weak-inversion pair of single devices (12 µm and 14 µm wide at L = 8 µm, gm/ID 16 and 14). The study accepts the first and refuses the second, whose untrimmed sigma is 3.2% at tt and whose balance reaches 4.7% at ff_hot. The test also covers the code rule just past each rounding edge and at both clamps, the worst residue in both orders, the round trip and garbled forms of trim.txt, garbled `trim` statements, off-grid stack counts, the writer's decode, and one sample's error against a hand sum of gm times threshold shift along the mirrors.
+
+### Layout
+
+`make` draws dsm_iref in eight rows, and the topology interdigitates the three mirror groups nmir, pmir and ntrim, each in a row of its own:
+
+```
+interdigitate MN0 MN1 MN2 MNB MN3
+interdigitate MP0 MP1 MPB
+interdigitate MNT ML1 ML2 ML4 ML8 MLP
+```
+
+`make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml --only drc,lvs,pex` passes drc, lvs and pex for all three cells. The bounding box of build/gds/dsm_iref.gds is 934.1 µm by 196.8 µm (183,851 µm², signoff figure dsm_iref.area_um2), against 11,558 µm² of gate, with trimdiv 16 and stacks of four for nmir and pmir. The cell's width is set by the row of MPT, MPT2, MBP and MPC1 (914 µm), whose stacks are drawn unit by unit along the row, while the interdigitated rows reach 364 µm (nmir, pmir) and 706 µm (ntrim).
+
+### Benches
+
+| bench | what it prints | how |
+|---|---|---|
+| iref_trim | balance_pct, untrimmed_pct, code | three operating points of one sample in one ngspice run: code 8 at the corner, code 8 at 27 °C and 3.3 V, and the code from the rule back at the corner |
+
+Both sources are steered into vcm, which a bench source holds at 1.1 V, so that source carries I_REF+ less I_REF−. x is held at 1.1 V by a source of its own. A leg that is off flows from vdd, so vcm carries only the two sources. The trim pins and sup and sdn are driven to 0 V or to the supply. untrimmed_pct is the signed e at code 8 at the corner's temperature, and balance_pct is |I_REF+ − I_REF−| / 300 nA × 100 at the applied code and the corner's temperature. The bench never searches codes. The kit draws a sample's mismatch once, when ngspice reads the deck, so all three phases see the same sample.
+
+The deck includes `$ROOT/build/dsm_iref/trim.txt`. signoff replaces $ROOT with the project's root and reads the file into the deck, so a missing trim.txt stops the bench before any run. The control script keeps the corner's temperature, which signoff sets with `.temp`, switches to 27 °C with `option temp=27` and back with `option temp` and the kept value. A kit device read after the switch equals a run at 27 °C, and read after the return it equals its first reading bit for bit.
+
+No figure is printed when trim.txt gives no positive step or no whole nominal code from 0 to 15, when any of the three operating points fails, or when the code is not a whole number from 0 to 15. The phases stop at the first one that fails. Note that ngspice leaves an empty plot after a failed op, so the bench counts a reading only from a plot that holds the current of the vcm source, and destroys every plot once it is read.
+
+tests/iref_trim.test runs the bench on behavioural stand-ins with set currents, trim step and slopes over temperature and supply, and compares the printed code and figures with hand values. It covers the rounding edges at 0.49 and 0.51 steps either way, clamping at 7.4, 7.6, −8.4 and −8.6 steps, a code taken at 3.3 V when the corner's supply is 3.0 V, the temperature switch on a kit device, a missing or garbled trim.txt and failed operating points. Its runs write the kit's tt section out, as signoff does, because a `.lib` card makes ngspice read the whole library and adds about 4 s to every run.
+
+### Results
+
+On the schematic, with the kit's mismatch sections and signoff's seeds 1 to 4, a trim step of 0.158% and the deck as signoff writes it:
+
+| corner | codes | untrimmed_pct | balance_pct |
+|---|---|---|---|
+| tt | 5, 6, 8, 7 | −0.426 to −0.016 | 0.016 to 0.069 |
+| ss_hot | 5, 6, 8, 6 | −0.340 to −0.003 | 0.003 to 0.136 |
+| ff_cold | 5, 6, 8, 7 | −0.551 to −0.061 | 0.061 to 0.152 |
+
+One run takes 0.9 s of wall time on the schematic at ss_hot, so the 200 runs of iref_balance take about 3 CPU minutes before extraction.
+
 ## Prediction check
 
 `make check-predict` runs each block's check deck (benches/ota_check.sp, benches/comparator_check.sp) on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device and of every latch device, the on-resistance of every closed switch whose gate sits at a rail, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
@@ -256,7 +357,7 @@ The sized netlist writes `mult` beside `m` on every instance. The kit divides it
 
 ## Provenance and layout checks
 
-`make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and the gate centroids of every common-centroid pair within 5 nm with a dummy at each end (`--pair A B`, once for each pair).
+`make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and the gate centroids of every common-centroid pair within 5 nm with a dummy at each end (`--pair A B`, once for each pair). For each interdigitated group (`--interdigitated A B ...`, once for each group) it requires stacks of equal gate area, every device's gate centroid within 5 nm of the group's centre, and a dummy at both ends of every row of units. A device with an odd count of stacks may lie off the centre by the distance of the place that its unpaired stack takes, divided by its count of stacks.
 
 ## Planted faults
 
@@ -278,7 +379,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | benches/ | signoff benches and own check decks |
 | netlist/, lef/ | committed views, generated by `make update-views` |
 | signoff/ | channel.toml, the locked channel.limits.toml and the open items in pending |
-| layout/rules/ | the guard-ring and common-centroid script |
+| layout/rules/ | the guard-ring, common-centroid and interdigitation check, and a Magic DRC and netgen LVS script for one cell |
 | doc/ | design_review.rst and run_times.rst |
 | .ci/ | the CI script `run`, and `stage` and stages.tcl, which time each stage and print the table |
 | tests/ | tcltest suites, tests/cases/ (own inputs), tests/faults/ (planted bugs), tests/bench/ (the sizing-time report) |
