@@ -46,8 +46,14 @@ update-views: views
 check-predict: size netlist
 	for block in $(BLOCKS); do $(TCLSH) sizer/check_predict.tcl $$block || exit 1; done
 
-check-mismatch: size netlist
-	for block in $(BLOCKS); do $(TCLSH) sizer/check_mismatch.tcl $$block || exit 1; done
+# one target a block, so that make -k still checks the blocks that size
+check-mismatch: $(foreach block,$(BLOCKS),check-mismatch-$(block))
+define mismatch_rule
+.PHONY: check-mismatch-$(1)
+check-mismatch-$(1): build/$(1)/predicted.txt build/$(1)/$(1).spice
+	$(TCLSH) sizer/check_mismatch.tcl $(1)
+endef
+$(foreach block,$(BLOCKS),$(eval $(call mismatch_rule,$(block))))
 
 check-provenance: size netlist
 	for block in $(BLOCKS); do $(TCLSH) sizer/check_provenance.tcl $$block || exit 1; done

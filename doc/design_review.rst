@@ -434,3 +434,67 @@ These came from runs of the landed OTA and comparator on a fresh clone, not from
      - The latch and its buffers draw nothing in reset, the preamplifier tails take 3 and 2 µA, and comparator_supply bounds the average at 25 µA. The allowance is now 40 fF, and the prediction reads high (K3). Wiring read from the block's last extraction is not built yet.
      - comparator_supply at five corners (22.0 to 24.0 µA after extraction)
      - partly done, the wiring from extraction is open
+
+Review of the I_REF and trim change
+-----------------------------------
+
+The change that built dsm_iref (stacked mirrors, the trim legs and their scaled-down branch, the trim study in the sizer, trim.txt, iref_trim, the interdigitated layout and the trim_sign fault) had a review of its own, in one pass that read only the request, the locked specification, the plan and a description of the change, and ran probes of the committed netlist with ngspice. T1 to T7 are its findings. I1 came from the project's own runs before the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - test or run
+     - status
+   * - I1
+     - high
+     - The first sized cell missed iref_balance at ff_hot on the schematic (1.08% in sample 4). A sweep of the codes without mismatch showed each leg steered in taking 1.1 nA more than its share at 125 °C, because the dump switches had been sized for 1 MΩ at a source near 2.2 V and came out with 153 fingers, whose junctions leaked out of I_REF−.
+     - A dump switch needs no more than its leg's few nA, so it is sized for 100 MΩ and has 2 fingers. The sweep then gives even steps of 0.48 nA at 27 °C and at 125 °C.
+     - iref_balance at ff_hot over 40 samples after extraction (worst 0.253%)
+     - done
+   * - T1
+     - high
+     - The study's nominal balance at code 8 differs from an ngspice operating point by up to 0.45% (ss_hot: +0.395% predicted, −0.054% simulated), its drift from cold to hot reads 0.61% against 0.24%, and trim.txt's ratio at code 8 (0.99902) has the wrong sign against about 1.0012.
+     - The mirror outputs sit at other drain voltages than their diodes (MN1 at 0.45 V against MN0 at 1.25 V at ss_cold), so the prediction of their ratio must be right to a tenth of a percent, and it is not. The cause is not found yet. The study's worst balance stays pessimistic, and iref_balance on the extracted cell is the gate. Diode sides cascoded like the outputs would take most of the drift out of the circuit itself.
+     - tests/trim.test trim-nominal, listed in signoff/pending as miss:trim-nominal
+     - open
+   * - T2
+     - medium
+     - The stacks' current sigma reads 23% (ss, 200 seeds) to 37% (tt, 40 seeds) above the study's, and the widest of 200 probe samples (e = −1.661%) lands on code 0, which reaches −1.68%.
+     - The area rule for a series stack reads low, as miss:stack_sigma records, so the range holds by a small margin. A measured coefficient for the stack units is not built yet.
+     - make check-mismatch on dsm_iref (15 to 23% above, inside its 35%); miss:stack_sigma
+     - open
+   * - T3
+     - medium
+     - The study takes every chip's 27 °C measurement from the tt tables, while the bench measures at the corner's own process. A nominal ff chip gets code 7 in the study and code 8 from the bench.
+     - The tables hold ss and ff only at −40 °C and 125 °C. Tables of ss and ff at 27 °C would let the study measure each process at its own 27 °C, and are not built yet.
+     - README, Sizing and trim
+     - open
+   * - T4
+     - medium
+     - signoff extracts dsm_iref with capacitance alone, where the plan lists RC extraction for every cell, so the operating-point bench sees no wiring resistance.
+     - The RC netlist holds 376,000 lines and one run took 11 minutes, against about 2 s. At 300 nA the drops over the wiring are microvolts, and without mismatch at ff_hot the RC run gives a balance of 0.0211 nA against 0.0230 nA with capacitance alone.
+     - `signoff sim ... iref_trim --corner ff_hot --samples 0` with each extraction (README, Results)
+     - kept, with the comparison
+   * - T5
+     - medium
+     - The cell is 725 µm by 231 µm (167,780 µm², aspect 3.1) for 11,558 µm² of gate, 5.6 times the whole channel's area stretch, and the trim branch takes 7,680 µm² of the gate.
+     - The legs' least current sets their 160 µm long stacks, and the writer draws every stack unit by unit along a row. Folding and compaction belong to the layout writer's next change.
+     - dsm_iref.area_um2 in signoff run
+     - open
+   * - T6
+     - low
+     - The refused weak-inversion pair fails the study at 27 °C already (half a step plus quantisation), so the test does not show that the drift over temperature is judged.
+     - A case near 1% sigma that passes at 27 °C and fails only on the drift is not written yet.
+     - tests/trim.test trim-weak-refused
+     - open
+   * - T7
+     - low
+     - The trim_sign fault had not been run, and the cost of one extracted run was not measured.
+     - The fault fails iref_balance in 53 of 200 samples, worst 2.39% at ff_cold. One run on the cell extracted with capacitance takes about 2 s.
+     - signoff run, faults
+     - done

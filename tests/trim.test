@@ -429,6 +429,46 @@ test trim-hand-sample {the study's error of one sample equals gm times threshold
     list [expr {abs($hand - $nominal) > 1e-4}] [expr {abs($studied - $hand) <= 0.01 * abs($hand - $nominal)}]
 } -result {1 1}
 
+# Balance of the sized cell at code 8 without mismatch, from one ngspice
+# operating point at tt, as a share of the reference
+proc simulated_nominal {} {
+    set folder [file join $::out nominal]
+    file mkdir $folder
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set deck [file join $folder nominal.sp]
+    set channel [open $deck w]
+    puts $channel "* dsm_iref at code 8 without mismatch"
+    puts $channel ".lib \"$library\" tt"
+    puts $channel ".include \"[file normalize build/dsm_iref/dsm_iref.spice]\""
+    puts $channel ".temp 27"
+    puts $channel "Vdd vdd 0 3.3\nVss vss 0 0\nIref vdd iref 300n"
+    puts $channel "Xdut vdd vss iref x vcm sup sdn trim0 trim1 trim2 trim3 dsm_iref"
+    puts $channel "Vx x vss 1.1\nVvcm vcm vss 1.1\nVsup sup vss 0\nVsdn sdn vss 0"
+    puts $channel "Vtrim0 trim0 vss 0\nVtrim1 trim1 vss 0\nVtrim2 trim2 vss 0\nVtrim3 trim3 vss 3.3"
+    puts $channel ".control\nset num_threads=1\nop\nlet difference = i(vvcm)\necho \"nominal difference $&difference\"\nquit\n.endc\n.end"
+    close $channel
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    if {![regexp -line {^nominal difference (\S+)$} $output -> amps]} {
+        error "nominal.sp gave no difference: [string range $output end-400 end]"
+    }
+    return [expr {$amps / 300e-9}]
+}
+
+test trim-nominal {the study's balance at code 8 at tt equals an ngspice operating point within 0.1% of the reference} -constraints builtTables -body {
+    set ratio ""
+    foreach line [split [slurp build/dsm_iref/trim.txt] \n] {
+        regexp {^\* code 8 bits \S+ ratio (\S+)$} $line -> ratio
+    }
+    if {$ratio eq ""} {
+        error "build/dsm_iref/trim.txt has no ratio at code 8"
+    }
+    set predicted [expr {1.0 - $ratio}]
+    set simulated [simulated_nominal]
+    progress [format "nominal balance at code 8, tt: %.4f%% predicted, %.4f%% simulated" \
+        [expr {100 * $predicted}] [expr {100 * $simulated}]]
+    expr {abs($predicted - $simulated) <= 0.001}
+} -result 1
+
 test trim-draws-repeat {a sample draws the same shifts every time and another sample draws others} -body {
     set block [::dsz::topo::load $cases/blocks/stackpair/topology.tcl]
     set first [::dsz::trim::draws $block 1]

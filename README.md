@@ -305,15 +305,16 @@ tests/trim.test sizes a stacked pair and a weak-inversion pair of single devices
 
 ### Layout
 
-`make` draws dsm_iref in eight rows, and the topology interdigitates the three mirror groups nmir, pmir and ntrim, each in a row of its own:
+`make` draws dsm_iref in nine rows, and the topology interdigitates the four mirror groups nmir, pmir, ntrim and ptrim, each in a row of its own:
 
 ```
 interdigitate MN0 MN1 MN2 MNB MN3
 interdigitate MP0 MP1 MPB
 interdigitate MNT ML1 ML2 ML4 ML8 MLP
+interdigitate MPT MPT2
 ```
 
-`make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml --only drc,lvs,pex` passes drc, lvs and pex for all three cells. The bounding box of build/gds/dsm_iref.gds is 934.1 µm by 196.8 µm (183,851 µm², signoff figure dsm_iref.area_um2), against 11,558 µm² of gate, with trimdiv 16 and stacks of four for nmir and pmir. The cell's width is set by the row of MPT, MPT2, MBP and MPC1 (914 µm), whose stacks are drawn unit by unit along the row, while the interdigitated rows reach 364 µm (nmir, pmir) and 706 µm (ntrim).
+`make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml` on 7bc7e94 passes drc, lvs and pex for all three cells. The bounding box of build/gds/dsm_iref.gds is 725.3 µm by 231.3 µm (167,780 µm²), against 11,558 µm² of gate. The trim legs' row sets the width, because their 31 stacks of eight 20 µm units and two dummies stand side by side. Note that the cell is far larger than its gate area, which the compaction of the layout writer must answer.
 
 ### Benches
 
@@ -331,19 +332,23 @@ tests/iref_trim.test runs the bench on behavioural stand-ins with set currents, 
 
 ### Results
 
-On the schematic, with the kit's mismatch sections and signoff's seeds 1 to 4, a trim step of 0.158% and the deck as signoff writes it:
+signoff extracts dsm_iref with its wiring capacitance alone (`parasitics = "c"` in signoff/channel.toml), because its figures are DC currents of at most 300 nA, whose drops over the wiring are microvolts. The RC netlist of the drawn cell holds 376,000 lines, and its three operating points took 11 minutes, against about 2 s with capacitance alone. Both give the same balance without mismatch at ff_hot, 0.0230 nA with capacitance alone and 0.0211 nA with RC (`signoff sim ... iref_trim --corner ff_hot --samples 0` on 7bc7e94, the RC run with the cell's parasitics set to rc in a scratch copy of the configuration).
 
-| corner | codes | untrimmed_pct | balance_pct |
+The figures after extraction come from `signoff run signoff/channel.toml` on 7bc7e94 with the configuration above, over signoff's 40 fixed-seed samples at each corner:
+
+| corner | worst balance_pct | untrimmed_pct, sigma and mean | codes |
 |---|---|---|---|
-| tt | 5, 6, 8, 7 | −0.426 to −0.016 | 0.016 to 0.069 |
-| ss_hot | 5, 6, 8, 6 | −0.340 to −0.003 | 0.003 to 0.136 |
-| ff_cold | 5, 6, 8, 7 | −0.551 to −0.061 | 0.061 to 0.152 |
+| tt | 0.106 | 0.441, −0.080 | 3 to 13 |
+| ss_cold | 0.271 | 0.506, −0.248 | 3 to 12 |
+| ss_hot | 0.293 | 0.365, −0.014 | 3 to 12 |
+| ff_cold | 0.339 | 0.525, −0.170 | 4 to 13 |
+| ff_hot | 0.253 | 0.378, 0.039 | 4 to 13 |
 
-One run takes 0.9 s of wall time on the schematic at ss_hot, so the 200 runs of iref_balance take about 3 CPU minutes before extraction.
+iref_balance (at most 1%) holds in all 200 samples, and iref_mismatch, the untrimmed sigma at tt, is 0.441% against its 1% stretch bound. The study predicts an untrimmed sigma of 0.405% at tt, 8% below the 40 samples, because it takes the area rule for the stacks (signoff/pending, miss:stack_sigma). Its worst balance over 200 samples, 0.65%, reads about twice the worst of the 40 samples. On the schematic, the same 40 samples give a worst balance of 0.39% at ss_cold and untrimmed sigmas of 0.36% to 0.53% (`signoff sim signoff/channel.toml iref_trim --schematic --corner C --samples 40` on 7bc7e94).
 
 ## Prediction check
 
-`make check-predict` runs each block's check deck (benches/ota_check.sp, benches/comparator_check.sp) on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device and of every latch device, the on-resistance of every closed switch whose gate sits at a rail, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
+`make check-predict` runs each block's check deck (benches/ota_check.sp, benches/comparator_check.sp, benches/iref_check.sp) on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device and of every latch device, the drain current of every unit of a biased stack (whose gm is not the stack's), the on-resistance of every closed switch whose gate sits at a rail, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
 
 ## Retargeted specs
 
@@ -351,7 +356,7 @@ Each folder under tests/cases/retarget holds a spec.tcl and the limits.toml that
 
 ## Mismatch check
 
-`make check-mismatch` places 40 copies of benches/ota_spread.sp, each an OTA with out held at vmid, in one ngspice run with the kit's mismatch section and seed 100101, once at tt and once at ff_cold, where gm/ID and so the sigma are highest. Every copy draws its own thresholds. The check compares the sample sigma of each listed device's drain current (the tail, the sinks, the pair, the cascodes and the tail's bias mirror) with the predicted sigma in predicted.txt, and fails a device whose ratio lies outside 1 ± 0.35, so a prediction off by a factor of 2 either way fails. It ends with `check-mismatch: N compared, N failed` and exits non-zero on any failure or unreadable input.
+`make check-mismatch` places 40 copies of benches/ota_spread.sp, each an OTA with out held at vmid, in one ngspice run with the kit's mismatch section and seed 100101, once at tt and once at ff_cold, where gm/ID and so the sigma are highest. Every copy draws its own thresholds. The check compares the sample sigma of each listed device's drain current (the tail, the sinks, the pair, the cascodes and the tail's bias mirror) with the predicted sigma in predicted.txt, and fails a device whose ratio lies outside 1 ± 0.35, so a prediction off by a factor of 2 either way fails. It ends with `check-mismatch: N compared, N failed` and exits non-zero on any failure or unreadable input. dsm_iref is checked the same way, with benches/iref_spread.sp and seed 100301, on the first unit of its stacks MN1, MN2, MP0, MP1, MPB and MNT, whose simulated sigma reads 15% to 23% above the predicted (signoff/pending, miss:stack_sigma).
 
 The sized netlist writes `mult` beside `m` on every instance. The kit divides its threshold draw by the square root of l·w·mult, and ngspice does not pass `m` into `mult`, so without it all fingers of an instance share one draw and a mismatch run of the schematic spreads as if each device were one finger. The extracted netlist has one instance a finger and needs no such parameter.
 
@@ -367,7 +372,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 |---|---|---|
 | cascode_min_l | every cascode drawn at L = 0.5 µm after sizing | spec:ota_gain |
 | reversed_interpolation | the gm/ID inversion interpolates in reverse | make check-provenance |
-| sigma_per_finger | the mismatch term takes the gate area of one finger | make check-mismatch |
+| sigma_per_finger | the mismatch term takes the gate area of one finger | make -k check-mismatch |
+| trim_sign | each trim leg's on switch takes the inverted pin and its dump switch the pin, so code c acts as 15 − c | spec:iref_balance |
+
+With sigma_per_finger, the trim study of dsm_iref refuses the faulted sigma, so the sizing of dsm_iref stops. `make -k` then runs check-mismatch on the two blocks that size, and it fails on dsm_ota. trim_sign fails iref_balance in 53 of 200 samples, worst 2.39% at ff_cold (`signoff run` on 7bc7e94).
 
 ## Repository
 
