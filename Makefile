@@ -6,7 +6,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZER_SOURCES := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables size netlist layout views check-predict check-provenance check-mismatch check-layout check-retarget test unit-tests signoff update-views clean
+.PHONY: all tables size netlist layout layout-report views check-predict check-provenance check-mismatch check-layout check-retarget test unit-tests signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: tables size netlist layout views
@@ -83,6 +83,16 @@ stack_options = $(foreach group,$(1),--interdigitated $(subst $(comma), ,$(group
 check-layout: layout
 	$(foreach block,$(BLOCKS),$(PYTHON_EXE) layout/rules/guard_rings.py build/gds/$(block).gds \
 		--cell $(block) $(call pair_options,$(PAIRS_$(block))) $(call stack_options,$(STACKS_$(block))) &&) true
+
+# box, gate area and picture of every layout
+layout-report: layout
+	mkdir -p build/layout doc/layout
+	for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/report.py build/gds/$$block.gds --cell $$block \
+			--png doc/layout/$$block.png || exit 1; \
+	done > build/layout/report.txt.new
+	mv build/layout/report.txt.new build/layout/report.txt
+	cat build/layout/report.txt
 
 unit-tests:
 	$(TCLSH) tests/all.tcl

@@ -483,9 +483,9 @@ The change that built dsm_iref (stacked mirrors, the trim legs and their scaled-
    * - T5
      - medium
      - The cell is 725 µm by 231 µm (167,780 µm², aspect 3.1) for 11,558 µm² of gate, 5.6 times the whole channel's area stretch, and the trim branch takes 7,680 µm² of the gate.
-     - The legs' least current sets their 160 µm long stacks, and the writer draws every stack unit by unit along a row. Folding and compaction belong to the layout writer's next change.
-     - dsm_iref.area_um2 in signoff run
-     - open
+     - The legs' least current sets their 160 µm long stacks. The topology now asks for `aspect 1`, so the writer folds the legs into three bands, and the channels inside an interdigitated group are only as tall as their own tracks: 452.6 µm by 334.3 µm (151,331 µm², aspect 1.35). The channels between rows, one metal3 track for every node between units, still take most of the area, and rows side by side are not built yet.
+     - make layout-report, dsm_iref.area_um2 in signoff run
+     - partly done, the area is open
    * - T6
      - low
      - The refused weak-inversion pair fails the study at 27 °C already (half a step plus quantisation), so the test does not show that the drift over temperature is judged.

@@ -48,6 +48,10 @@ namespace eval ::dsz::layout {
     # from the widest device to the longest row, and the smallest cell is kept.
     variable foldTrials 9
 
+    # A cell with an aspect target takes the smallest placement whose width
+    # over height lies within this factor of the target.
+    variable aspectFactor 2.0
+
     # A via pad standing proud of its bar leaves a metal1 notch under 0.14 um
     # beside the next source strip, so bars are exactly as tall as the pads.
     variable barHalf 230
@@ -275,10 +279,18 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
     # Read rows
     set placed [dict create]
     set rowList {}
+    set aspect {}
     set index 0
     foreach row $rows {
         if {[catch {dict size $row}]} {
             Fail "row $index is not a dictionary: $row"
+        }
+        if {[dict exists $row aspect]} {
+            set given [Aspect [dict get $row aspect] $index]
+            if {[llength $aspect] && $given ne $aspect} {
+                Fail "row $index gives aspect [dict get $given target] from [dict get $given where], but an earlier row gives [dict get $aspect target] from [dict get $aspect where]"
+            }
+            set aspect $given
         }
         foreach key {type devices} {
             if {![dict exists $row $key]} {
@@ -371,7 +383,23 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         }
     }
 
-    return [dict create cell $cell ports $ports devices $table rows $expanded uses $uses]
+    return [dict create cell $cell ports $ports devices $table rows $expanded uses $uses aspect $aspect]
+}
+
+# Check a row's aspect target, width over height, and where it was given
+proc ::dsz::layout::Aspect {value index} {
+    if {[catch {dict size $value}] || ![dict exists $value target]} {
+        Fail "row $index: aspect must be a dictionary with a target, got \"$value\""
+    }
+    set target [dict get $value target]
+    if {![string is double -strict $target] || !($target > 0 && $target < Inf)} {
+        Fail "row $index: aspect target must be a positive number, got \"$target\""
+    }
+    set where "row $index"
+    if {[dict exists $value where]} {
+        set where [dict get $value where]
+    }
+    return [dict create target $target where $where]
 }
 
 # Check the two devices of a row's common-centroid group
@@ -554,15 +582,6 @@ proc ::dsz::layout::SplitStacks {tableName row index chains} {
     dict set template parent $first
     return [dict merge $row [dict create devices [dict keys $cells] stacks $stacks \
         dummy $template source $index]]
-}
-
-# Shortest and longest drawn row of an interdigitated group
-proc ::dsz::layout::MatchedLengths {row} {
-    variable cellGap
-    set width [lindex [CellWidths [dict get $row dummy]] 0]
-    set least 3
-    set most [expr {[llength [dict get $row stacks]] + 2}]
-    return [lmap cells [list $least $most] {expr {$cells * $width + ($cells - 1) * $cellGap}}]
 }
 
 # Arrange interdigitated stacks as columns, one unit a row with the source
@@ -1149,27 +1168,32 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
 
     set rowCount [llength $rows]
 
-    # Give the channels inside an interdigitated group one height, room for
-    # a tap bar included, so that a mirror pair of stacks lies exactly
-    # opposite about the centre
-    set innerGroup [dict create]
+    # Make each channel inside an interdigitated group as tall as it or its
+    # mirror channel needs, room for a tap bar included, so that a mirror
+    # pair of stacks lies exactly opposite about the group's centre
+    set spans [dict create]
+    set index 0
+    foreach row $rows {
+        if {[dict exists $row matched]} {
+            set group [dict get $row matched]
+            if {![dict exists $spans $group]} {
+                dict set spans $group first $index
+            }
+            dict set spans $group last $index
+        }
+        incr index
+    }
     set innerHeight [dict create]
-    for {set channel 1} {$channel < $rowCount} {incr channel} {
-        set below [lindex $rows [expr {$channel - 1}]]
-        set above [lindex $rows $channel]
-        if {![dict exists $below matched] || ![dict exists $above matched]
-                || [dict get $below matched] != [dict get $above matched]} {
-            continue
+    set least [expr {max($rowGap, 2 * $ringGap + $ringWidth)}]
+    dict for {group span} $spans {
+        set first [dict get $span first]
+        set last [dict get $span last]
+        for {set channel [expr {$first + 1}]} {$channel <= $last} {incr channel} {
+            set mirror [expr {$first + $last + 1 - $channel}]
+            set count [expr {max([llength [dict get $channelNets $channel]], [llength [dict get $channelNets $mirror]])}]
+            set needed [expr {$count ? 2 * $trackMargin + ($count - 1) * $trackPitch : 0}]
+            dict set innerHeight $channel [expr {max($least, $needed)}]
         }
-        set group [dict get $above matched]
-        set count [llength [dict get $channelNets $channel]]
-        set needed [expr {$count ? 2 * $trackMargin + ($count - 1) * $trackPitch : 0}]
-        set least [expr {max($rowGap, 2 * $ringGap + $ringWidth)}]
-        if {[dict exists $innerHeight $group]} {
-            set least [dict get $innerHeight $group]
-        }
-        dict set innerHeight $group [expr {max($least, $needed)}]
-        dict set innerGroup $channel $group
     }
 
     set y 0
@@ -1188,8 +1212,8 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
         } else {
             set minimum $rowGap
             set inside 1
-            if {[dict exists $innerGroup $channel]} {
-                set minimum [dict get $innerHeight [dict get $innerGroup $channel]]
+            if {[dict exists $innerHeight $channel]} {
+                set minimum [dict get $innerHeight $channel]
             }
         }
         set needed [expr {[llength $nets] ? 2 * $trackMargin + ([llength $nets] - 1) * $trackPitch : 0}]
@@ -1267,14 +1291,16 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
     # Span the trials from the widest device to the longest row
     set widest 0
     set longest {}
+    set breaks {}
     foreach row [dict get $inputs rows] {
         if {[dict get $row limit] ne ""} {
             continue
         }
         if {[llength [dict get $row stacks]]} {
-            lassign [MatchedLengths $row] least most
-            set widest [expr {max($widest, $least)}]
-            set longest [expr {$longest eq "" ? $most : max($longest, $most)}]
+            set widths [BandWidths $row]
+            lappend breaks {*}$widths
+            set widest [expr {max($widest, [lindex $widths 0])}]
+            set longest [expr {$longest eq "" ? [lindex $widths end] : max($longest, [lindex $widths end])}]
             continue
         }
         set length [expr {-$cellGap}]
@@ -1287,6 +1313,7 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
                 incr groupLength [expr {$width + $cellGap}]
             }
         }
+        lappend breaks $length
         set widest [expr {max($widest, $groupLength)}]
         set longest [expr {$longest eq "" ? $length : max($longest, $length)}]
     }
@@ -1298,7 +1325,77 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
         }
     }
 
-    return [Smallest [lmap limit $limits {Build $inputs $limit}]]
+    set aspect [dict get $inputs aspect]
+    if {![llength $aspect]} {
+        return [Smallest [lmap limit $limits {Build $inputs $limit}]]
+    }
+
+    # Add every width at which a group takes one band fewer or a row stays whole
+    if {$longest ne ""} {
+        foreach limit [lsort -integer -unique $breaks] {
+            if {$limit >= $widest && $limit <= $longest && $limit ni $limits} {
+                lappend limits $limit
+            }
+        }
+        set limits [lsort -integer $limits]
+    }
+    return [SmallestWithin [lmap limit $limits {Build $inputs $limit}] $aspect]
+}
+
+# Widths of an interdigitated group at each count of bands
+proc ::dsz::layout::BandWidths {row} {
+    variable cellGap
+    set width [lindex [CellWidths [dict get $row dummy]] 0]
+    set count [llength [dict get $row stacks]]
+    set widths {}
+    for {set bands 1} {$bands <= $count} {incr bands} {
+        if {$count % 2 && $bands % 2 == 0} {
+            continue
+        }
+        set columns [expr {($count + $bands - 1) / $bands}]
+        if {$count % 2} {
+            incr columns [expr {1 - $columns % 2}]
+        }
+        lappend widths [expr {($columns + 2) * $width + ($columns + 1) * $cellGap}]
+    }
+    return [lsort -integer -unique $widths]
+}
+
+# Pick the smallest plan whose aspect lies within a factor of the target,
+# the nearer aspect and then the later plan on a tie
+proc ::dsz::layout::SmallestWithin {plans aspect} {
+    variable aspectFactor
+    set target [dict get $aspect target]
+
+    set best {}
+    set nearest {}
+    foreach plan $plans {
+        lassign [Bounds $plan] left bottom right top
+        set width [expr {$right - $left}]
+        set height [expr {$top - $bottom}]
+        set distance [expr {abs(log(double($width) / $height / $target))}]
+        if {$nearest eq {} || $distance < [lindex $nearest 0]} {
+            set nearest [list $distance $width $height]
+        }
+        if {$width > $aspectFactor * $target * $height || $aspectFactor * $width < $target * $height} {
+            continue
+        }
+        set area [expr {wide($width) * $height}]
+        if {$best eq {} || $area < $bestArea || ($area == $bestArea && $distance <= $bestDistance)} {
+            set best $plan
+            set bestArea $area
+            set bestDistance $distance
+        }
+    }
+
+    if {$best eq {}} {
+        lassign $nearest distance width height
+        set shape [expr {double($width) / $height > $target ? "wide" : "tall"}]
+        Fail [format "%s: aspect %s: no placement comes within a factor of %g of the target, and the nearest is too %s at %.3f (%.3f um by %.3f um)" \
+            [dict get $aspect where] $target $aspectFactor $shape [expr {double($width) / $height}] \
+            [expr {$width / 1000.0}] [expr {$height / 1000.0}]]
+    }
+    return $best
 }
 
 # Pick the plan of the smallest cell, the later one on a tie
@@ -1316,6 +1413,12 @@ proc ::dsz::layout::Smallest {plans} {
 
 # Bounding box area of a plan, wells included
 proc ::dsz::layout::Area {plan} {
+    lassign [Bounds $plan] left bottom right top
+    return [expr {wide($right - $left) * ($top - $bottom)}]
+}
+
+# Bounding box of a plan, wells included: left, bottom, right, top
+proc ::dsz::layout::Bounds {plan} {
     variable metal2Half
     variable metal3Half
     variable wellMargin
@@ -1340,7 +1443,7 @@ proc ::dsz::layout::Area {plan} {
     dict for {net column} [dict get $plan columns] {
         set left [expr {min($left, [dict get $column x] - $metal2Half)}]
     }
-    return [expr {wide($right - $left) * ($top - $bottom)}]
+    return [list $left $bottom $right $top]
 }
 
 # Lay out the cell with one fold limit for rows that give none

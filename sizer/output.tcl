@@ -294,6 +294,9 @@ proc ::dsz::output::layout_rows {block sizes} {
                 dict set drawn interdigitate [dict get $statement devices]
             }
         }
+        if {[dict exists $block aspect] && [dict size [dict get $block aspect]]} {
+            dict set drawn aspect [dict get $block aspect]
+        }
         lappend rows $drawn
     }
     return $rows

@@ -60,9 +60,9 @@ proc ::dsz::topo::load {path} {
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
         flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {} \
-        interdigitated {} branches {} conditions {} holds {} floor $default_floor aheads {} trim {}]
+        interdigitated {} branches {} conditions {} holds {} floor $default_floor aheads {} trim {} aspect {}]
     evaluate $path {block ports pin supply ground reference branch device group \
-        choose bias switch flow node hold figure require floor ahead row centroid interdigitate trim}
+        choose bias switch flow node hold figure require floor ahead row centroid interdigitate trim aspect}
     check
     set starts [dict create]
     dict for {name branch} [dict get $block branches] {
@@ -701,6 +701,25 @@ proc ::dsz::topo::cmd_row {type args} {
         }
     }
     dict lappend block rows [dict create type $type devices $args where $where]
+}
+
+# aspect TARGET: the layout's width over its height, which the writer's
+# placement aims at
+proc ::dsz::topo::cmd_aspect {args} {
+    variable block
+    variable where
+    if {[llength $args] != 1} {
+        error "aspect needs one target, the width over the height"
+    }
+    set target [lindex $args 0]
+    if {![string is double -strict $target] || !($target > 0 && $target < Inf)} {
+        error "aspect: target '$target' is not a positive number"
+    }
+    if {[dict exists $block places aspect]} {
+        error "aspect given twice, first at [dict get $block places aspect]"
+    }
+    dict set block aspect [dict create target $target where $where]
+    dict set block places aspect $where
 }
 
 # Read blocks/BLOCK/spec.tcl: entry ROW figure NAME min|max LIMIT margin M

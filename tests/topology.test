@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach part {toml topology output} {
+foreach part {toml topology output layout} {
     source sizer/$part.tcl
 }
 set cases tests/cases/topology
@@ -137,6 +137,48 @@ test interdigitate-row {a statement one device short of its row, or one row shor
 test interdigitate-centroid {a statement over a centroid pair is refused} -body {
     stack_error interdigitate_centroid [concat $stackRows {{centroid MN3 MN4} {interdigitate MN3 MN4}}]
 } -match glob -result {*interdigitate_centroid.tcl:32: interdigitate MN3 MN4: the row also holds the centroid pair MN3 MN4}
+
+puts "aspect statements"
+
+# Sizes of the stack block, two units a stack in the matched groups
+set stackSizes [dict create MN5 {L 1 wf 1 nf 1 stack 1}]
+foreach name {MN1 MN2 MN3 MN4} {
+    dict set stackSizes $name {L 4 wf 2 nf 1 stack 2}
+}
+
+test aspect-good {a target reaches every row of the layout writer with its file and line, and no statement none} -body {
+    set block [::dsz::topo::load [stack_case aspect_good [concat $stackRows {{aspect 1.5}}]]]
+    set plain [::dsz::topo::load [stack_case aspect_absent $stackRows]]
+    list [lsort -unique [lmap row [::dsz::output::layout_rows $block $stackSizes] {dict get $row aspect}]] \
+        [lmap row [::dsz::output::layout_rows $plain $stackSizes] {dict exists $row aspect}]
+} -match glob -result {{{target 1.5 where *aspect_good.tcl:31}} {0 0 0}} -cleanup {
+    removeFile aspect_good.tcl
+    removeFile aspect_absent.tcl
+}
+
+test aspect-garbled {a statement with no number, a word, zero, a negative or two numbers is refused} -body {
+    lmap line {aspect {aspect square} {aspect 0} {aspect -1} {aspect 1 2}} {
+        stack_error aspect_garbled [concat $stackRows [list $line]]
+    }
+} -match glob -result {{*aspect_garbled.tcl:31: aspect needs one target, the width over the height} {*aspect_garbled.tcl:31: aspect: target 'square' is not a positive number} {*aspect_garbled.tcl:31: aspect: target '0' is not a positive number} {*aspect_garbled.tcl:31: aspect: target '-1' is not a positive number} {*aspect_garbled.tcl:31: aspect needs one target, the width over the height}}
+
+test aspect-twice {a statement given twice is refused at the second} -body {
+    stack_error aspect_twice [concat $stackRows {{aspect 1} {aspect 2}}]
+} -match glob -result {*aspect_twice.tcl:32: aspect given twice, first at *aspect_twice.tcl:31}
+
+test aspect-unmet {a target that no placement meets stops the layout writer at the statement} -body {
+    set block [::dsz::topo::load [stack_case aspect_unmet [concat $stackRows {{aspect 50}}]]]
+
+    # Leave out vdd, which no device of the case uses
+    set ports [lsearch -all -inline -not [dict get $block ports] vdd]
+    catch {
+        ::dsz::layout::write [file join [temporaryDirectory] aspect_unmet_layout.tcl] stacktest $ports \
+            [::dsz::output::layout_devices $block $stackSizes] [::dsz::output::layout_rows $block $stackSizes]
+    } message
+    set message
+} -match glob -result {layout: *aspect_unmet.tcl:31: aspect 50: no placement comes within a factor of 2 of the target, and the nearest is too tall at *} -cleanup {
+    removeFile aspect_unmet.tcl
+}
 
 puts "spec against the lock"
 

@@ -193,15 +193,16 @@ figure idd_ua {(id(MP0) + id(MP1) + id(MPB) + id(MBP) + id(MPT) + id(MPT2) + fig
 trim plus MP1 minus MN1 legs {ML1 ML2 ML4 ML8} pedestal MLP on {MT0 MT1 MT2 MT3} dump {MD0 MD1 MD2 MD3} pins {trim0 trim1 trim2 trim3} branch trimdiv nominal 8 samples 200 seed 100001
 
 # layout rows, bottom to top, the mirror stacks interdigitated with dummies
+# and the small devices of each type in one row, which the writer folds
 row nfet MN0 MN1 MN2 MNB MN3
-row nfet MBN MNC1
 row nfet MNT ML1 ML2 ML4 ML8 MLP
-row nfet MT0 MT1 MT2 MT3 MD0 MD1 MD2 MD3
-row nfet MSU MSUB MSD MSDB MIUN MIDN MI0N MI1N MI2N MI3N
-row pfet MIUP MIDP MI0P MI1P MI2P MI3P
-row pfet MBP MPC1
+row nfet MBN MNC1 MT0 MT1 MT2 MT3 MD0 MD1 MD2 MD3 MSU MSUB MSD MSDB MIUN MIDN MI0N MI1N MI2N MI3N
+row pfet MIUP MIDP MI0P MI1P MI2P MI3P MBP MPC1
 row pfet MPT MPT2
 row pfet MP0 MP1 MPB
+
+# a square cell, the smallest placement within 2 to 1 of it
+aspect 1
 
 # matched mirror stacks
 interdigitate MN0 MN1 MN2 MNB MN3

@@ -32,20 +32,22 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` means
 
 `.ci/run` runs in timed stages: the tables, the rest of the build, the unit tests, each own check and `signoff run`. As each stage ends it prints its wall time and CPU minutes, the user and sys time of all its processes as GNU time reports them, and before its last line it prints a table of every stage with the totals. The whole run must stay under 180 CPU minutes, so that a machine with two cores finishes within CI's 120 minutes.
 
-The last measured run took 67.8 CPU minutes and 19.9 minutes of wall time on eight cores, which other jobs shared (`.ci/run` on a fresh clone of be2faaf with an empty HOME):
+The last measured run took 106.2 CPU minutes and 24.5 minutes of wall time on eight cores, which other jobs shared (`.ci/run` on a fresh clone of 89519c1 with an empty HOME):
 
 | stage | wall (s) | CPU (min) |
 |---|---|---|
-| tables | 81 | 9.3 |
-| build | 84 | 1.7 |
-| unit tests | 207 | 3.4 |
-| check-predict | 13 | 0.9 |
-| check-mismatch | 64 | 1.1 |
+| tables | 83 | 10.5 |
+| build | 91 | 2.5 |
+| unit tests | 253 | 4.2 |
+| check-predict | 20 | 1.5 |
+| check-mismatch | 127 | 3.5 |
 | check-provenance | 0 | 0.0 |
-| check-layout | 2 | 0.0 |
-| check-retarget | 62 | 1.0 |
-| signoff run | 679 | 50.4 |
-| total | 1193 | 67.8 |
+| check-layout | 13 | 0.2 |
+| check-retarget | 74 | 1.2 |
+| signoff run | 812 | 82.6 |
+| total | 1473 | 106.2 |
+
+dsm_iref added 32 CPU minutes to `signoff run` against the run of be2faaf, most of it the 200 runs of iref_balance and the 200 runs of the trim_sign fault.
 
 The same `.ci/run` on a fresh clone of ac82336, pinned to two cores with taskset, took 26.2 minutes of wall time and 46.7 CPU minutes. Most of `signoff run` is ngspice on the extracted cells, and doc/run_times.rst gives each bench's run time. Note that signoff copies the project with its build folder for every planted fault and runs the fault's build there. Run `make` before `signoff run`, so that every built file is newer than its sources, because a copy whose tables look out of date rebuilds all 28 table runs one at a time.
 
@@ -63,6 +65,7 @@ The same `.ci/run` on a fresh clone of ac82336, pinned to two cores with taskset
 | mismatch check | `make check-mismatch` | predicted current sigma against fixed-seed ngspice samples |
 | provenance check | `make check-provenance` | every width derived again from its table rows |
 | layout check | `make check-layout` | guard rings, common-centroid pairs and interdigitated stacks of every GDS |
+| layout report | `make layout-report` | build/layout/report.txt and doc/layout/BLOCK.png, the box, gate area and picture of every GDS |
 
 After a change that moves a size, run `make update-views` and commit netlist/ and lef/, because signoff's rebuilt check holds the committed views equal to the built ones.
 
@@ -107,6 +110,7 @@ The topology commands are these:
 | `ahead POSITIVE NEGATIVE EXPR` | the differential input, in volts at one sigma, that the stages ahead put on a pair inside an amplifier chain, such as `{fig(offset1) * fig(gain1)}` |
 | `trim plus P minus M legs {...} pedestal D on {...} dump {...} pins {...} branch B nominal CODE samples N seed S` | the binary trim of a reference pair and the branch that the trim study sets (see The reference sources) |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
+| `aspect TARGET` | the layout's width over its height, a positive number, which the writer's placement aims at (see Placement) |
 
 The sizer options are these:
 
@@ -152,9 +156,21 @@ Mirror outputs take their diode's gate voltage at their own VDS, so the systemat
 
 ### Interdigitated stacks
 
-An `interdigitate` statement names two or more devices of one group that are exactly the devices of one row. The layout writer turns each finger of these devices into a stack, a column of its series units with the source end at the bottom, and places the stacks in bands of equal width with a dummy unit at both ends of every row of units. A device takes its slots in mirror pairs through the group's centre, so its gate centroid lies on that centre. A device with an odd count of stacks leaves one stack over, which takes the centre slot or an innermost pair, the devices of fewest stacks first. The writer refuses devices of unequal L, finger width or count of series units.
+An `interdigitate` statement names two or more devices of one group that are exactly the devices of one row. The layout writer turns each finger of these devices into a stack, a column of its series units with the source end at the bottom, and places the stacks in bands of equal width with a dummy unit at both ends of every row of units. A device takes its slots in mirror pairs through the group's centre, so its gate centroid lies on that centre. A device with an odd count of stacks leaves one stack over, which takes the centre slot or an innermost pair, the devices of fewest stacks first. Each channel between two rows of units is as tall as its own tracks or those of its mirror channel about the centre need, so that mirrored stacks lie exactly opposite. The writer refuses devices of unequal L, finger width or count of series units.
 
 The sizer refuses, with the file and line, a statement of fewer than two devices, a device named twice or already named by an earlier statement, an unknown device, a device in no group or in another group than the first, a statement whose devices are not exactly those of one row, and a row that also holds a `centroid` pair. tests/topology.test covers each of these refusals.
+
+### Placement
+
+The layout writer draws every row across the width of its guard ring, stacks the rows from the bottom and tries several placements. Rows without a width limit are folded at nine limits, spaced evenly from the widest device to the longest row, and at each limit every interdigitated group takes the fewest bands that fit. Without an `aspect` statement the placement of least bounding-box area is kept.
+
+With `aspect TARGET` the writer also tries every width at which a group takes one band fewer and the whole length of every row. It keeps the placement of least area among those whose width over height lies within a factor of 2 of the target, a box of exactly 2 to 1 or 1 to 2 of the target included, and of equal areas the aspect nearer the target. When no placement comes that close, the writer stops with the file and line of the statement and the nearest placement:
+
+```
+write dsm_iref: layout: blocks/dsm_iref/topology.tcl:205: aspect 8: no placement comes within a factor of 2 of the target, and the nearest is too tall at 3.455 (720.240 um by 208.485 um)
+```
+
+The sizer refuses, with the file and line, an `aspect` statement that does not give exactly one positive number, and a second statement. tests/topology.test covers these refusals, and tests/layout.test covers both ends of the factor of 2, a target that no placement meets, and the stack case of tests/cases/layout drawn at targets of 1 and 0.25 in 5 and 19 rows, both free of DRC errors and equal to their schematic in LVS.
 
 Each line of predicted.txt is a record kind followed by key and value pairs:
 
@@ -305,16 +321,32 @@ tests/trim.test sizes a stacked pair and a weak-inversion pair of single devices
 
 ### Layout
 
-`make` draws dsm_iref in nine rows, and the topology interdigitates the four mirror groups nmir, pmir, ntrim and ptrim, each in a row of its own:
+The topology interdigitates the four mirror groups nmir, pmir, ntrim and ptrim, each in a row of its own, and puts the small devices of each type in one row, which the writer folds at the width of the cell. It asks for a square cell:
 
 ```
+row nfet MN0 MN1 MN2 MNB MN3
+row nfet MNT ML1 ML2 ML4 ML8 MLP
+row nfet MBN MNC1 MT0 MT1 MT2 MT3 MD0 MD1 MD2 MD3 MSU MSUB MSD MSDB MIUN MIDN MI0N MI1N MI2N MI3N
+row pfet MIUP MIDP MI0P MI1P MI2P MI3P MBP MPC1
+row pfet MPT MPT2
+row pfet MP0 MP1 MPB
+
 interdigitate MN0 MN1 MN2 MNB MN3
 interdigitate MP0 MP1 MPB
 interdigitate MNT ML1 ML2 ML4 ML8 MLP
 interdigitate MPT MPT2
+
+aspect 1
 ```
 
-`make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml` on 7bc7e94 passes drc, lvs and pex for all three cells. The bounding box of build/gds/dsm_iref.gds is 725.3 µm by 231.3 µm (167,780 µm²), against 11,558 µm² of gate. The trim legs' row sets the width, because their 31 stacks of eight 20 µm units and two dummies stand side by side. Note that the cell is far larger than its gate area, which the compaction of the layout writer must answer.
+`make` draws ntrim's 31 stacks of eight 20 µm units in three bands of eleven columns, and the other groups in one band each, so ptrim's 17 stacks and two dummies (405.4 µm) set the width. The smallest placement within 2 to 1 of the target is 1.35 to 1, and the single-band placement that the writer takes without the statement is 3.45 to 1 and 0.8% smaller. `make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml --only drc,lvs,pex` passes drc, lvs and pex for all three cells. The figures below are those of layout/report.py on build/gds/dsm_iref.gds after `make`, before on 89519c1 (nine rows, one band each) and after on the commit that carries this table, whose signoff run gives dsm_iref.area_um2 = 151,331.
+
+| layout | box (µm) | area (µm²) | aspect | gate, netlist (µm²) | gate, drawn with dummies (µm²) |
+|---|---|---|---|---|---|
+| before | 725.255 × 231.340 | 167,780 | 3.135 | 11,558 | 12,678 |
+| after | 452.620 × 334.345 | 151,331 | 1.354 | 11,558 | 13,638 |
+
+The cell is still thirteen times its gate area, and the writer's plan shows where the area goes. The space between rows, mostly routing channels, takes about 90,000 µm² and 220 µm of the height, because a row of 20 µm units is 2.4 µm tall while the channel above it carries a metal3 track, 0.8 µm apart, for the node between units of every device in the group. The side columns at the left, one metal2 column for every net that meets more than one channel, take 44.7 µm of the width (about 15,000 µm²), and 35 of the 55 join the nodes between units of ntrim's devices across its three bands. The space beside rows shorter than ptrim's takes about 11,000 µm², because the writer never places two rows side by side, and the device rows themselves take about 34,000 µm².
 
 ### Benches
 
@@ -364,6 +396,44 @@ The sized netlist writes `mult` beside `m` on every instance. The kit divides it
 
 `make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and the gate centroids of every common-centroid pair within 5 nm with a dummy at each end (`--pair A B`, once for each pair). For each interdigitated group (`--interdigitated A B ...`, once for each group) it requires stacks of equal gate area, every device's gate centroid within 5 nm of the group's centre, and a dummy at both ends of every row of units. A device with an odd count of stacks may lie off the centre by the distance of the place that its unpaired stack takes, divided by its count of stacks.
 
+## Layout report
+
+`make layout-report` runs layout/report.py on every block's GDS after `make layout`. The script is a KLayout Python script, run by `$PYTHON_EXE`, and it prints one line a block, which the target collects in build/layout/report.txt, and writes a picture 800 pixels wide to doc/layout/BLOCK.png. To report one block:
+
+```
+$PYTHON_EXE layout/report.py build/gds/dsm_ota.gds --cell dsm_ota --png doc/layout/dsm_ota.png
+```
+
+The line gives the cell name followed by key and value pairs:
+
+| key | value |
+|---|---|
+| width_um, height_um | the sides of the cell's bounding box over every layer |
+| area_um2 | width times height |
+| aspect | the longer side over the shorter |
+| gate_um2 | the area of the flattened cell where poly (66/20) lies over diffusion (65/20) inside the thick-oxide marker hvi (75/20), less tap (65/44) |
+| gate_over_box | gate_um2 over area_um2 |
+
+The layer numbers are those of the kit's sky130A.lyp, and the gate region is the one that the kit's LVS takes for the thick-oxide devices. Note that dummy fingers are drawn gates and count. In dsm_ota the sum of W·L·m over netlist/dsm_ota.spice, stacks included, is 1,897 µm², and the drawn gate area is 1,903 µm² (0.32% more), which is the two dummy fingers of W = 4 µm and L = 0.75 µm at the ends of the input pair. tests/layout_report.test requires the two to agree within 1%, and it checks every figure against hand values on small GDS cases that it builds with the klayout module.
+
+The script exits with status 1 and a message when the file is missing or is not GDS, when KLayout cannot read it, when the file lacks the cell of `--cell` or has several top cells and no `--cell`, when the cell is empty or has no thick-oxide gate, and when the picture cannot be written. The picture takes its colours from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp.
+
+| block | box (µm) | area (µm²) | aspect | gate area (µm²) | gate over box | wiring (fF) |
+|---|---|---|---|---|---|---|
+| dsm_ota | 412.325 × 66.235 | 27,310.3 | 6.225 | 1,903.0 | 0.0697 | 1,953.1 |
+| dsm_comparator | 75.770 × 119.335 | 9,042.0 | 1.575 | 436.0 | 0.0482 | 1,163.2 |
+| dsm_iref | 725.255 × 231.340 | 167,780.5 | 3.135 | 12,678.0 | 0.0756 | 16,820.9 |
+
+The wiring capacitance is the figure CELL.wiring_fF of the latest signoff run, build/signoff/channel/report.json, whose recorded SHA-256 of each GDS equals that of the file reported here. The box areas equal that run's CELL.area_um2.
+
+The pictures below are written by layout/report.py (`make layout-report`), so commit doc/layout/ again after a change that moves the layout.
+
+![dsm_ota layout](doc/layout/dsm_ota.png)
+
+![dsm_comparator layout](doc/layout/dsm_comparator.png)
+
+![dsm_iref layout](doc/layout/dsm_iref.png)
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ that signoff applies to a copy of the project.
@@ -388,6 +458,7 @@ With sigma_per_finger, the trim study of dsm_iref refuses the faulted sigma, so 
 | netlist/, lef/ | committed views, generated by `make update-views` |
 | signoff/ | channel.toml, the locked channel.limits.toml and the open items in pending |
 | layout/rules/ | the guard-ring, common-centroid and interdigitation check, and a Magic DRC and netgen LVS script for one cell |
-| doc/ | design_review.rst and run_times.rst |
+| layout/report.py | the layout report of one GDS |
+| doc/ | design_review.rst, run_times.rst and layout/BLOCK.png, the pictures written by layout/report.py |
 | .ci/ | the CI script `run`, and `stage` and stages.tcl, which time each stage and print the table |
 | tests/ | tcltest suites, tests/cases/ (own inputs), tests/faults/ (planted bugs), tests/bench/ (the sizing-time report) |
