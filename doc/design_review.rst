@@ -477,7 +477,7 @@ The change that built dsm_iref (stacked mirrors, the trim legs and their scaled-
    * - T4
      - medium
      - signoff extracts dsm_iref with capacitance alone, where the plan lists RC extraction for every cell, so the operating-point bench sees no wiring resistance.
-     - The RC netlist holds 376,000 lines and one run took 11 minutes, against about 2 s. At 300 nA the drops over the wiring are microvolts, and without mismatch at ff_hot the RC run gives a balance of 0.0211 nA against 0.0230 nA with capacitance alone.
+     - The RC netlist holds 376,000 lines and one run took 14 minutes, against about 2 s. At 300 nA the drops over the wiring are microvolts, and without mismatch at ff_hot the RC run gives a balance of 0.0211 nA against 0.0230 nA with capacitance alone.
      - `signoff sim ... iref_trim --corner ff_hot --samples 0` with each extraction (README, Results)
      - kept, with the comparison
    * - T5
@@ -495,6 +495,6 @@ The change that built dsm_iref (stacked mirrors, the trim legs and their scaled-
    * - T7
      - low
      - The trim_sign fault had not been run, and the cost of one extracted run was not measured.
-     - The fault fails iref_balance in 53 of 200 samples, worst 2.39% at ff_cold. One run on the cell extracted with capacitance takes about 2 s.
+     - The fault fails iref_balance in 45 of 200 samples, worst 2.10% at ff_cold (signoff run on c7d70b2). One run on the cell extracted with capacitance takes about 2 s.
      - signoff run, faults
      - done

@@ -364,19 +364,19 @@ tests/iref_trim.test runs the bench on behavioural stand-ins with set currents, 
 
 ### Results
 
-signoff extracts dsm_iref with its wiring capacitance alone (`parasitics = "c"` in signoff/channel.toml), because its figures are DC currents of at most 300 nA, whose drops over the wiring are microvolts. The RC netlist of the drawn cell holds 376,000 lines, and its three operating points took 11 minutes, against about 2 s with capacitance alone. Both give the same balance without mismatch at ff_hot, 0.0230 nA with capacitance alone and 0.0211 nA with RC (`signoff sim ... iref_trim --corner ff_hot --samples 0` on 7bc7e94, the RC run with the cell's parasitics set to rc in a scratch copy of the configuration).
+signoff extracts dsm_iref with its wiring capacitance alone (`parasitics = "c"` in signoff/channel.toml), because its figures are DC currents of at most 300 nA, whose drops over the wiring are microvolts. The RC netlist of the drawn cell holds 376,000 lines, and its three operating points took 14 minutes of wall time while other runs shared the machine, against about 2 s with capacitance alone. Both give the same balance without mismatch at ff_hot, 0.0230 nA with capacitance alone and 0.0211 nA with RC (`signoff sim ... iref_trim --corner ff_hot --samples 0` on 7bc7e94, the RC run with the cell's parasitics set to rc in a scratch copy of the configuration).
 
-The figures after extraction come from `signoff run signoff/channel.toml` on 7bc7e94 with the configuration above, over signoff's 40 fixed-seed samples at each corner:
+The figures after extraction come from `signoff run signoff/channel.toml` on c7d70b2, over signoff's 40 fixed-seed samples at each corner:
 
 | corner | worst balance_pct | untrimmed_pct, sigma and mean | codes |
 |---|---|---|---|
-| tt | 0.106 | 0.441, −0.080 | 3 to 13 |
-| ss_cold | 0.271 | 0.506, −0.248 | 3 to 12 |
-| ss_hot | 0.293 | 0.365, −0.014 | 3 to 12 |
-| ff_cold | 0.339 | 0.525, −0.170 | 4 to 13 |
-| ff_hot | 0.253 | 0.378, 0.039 | 4 to 13 |
+| tt | 0.101 | 0.380, −0.049 | 3 to 12 |
+| ss_cold | 0.304 | 0.439, −0.212 | 3 to 12 |
+| ss_hot | 0.264 | 0.311, 0.010 | 3 to 12 |
+| ff_cold | 0.246 | 0.458, −0.132 | 3 to 12 |
+| ff_hot | 0.292 | 0.324, 0.065 | 3 to 12 |
 
-iref_balance (at most 1%) holds in all 200 samples, and iref_mismatch, the untrimmed sigma at tt, is 0.441% against its 1% stretch bound. The study predicts an untrimmed sigma of 0.405% at tt, 8% below the 40 samples, because it takes the area rule for the stacks (signoff/pending, miss:stack_sigma). Its worst balance over 200 samples, 0.65%, reads about twice the worst of the 40 samples. On the schematic, the same 40 samples give a worst balance of 0.39% at ss_cold and untrimmed sigmas of 0.36% to 0.53% (`signoff sim signoff/channel.toml iref_trim --schematic --corner C --samples 40` on 7bc7e94).
+iref_balance (at most 1%) holds in all 200 samples, and iref_mismatch, the untrimmed sigma at tt, is 0.380% against its 1% stretch bound. The kit draws each sample's thresholds in the order of the netlist's devices, so a new extraction draws other samples: the run on 7bc7e94, before the layout took aspect 1, gave a worst balance of 0.339% (ff_cold) and an untrimmed sigma of 0.441% at tt. The study predicts an untrimmed sigma of 0.405% at tt, between the two, and the schematic's 0.44% and make check-mismatch's 15% to 23% on the stacks' own currents read above it, because the study takes the area rule for the stacks (signoff/pending, miss:stack_sigma). Its worst balance over 200 samples, 0.65%, reads about twice the worst of the 40 samples. On the schematic, the same 40 samples give a worst balance of 0.39% at ss_cold and untrimmed sigmas of 0.36% to 0.53% (`signoff sim signoff/channel.toml iref_trim --schematic --corner C --samples 40` on 7bc7e94).
 
 ## Prediction check
 
@@ -422,9 +422,9 @@ The script exits with status 1 and a message when the file is missing or is not 
 |---|---|---|---|---|---|---|
 | dsm_ota | 412.325 × 66.235 | 27,310.3 | 6.225 | 1,903.0 | 0.0697 | 1,953.1 |
 | dsm_comparator | 75.770 × 119.335 | 9,042.0 | 1.575 | 436.0 | 0.0482 | 1,163.2 |
-| dsm_iref | 725.255 × 231.340 | 167,780.5 | 3.135 | 12,678.0 | 0.0756 | 16,820.9 |
+| dsm_iref | 452.620 × 334.345 | 151,331.2 | 1.354 | 13,638.0 | 0.0901 | 17,709.3 |
 
-The wiring capacitance is the figure CELL.wiring_fF of the latest signoff run, build/signoff/channel/report.json, whose recorded SHA-256 of each GDS equals that of the file reported here. The box areas equal that run's CELL.area_um2.
+The wiring capacitance is the figure CELL.wiring_fF of `signoff run signoff/channel.toml` on c7d70b2, whose recorded SHA-256 of each GDS equals that of the file reported here. The box areas equal that run's CELL.area_um2.
 
 The pictures below are written by layout/report.py (`make layout-report`), so commit doc/layout/ again after a change that moves the layout.
 
@@ -445,7 +445,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | sigma_per_finger | the mismatch term takes the gate area of one finger | make -k check-mismatch |
 | trim_sign | each trim leg's on switch takes the inverted pin and its dump switch the pin, so code c acts as 15 − c | spec:iref_balance |
 
-With sigma_per_finger, the trim study of dsm_iref refuses the faulted sigma, so the sizing of dsm_iref stops. `make -k` then runs check-mismatch on the two blocks that size, and it fails on dsm_ota. trim_sign fails iref_balance in 53 of 200 samples, worst 2.39% at ff_cold (`signoff run` on 7bc7e94).
+With sigma_per_finger, the trim study of dsm_iref refuses the faulted sigma, so the sizing of dsm_iref stops. `make -k` then runs check-mismatch on the two blocks that size, and it fails on dsm_ota. trim_sign fails iref_balance in 45 of 200 samples, worst 2.10% at ff_cold (`signoff run` on c7d70b2).
 
 ## Repository
 
