@@ -14,6 +14,17 @@ proc ::dsz::say {text} {
     flush stdout
 }
 
+# Whole text of a file, or an error that names it with a hint
+proc ::dsz::read_text {path {hint ""}} {
+    if {![file readable $path]} {
+        error "$path: no such file$hint"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Move every file of a finished temporary folder into place at once
 proc ::dsz::commit {temporary final} {
     file mkdir $final

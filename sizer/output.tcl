@@ -169,12 +169,7 @@ proc ::dsz::output::sizes {path block sizes} {
 }
 
 proc ::dsz::output::read_sizes {path} {
-    if {![file readable $path]} {
-        error "$path: no such file; run make size first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::dsz::read_text $path "; run make size first"]
     set sizes [dict create]
     set number 0
     foreach line [split $text \n] {

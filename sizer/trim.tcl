@@ -328,12 +328,7 @@ proc ::dsz::trim::run {loaded spec corners passes design predictions {log ""}} {
 
 # Study records of predicted.txt, or an empty dict when it has none
 proc ::dsz::trim::read_study {path} {
-    if {![file readable $path]} {
-        error "$path: no such file; run make size first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::dsz::read_text $path "; run make size first"]
     set study [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -379,12 +374,7 @@ proc ::dsz::trim::read_study {path} {
 
 # Read trim.txt back: the step in percent, the nominal code and every code
 proc ::dsz::trim::read_table {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::dsz::read_text $path]
     set table [dict create codes [dict create]]
     set number 0
     foreach line [split $text \n] {
