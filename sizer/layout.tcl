@@ -31,22 +31,30 @@ namespace eval ::dsz::layout {
     variable via2Half 140
     variable metal1PadHalf 230
     variable metal2Half 240
-    variable metal3Half 240
+    variable metal3Half 170
     variable gateViaRise 215
     variable sourceBarDrop 450
     variable slotPitch 800
-    variable trackPitch 800
+    variable trackPitch 700
     variable trackMargin 300
     variable trackMinimumLength 2000
     variable cellMinimumWidth 3680
     variable cellGap 800
     variable columnOffset 1240
+
+    # Side columns are metal2 as wide as a via2 pad, 0.16 um apart. Their vias
+    # sit on tracks, which never share a height, so no two metal3 pads of
+    # neighbouring columns face each other.
+    variable columnPitch 640
     variable barSpace 170
     variable riserOffset 500
 
     # Rows without max_width are tried at this many fold limits, evenly spaced
     # from the widest device to the longest row, and the smallest cell is kept.
     variable foldTrials 9
+
+    # Trial widths split a device or fold a group into at most this many rows
+    variable partLimit 16
 
     # A cell with an aspect target takes the smallest placement whose width
     # over height lies within this factor of the target.
@@ -62,6 +70,10 @@ namespace eval ::dsz::layout {
     variable ringMetalInset 40
     variable ringGap 600
     variable wellMargin 500
+
+    # Magic's GDS output grows the thick-oxide marker 0.215 um beyond the tap
+    # of a substrate ring, so the cell's box reaches that far
+    variable markerMargin 215
     variable rowGap 400
     variable groupGap 3500
 
@@ -344,12 +356,7 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
     }
 
     # Count terminals on every net
-    set uses [dict create]
-    dict for {name entry} $table {
-        foreach terminal {d g s b} {
-            dict lappend uses [dict get $entry $terminal] $name.$terminal
-        }
-    }
+    set uses [Uses $table]
     dict for {net terminals} $uses {
         if {[llength $terminals] == 1 && $net ni $ports} {
             Fail "net $net is used only by [lindex $terminals 0] and is not a port"
@@ -362,6 +369,7 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
     }
 
     # Split centroid pairs into fingers and matched devices into stacks
+    set pairs [NetPairs $table $rowList]
     set expanded {}
     set index 0
     foreach row $rowList {
@@ -376,14 +384,46 @@ proc ::dsz::layout::Inputs {cell ports devices rows} {
         lappend expanded [dict remove $row pair matched]
         incr index
     }
+
+    return [dict create cell $cell ports $ports devices $table rows $expanded uses [Uses $table] \
+        aspect $aspect pairs $pairs]
+}
+
+# Terminals on every net
+proc ::dsz::layout::Uses {table} {
     set uses [dict create]
     dict for {name entry} $table {
         foreach terminal {d g s b} {
             dict lappend uses [dict get $entry $terminal] $name.$terminal
         }
     }
+    return $uses
+}
 
-    return [dict create cell $cell ports $ports devices $table rows $expanded uses $uses aspect $aspect]
+# Pair the nets that the two devices of each centroid pair take on the same
+# terminal, so that the router can mirror them
+proc ::dsz::layout::NetPairs {table rowList} {
+    set pairs [dict create]
+    foreach row $rowList {
+        if {![llength [dict get $row pair]]} {
+            continue
+        }
+        lassign [dict get $row pair] first second
+        foreach terminal {d g s} {
+            set a [dict get $table $first $terminal]
+            set b [dict get $table $second $terminal]
+            if {$a eq $b} {
+                continue
+            }
+            foreach {net partner} [list $a $b $b $a] {
+                if {[dict exists $pairs $net] && [dict get $pairs $net] ne $partner} {
+                    Fail "net $net is matched to both [dict get $pairs $net] and $partner by the centroid pairs"
+                }
+                dict set pairs $net $partner
+            }
+        }
+    }
+    return $pairs
 }
 
 # Check a row's aspect target, width over height, and where it was given
@@ -442,22 +482,18 @@ proc ::dsz::layout::Interleave {tableName row index} {
     lassign [dict get $row pair] first second
     set firstEntry [dict get $table $first]
     set supply [dict get $firstEntry b]
+    set count [dict get $firstEntry fingers]
 
-    # Order the fingers
+    # Make the fingers and the dummy template
     set fingers [dict create]
-    set group [list ${first}_dummyL]
-    for {set finger 1} {$finger <= [dict get $firstEntry fingers]} {incr finger} {
+    for {set finger 1} {$finger <= $count} {incr finger} {
         dict set fingers ${first}_f$finger $firstEntry
         dict set fingers ${second}_f$finger [dict get $table $second]
-        if {$finger % 2} {
-            lappend group ${first}_f$finger ${second}_f$finger
-        } else {
-            lappend group ${second}_f$finger ${first}_f$finger
-        }
     }
-    lappend group ${first}_dummyR
-    dict set fingers ${first}_dummyL [dict merge $firstEntry [dict create d $supply g $supply s $supply]]
-    dict set fingers ${first}_dummyR [dict get $fingers ${first}_dummyL]
+    set dummy [dict merge $firstEntry [dict create d $supply g $supply s $supply fingers 1]]
+    dict set fingers ${first}_dummyL $dummy
+    dict set fingers ${first}_dummyR $dummy
+    set group [PairRow $first $second 1 $count {}]
 
     # Swap the pair for its fingers
     dict for {name entry} $fingers {
@@ -479,7 +515,23 @@ proc ::dsz::layout::Interleave {tableName row index} {
             lappend devices {*}$group
         }
     }
-    return [dict merge $row [dict create devices $devices group $group]]
+    return [dict merge $row [dict create devices $devices group $group \
+        centroid [dict create first $first second $second fingers $count dummy $dummy]]]
+}
+
+# One row of a centroid pair: fingers from the given number on, in pairs of
+# alternating order, which gives a palindrome for every even count
+proc ::dsz::layout::PairRow {first second start count suffix} {
+    set cells [list ${first}_dummyL$suffix]
+    for {set finger $start} {$finger < $start + $count} {incr finger} {
+        if {($finger - $start) % 2 == 0} {
+            lappend cells ${first}_f$finger ${second}_f$finger
+        } else {
+            lappend cells ${second}_f$finger ${first}_f$finger
+        }
+    }
+    lappend cells ${first}_dummyR$suffix
+    return $cells
 }
 
 # Check the series units of every device of an interdigitated row
@@ -795,8 +847,12 @@ proc ::dsz::layout::Series {first second uses ports} {
     return 0
 }
 
-# Split rows longer than their limit into rows of the same type, in order
-proc ::dsz::layout::Fold {table rows uses ports default} {
+# Split rows longer than their limit into rows of the same type, in order.
+# A device wider than the limit is split into parallel parts of nearly equal
+# finger counts, and a centroid group into rows that each keep the pair's
+# order between dummies of their own.
+proc ::dsz::layout::Fold {tableName rows uses ports default} {
+    upvar 1 $tableName table
     variable cellGap
 
     set folded {}
@@ -810,50 +866,158 @@ proc ::dsz::layout::Fold {table rows uses ports default} {
             set limit $default
         }
 
-        # Cut the row into series chains, and the centroid group into one
+        # Split the group, and every device of no series chain that is wider
+        # than the limit
         set group [dict get $row group]
-        set chains {}
-        set chain {}
-        foreach name [dict get $row devices] {
-            if {[llength $chain] && (($name in $group) != ([lindex $chain end] in $group)
-                    || ($name ni $group && ![Series [dict get $table [lindex $chain end]] [dict get $table $name] $uses $ports]))} {
-                lappend chains $chain
-                set chain {}
+        set items {}
+        foreach chain [Chains $table $row $uses $ports] {
+            if {[lindex $chain 0] in $group} {
+                set parts [FoldGroup table [dict get $row centroid] $limit]
+                foreach part $parts {
+                    lappend items [list group $part [expr {[llength $parts] > 1}]]
+                }
+            } elseif {[llength $chain] == 1} {
+                lappend items [list chain [SplitDevice table [lindex $chain 0] $limit] 0]
+            } else {
+                lappend items [list chain $chain 0]
             }
-            lappend chain $name
         }
-        lappend chains $chain
 
-        # Fill rows in order, giving a chain that fits one a fresh row.
-        # The centroid group is never broken, even when longer than the limit.
+        # Fill rows in order, giving a chain that fits one a fresh row. A group
+        # part is never broken, and the parts of a folded group take a row each.
         set pieces {}
         set piece {}
         set length 0
-        foreach chain $chains {
-            set whole [expr {[lindex $chain 0] in $group}]
+        set pieceGroups {}
+        set pieceGroup {}
+        foreach item $items {
+            lassign $item kind chain alone
+            set whole [expr {$kind eq "group"}]
             set widths [lmap name $chain {lindex [CellWidths [dict get $table $name]] 0}]
             set chainLength [expr {[tcl::mathop::+ {*}$widths] + ([llength $chain] - 1) * $cellGap}]
-            if {[llength $piece] && $length + $cellGap + $chainLength > $limit && ($whole || $chainLength <= $limit)} {
+            if {[llength $piece] && ($alone || $length + $cellGap + $chainLength > $limit && ($whole || $chainLength <= $limit))} {
                 lappend pieces $piece
+                lappend pieceGroups $pieceGroup
                 set piece {}
+                set pieceGroup {}
             }
             foreach name $chain width $widths {
                 if {!$whole && [llength $piece] && $length + $cellGap + $width > $limit} {
                     lappend pieces $piece
+                    lappend pieceGroups $pieceGroup
                     set piece {}
+                    set pieceGroup {}
                 }
                 set length [expr {[llength $piece] ? $length + $cellGap + $width : $width}]
                 lappend piece $name
             }
+            if {$whole} {
+                set pieceGroup $chain
+            }
+            if {$alone} {
+                lappend pieces $piece
+                lappend pieceGroups $pieceGroup
+                set piece {}
+                set pieceGroup {}
+            }
         }
-        lappend pieces $piece
+        if {[llength $piece]} {
+            lappend pieces $piece
+            lappend pieceGroups $pieceGroup
+        }
 
-        foreach piece $pieces {
-            set pieceGroup [expr {[lindex $group 0] in $piece ? $group : {}}]
+        foreach piece $pieces pieceGroup $pieceGroups {
             lappend folded [dict create type [dict get $row type] devices $piece group $pieceGroup]
         }
     }
     return $folded
+}
+
+# Cut a row into series chains, and its centroid group into one
+proc ::dsz::layout::Chains {table row uses ports} {
+    set group [dict get $row group]
+    set chains {}
+    set chain {}
+    foreach name [dict get $row devices] {
+        if {[llength $chain] && (($name in $group) != ([lindex $chain end] in $group)
+                || ($name ni $group && ![Series [dict get $table [lindex $chain end]] [dict get $table $name] $uses $ports]))} {
+            lappend chains $chain
+            set chain {}
+        }
+        lappend chain $name
+    }
+    lappend chains $chain
+    return $chains
+}
+
+# Fingers of a part in a row of the given limit, at least one
+proc ::dsz::layout::FingersWithin {entry limit} {
+    variable fingerExtra
+    return [expr {max(1, ($limit - $fingerExtra) / ([dict get $entry length] + $fingerExtra))}]
+}
+
+# Split a device wider than the limit into parallel parts named NAME_rN
+proc ::dsz::layout::SplitDevice {tableName name limit} {
+    upvar 1 $tableName table
+    set entry [dict get $table $name]
+    set fingers [dict get $entry fingers]
+    if {$fingers < 2 || [lindex [CellWidths $entry] 0] <= $limit} {
+        return [list $name]
+    }
+    set count [expr {($fingers + [FingersWithin $entry $limit] - 1) / [FingersWithin $entry $limit]}]
+    if {$count == 1} {
+        return [list $name]
+    }
+    set parts {}
+    for {set part 1} {$part <= $count} {incr part} {
+        set share [expr {$fingers / $count + ($part <= $fingers % $count)}]
+        set partName ${name}_r$part
+        if {[dict exists $table $partName]} {
+            Fail "device $name: part $partName has the name of a device"
+        }
+        dict set table $partName [dict merge $entry [dict create name $partName fingers $share]]
+        lappend parts $partName
+    }
+    dict unset table $name
+    return $parts
+}
+
+# Fold a centroid group longer than the limit into rows of an even number of
+# fingers of each device, which keeps both gate centroids in every row
+proc ::dsz::layout::FoldGroup {tableName centroid limit} {
+    upvar 1 $tableName table
+    variable cellGap
+    set first [dict get $centroid first]
+    set second [dict get $centroid second]
+    set fingers [dict get $centroid fingers]
+    set width [lindex [CellWidths [dict get $centroid dummy]] 0]
+
+    # Count the finger pairs of each device that fit one row
+    set cells [expr {($limit + $cellGap) / ($width + $cellGap)}]
+    set perRow [expr {max(1, ($cells - 2) / 4)}]
+    set count [expr {($fingers / 2 + $perRow - 1) / $perRow}]
+    if {$count <= 1} {
+        return [list [PairRow $first $second 1 $fingers {}]]
+    }
+
+    # Number the dummies of each row
+    dict unset table ${first}_dummyL
+    dict unset table ${first}_dummyR
+    set parts {}
+    set start 1
+    for {set part 1} {$part <= $count} {incr part} {
+        set share [expr {2 * ($fingers / 2 / $count + ($part <= $fingers / 2 % $count))}]
+        foreach side {L R} {
+            set name ${first}_dummy$side$part
+            if {[dict exists $table $name]} {
+                Fail "centroid pair $first $second: dummy $name has the name of a device"
+            }
+            dict set table $name [dict merge [dict get $centroid dummy] [dict create name $name]]
+        }
+        lappend parts [PairRow $first $second $start $share $part]
+        incr start $share
+    }
+    return $parts
 }
 
 # Group neighbouring rows of one type inside one guard ring
@@ -1106,8 +1270,11 @@ proc ::dsz::layout::Slots {straps table ringRights} {
     return $placed
 }
 
-# Order the nets of each channel, ports first
-proc ::dsz::layout::ChannelNets {straps ports channelCount} {
+# Order the nets of each channel. The nets of matched pairs come first,
+# nested so that the two nets of every pair lie mirrored about the pairs'
+# middle, and an empty track parts them from the other nets, ports first.
+# Both nets of a pair then have the same single nets beside them, none.
+proc ::dsz::layout::ChannelNets {straps ports channelCount pairs} {
     set channelNets [dict create]
     for {set channel 0} {$channel < $channelCount} {incr channel} {
         set nets {}
@@ -1117,18 +1284,37 @@ proc ::dsz::layout::ChannelNets {straps ports channelCount} {
             }
         }
         set nets [lsort -unique $nets]
+
+        # Split paired nets from single ones
+        set low {}
+        set high {}
+        set singles {}
+        foreach net $nets {
+            if {[dict exists $pairs $net] && [dict get $pairs $net] in $nets} {
+                set partner [dict get $pairs $net]
+                if {[string compare $net $partner] < 0} {
+                    lappend low $net
+                    set high [linsert $high 0 $partner]
+                }
+                continue
+            }
+            lappend singles $net
+        }
         set ordered {}
         foreach port $ports {
-            if {$port in $nets} {
+            if {$port in $singles} {
                 lappend ordered $port
             }
         }
-        foreach net $nets {
+        foreach net $singles {
             if {$net ni $ports} {
                 lappend ordered $net
             }
         }
-        dict set channelNets $channel $ordered
+        if {[llength $low] && [llength $ordered]} {
+            set ordered [linsert $ordered 0 ""]
+        }
+        dict set channelNets $channel [concat $low $high $ordered]
     }
     return $channelNets
 }
@@ -1234,7 +1420,9 @@ proc ::dsz::layout::StackRows {tableName rows groups channelNets} {
 
         set index 0
         foreach net $nets {
-            dict set trackY $channel $net [expr {$y + $trackMargin + $index * $trackPitch}]
+            if {$net ne ""} {
+                dict set trackY $channel $net [expr {$y + $trackMargin + $index * $trackPitch}]
+            }
             incr index
         }
         set y [expr {$y + $height}]
@@ -1304,18 +1492,26 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
             continue
         }
         set length [expr {-$cellGap}]
-        set groupLength [expr {-$cellGap}]
         foreach name [dict get $row devices] {
-            set width [lindex [CellWidths [dict get $table $name]] 0]
-            set widest [expr {max($widest, $width)}]
-            incr length [expr {$width + $cellGap}]
-            if {$name in [dict get $row group]} {
-                incr groupLength [expr {$width + $cellGap}]
-            }
+            incr length [expr {[lindex [CellWidths [dict get $table $name]] 0] + $cellGap}]
         }
         lappend breaks $length
-        set widest [expr {max($widest, $groupLength)}]
         set longest [expr {$longest eq "" ? $length : max($longest, $length)}]
+
+        # Take the narrowest part of every chain, and the widths at which a
+        # split device or a folded group takes one row fewer
+        foreach chain [Chains $table $row [dict get $inputs uses] [dict get $inputs ports]] {
+            if {[lindex $chain 0] in [dict get $row group]} {
+                set widths [GroupWidths [dict get $row centroid]]
+            } elseif {[llength $chain] == 1} {
+                set widths [PartWidths [dict get $table [lindex $chain 0]]]
+            } else {
+                set widths [lmap name $chain {lindex [CellWidths [dict get $table $name]] 0}]
+                set widths [list [tcl::mathfunc::max {*}$widths]]
+            }
+            lappend breaks {*}$widths
+            set widest [expr {max($widest, [lindex $widths 0])}]
+        }
     }
     set limits [list $longest]
     if {$longest ne "" && $longest > $widest} {
@@ -1340,6 +1536,32 @@ proc ::dsz::layout::Plan {cell ports devices rows} {
         set limits [lsort -integer $limits]
     }
     return [SmallestWithin [lmap limit $limits {Build $inputs $limit}] $aspect]
+}
+
+# Widths of a device split into one to partLimit parts, narrowest first
+proc ::dsz::layout::PartWidths {entry} {
+    variable partLimit
+    set fingers [dict get $entry fingers]
+    set widths {}
+    for {set count 1} {$count <= min($fingers, $partLimit)} {incr count} {
+        set share [expr {($fingers + $count - 1) / $count}]
+        lappend widths [lindex [CellWidths [dict merge $entry [dict create fingers $share]]] 0]
+    }
+    return [lsort -integer -unique $widths]
+}
+
+# Widths of a centroid group folded into one row or more, narrowest first
+proc ::dsz::layout::GroupWidths {centroid} {
+    variable cellGap
+    variable partLimit
+    set width [lindex [CellWidths [dict get $centroid dummy]] 0]
+    set pairs [expr {[dict get $centroid fingers] / 2}]
+    set widths {}
+    for {set count 1} {$count <= min($pairs, $partLimit)} {incr count} {
+        set cells [expr {4 * (($pairs + $count - 1) / $count) + 2}]
+        lappend widths [expr {$cells * $width + ($cells - 1) * $cellGap}]
+    }
+    return [lsort -integer -unique $widths]
 }
 
 # Widths of an interdigitated group at each count of bands
@@ -1422,13 +1644,14 @@ proc ::dsz::layout::Bounds {plan} {
     variable metal2Half
     variable metal3Half
     variable wellMargin
+    variable markerMargin
 
     set left 0
     set right 0
     set bottom 0
     set top 0
     foreach ring [dict get $plan rings] {
-        set margin [expr {[dict get $ring type] eq "pfet" ? $wellMargin : 0}]
+        set margin [expr {[dict get $ring type] eq "pfet" ? $wellMargin : $markerMargin}]
         set left [expr {min($left, [dict get $ring left] - $margin)}]
         set right [expr {max($right, [dict get $ring right] + $margin)}]
         set bottom [expr {min($bottom, [dict get $ring bottom] - $margin)}]
@@ -1446,43 +1669,114 @@ proc ::dsz::layout::Bounds {plan} {
     return [list $left $bottom $right $top]
 }
 
+# Give each spanning net, {net bottom top}, a column, 0 the innermost. The
+# nets of matched pairs take nested columns, A at level i and its partner at
+# 2L - 1 - i of L levels, then one column stays empty, and the single nets
+# follow. Spans a track pitch apart or more share a column, lowest first.
+proc ::dsz::layout::PackColumns {spanning {pairs {}}} {
+    set spans [dict create]
+    foreach item $spanning {
+        dict set spans [lindex $item 0] [lrange $item 1 2]
+    }
+
+    # Split paired nets from single ones
+    set pairSpans {}
+    set singles {}
+    foreach item $spanning {
+        lassign $item net bottom top
+        if {[dict exists $pairs $net] && [dict exists $spans [dict get $pairs $net]]} {
+            set partner [dict get $pairs $net]
+            if {[string compare $net $partner] < 0} {
+                lassign [dict get $spans $partner] otherBottom otherTop
+                lappend pairSpans [list [list $net $partner] [expr {min($bottom, $otherBottom)}] [expr {max($top, $otherTop)}]]
+            }
+            continue
+        }
+        lappend singles $item
+    }
+
+    set indices [dict create]
+    set levels [LeftEdge $pairSpans]
+    set count [expr {[llength $levels] ? [tcl::mathfunc::max {*}[dict values $levels]] + 1 : 0}]
+    dict for {pair level} $levels {
+        lassign $pair net partner
+        dict set indices $net $level
+        dict set indices $partner [expr {2 * $count - 1 - $level}]
+    }
+    set base [expr {$count ? 2 * $count + 1 : 0}]
+    dict for {net level} [LeftEdge $singles] {
+        dict set indices $net [expr {$base + $level}]
+    }
+    return $indices
+}
+
+# Pack spans {key bottom top} into levels, a track pitch apart at least
+proc ::dsz::layout::LeftEdge {spans} {
+    variable trackPitch
+    set tops {}
+    set levels [dict create]
+    foreach item [lsort -integer -index 1 [lsort -index 0 $spans]] {
+        lassign $item key bottom top
+        set index 0
+        while {$index < [llength $tops] && [lindex $tops $index] + $trackPitch > $bottom} {
+            incr index
+        }
+        if {$index == [llength $tops]} {
+            lappend tops $top
+        } else {
+            lset tops $index $top
+        }
+        dict set levels $key $index
+    }
+    return $levels
+}
+
 # Lay out the cell with one fold limit for rows that give none
 proc ::dsz::layout::Build {inputs limit} {
     variable columnOffset
-    variable slotPitch
+    variable columnPitch
     variable trackMinimumLength
     variable ringWidth
 
     set cell [dict get $inputs cell]
     set ports [dict get $inputs ports]
     set table [dict get $inputs devices]
-    set rows [Fold $table [Arrange table [dict get $inputs rows] $limit] [dict get $inputs uses] $ports $limit]
+    set rows [Fold table [Arrange table [dict get $inputs rows] $limit] [dict get $inputs uses] $ports $limit]
+    set uses [Uses $table]
     set groups [Groups $rows $table]
 
     PlaceColumns table $rows
-    Bridges table $rows [dict get $inputs uses] $ports
+    Bridges table $rows $uses $ports
     set ringRights [RingRights $table $rows $groups]
     set straps [Slots [Channels $table $rows $groups] $table $ringRights]
-    set channelNets [ChannelNets $straps $ports [expr {[llength $rows] + 1}]]
+    set channelNets [ChannelNets $straps $ports [expr {[llength $rows] + 1}] [dict get $inputs pairs]]
     set stack [StackRows table $rows $groups $channelNets]
     set trackY [dict get $stack trackY]
 
-    # Give nets that span channels a side column
+    # Give nets that span channels a side column. Nets whose spans lie a
+    # track pitch apart or more share a column, lowest span first.
     set spans [dict create]
     dict for {channel nets} $trackY {
         dict for {net y} $nets {
             dict lappend spans $net $y
         }
     }
-    set columns [dict create]
-    set index 0
-    foreach net [lsort [dict keys $spans]] {
-        set levels [lsort -integer [dict get $spans $net]]
+    set spanning {}
+    dict for {net levels} $spans {
+        set levels [lsort -integer $levels]
         if {[llength $levels] > 1} {
-            set x [expr {-($columnOffset + $index * $slotPitch)}]
-            dict set columns $net [dict create x $x bottom [lindex $levels 0] top [lindex $levels end]]
-            incr index
+            lappend spanning [list $net [lindex $levels 0] [lindex $levels end]]
         }
+    }
+    set columns [dict create]
+    dict for {net index} [PackColumns $spanning [dict get $inputs pairs]] {
+        foreach item $spanning {
+            if {[lindex $item 0] eq $net} {
+                lassign $item net bottom top
+            }
+        }
+        set x [expr {-($columnOffset + $index * $columnPitch)}]
+        dict set columns $net [dict create x $x bottom $bottom top $top]
     }
 
     # Set track ends

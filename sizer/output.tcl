@@ -291,6 +291,8 @@ proc ::dsz::output::layout_rows {block sizes} {
         }
         if {[dict exists $block aspect] && [dict size [dict get $block aspect]]} {
             dict set drawn aspect [dict get $block aspect]
+        } else {
+            dict set drawn aspect [list target 1 where "[dict get $block file]: no aspect statement, so the default"]
         }
         lappend rows $drawn
     }

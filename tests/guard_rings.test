@@ -197,6 +197,59 @@ test dummy-twice {a dummy drawn twice fails} -body {
     verdict dummy_twice --pair M1 M2
 } -result {1 {{pair M1 M2: dummy M1_dummyL is drawn 2 times} {pair M1 M2: dummy M1_dummyR is missing}}}
 
+# Folded pairs
+
+test folded-built {the generator writes every folded case} -body {
+    lmap name {folded_clean folded_row_6nm folded_row_4nm folded_all_6nm folded_unbalanced folded_one_device
+            folded_dummy_missing folded_dummy_unnumbered folded_dummy_beyond folded_dummy_swapped} {
+        file exists [file join $work $name.gds]
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test folded-clean {a pair folded over two palindromic rows with numbered dummies passes} -body {
+    lines_like {^(FAIL|pass)  pair} folded_clean --pair M1 M2
+} -result {0 {{pass  pair M1 M2 (8 and 8 fingers): gate centroids 0.00 nm apart, limit 5 nm} {pass  pair M1 M2 row 1 (4 and 4 fingers): gate centroids 0.00 nm apart, limit 5 nm} {pass  pair M1 M2 row 2 (4 and 4 fingers): gate centroids 0.00 nm apart, limit 5 nm} {pass  pair M1 M2: dummy M1_dummyL1 at the left end of row 1} {pass  pair M1 M2: dummy M1_dummyR1 at the right end of row 1} {pass  pair M1 M2: dummy M1_dummyL2 at the left end of row 2} {pass  pair M1 M2: dummy M1_dummyR2 at the right end of row 2}}}
+
+test folded-row-6nm {a row with centroids 6 nm apart fails while the whole pair passes} -body {
+    lassign [check folded_row_6nm --pair M1 M2] code findings last output
+    list $code $findings [regexp -all -inline -line {^pass  pair M1 M2 \(.*$} $output]
+} -result {1 {{pair M1 M2 row 1 (4 and 4 fingers): gate centroids 6.00 nm apart, limit 5 nm}} {{pass  pair M1 M2 (8 and 8 fingers): gate centroids 3.00 nm apart, limit 5 nm}}}
+
+test folded-all-6nm {a folded pair with centroids 6 nm apart fails overall and in its row} -body {
+    verdict folded_all_6nm --pair M1 M2
+} -result {1 {{pair M1 M2 (8 and 8 fingers): gate centroids 6.00 nm apart, limit 5 nm} {pair M1 M2 row 1 (4 and 4 fingers): gate centroids 12.00 nm apart, limit 5 nm}}}
+
+test folded-row-4nm {a row with centroids 4 nm apart passes} -body {
+    lines_like {centroids} folded_row_4nm --pair M1 M2
+} -result {0 {{pass  pair M1 M2 (8 and 8 fingers): gate centroids 2.00 nm apart, limit 5 nm} {pass  pair M1 M2 row 1 (4 and 4 fingers): gate centroids 4.00 nm apart, limit 5 nm} {pass  pair M1 M2 row 2 (4 and 4 fingers): gate centroids 0.00 nm apart, limit 5 nm}}}
+
+test folded-unbalanced {rows that balance only with each other fail the row check and pass the overall one} -body {
+    lassign [check folded_unbalanced --pair M1 M2] code findings last output
+    list $code $findings [regexp -all -inline -line {^pass  pair M1 M2 \(.*$} $output]
+} -result {1 {{pair M1 M2 row 1 (4 and 4 fingers): gate centroids 3000.00 nm apart, limit 5 nm} {pair M1 M2 row 2 (4 and 4 fingers): gate centroids 3000.00 nm apart, limit 5 nm}} {{pass  pair M1 M2 (8 and 8 fingers): gate centroids 0.00 nm apart, limit 5 nm}}}
+
+test folded-one-device {a row without fingers of one device fails} -body {
+    lassign [verdict folded_one_device --pair M1 M2] code findings
+    list $code [lsearch -all -inline $findings {*row*}]
+} -result {1 {{pair M1 M2 row 2 (4 and 0 fingers): no fingers of M2 in the row}}}
+
+test folded-dummy-missing {a folded row without its right dummy fails} -body {
+    verdict folded_dummy_missing --pair M1 M2
+} -result {1 {{pair M1 M2: dummy M1_dummyR2 is missing}}}
+
+test folded-dummy-unnumbered {an unnumbered dummy in a folded pair fails} -body {
+    verdict folded_dummy_unnumbered --pair M1 M2
+} -result {1 {{pair M1 M2: dummy M1_dummyL1 is missing} {pair M1 M2: dummy M1_dummyL is unnumbered in a pair folded over 2 rows}}}
+
+test folded-dummy-beyond {a dummy numbered past the last row fails} -body {
+    verdict folded_dummy_beyond --pair M1 M2
+} -result {1 {{pair M1 M2: dummy M1_dummyR2 is missing} {pair M1 M2: dummy M1_dummyR3 is numbered outside rows 1 to 2 of the folded pair}}}
+
+test folded-dummy-swapped {dummies drawn in each other's rows fail} -body {
+    lassign [verdict folded_dummy_swapped --pair M1 M2] code findings
+    list $code [lmap finding $findings {regexp -inline {M1_dummyL[12] at .* left end of row [12]} $finding}]
+} -result {1 {{{M1_dummyL1 at (1.250, 4.500) to (1.750, 6.500) um is not at the left end of row 1}} {{M1_dummyL2 at (1.250, 1.500) to (1.750, 3.500) um is not at the left end of row 2}}}}
+
 # Interdigitated stacks
 
 test matched-built {the generator writes every interdigitated case} -body {

@@ -146,12 +146,12 @@ foreach name {MN1 MN2 MN3 MN4} {
     dict set stackSizes $name {L 4 wf 2 nf 1 stack 2}
 }
 
-test aspect-good {a target reaches every row of the layout writer with its file and line, and no statement none} -body {
+test aspect-good {a target reaches every row of the layout writer with its file and line, and no statement gives the default of 1} -body {
     set block [::dsz::topo::load [stack_case aspect_good [concat $stackRows {{aspect 1.5}}]]]
     set plain [::dsz::topo::load [stack_case aspect_absent $stackRows]]
     list [lsort -unique [lmap row [::dsz::output::layout_rows $block $stackSizes] {dict get $row aspect}]] \
-        [lmap row [::dsz::output::layout_rows $plain $stackSizes] {dict exists $row aspect}]
-} -match glob -result {{{target 1.5 where *aspect_good.tcl:31}} {0 0 0}} -cleanup {
+        [lsort -unique [lmap row [::dsz::output::layout_rows $plain $stackSizes] {dict get $row aspect}]]
+} -match glob -result {{{target 1.5 where *aspect_good.tcl:31}} {{target 1 where {*aspect_absent.tcl: no aspect statement, so the default}}}} -cleanup {
     removeFile aspect_good.tcl
     removeFile aspect_absent.tcl
 }
@@ -178,6 +178,25 @@ test aspect-unmet {a target that no placement meets stops the layout writer at t
     set message
 } -match glob -result {layout: *aspect_unmet.tcl:31: aspect 50: no placement comes within a factor of 2 of the target, and the nearest is too tall at *} -cleanup {
     removeFile aspect_unmet.tcl
+}
+
+test aspect-default-unmet {a block without a statement whose rows cannot come within 2 to 1 of square stops the writer at its file} -body {
+    set block [::dsz::topo::load [stack_case aspect_default $stackRows]]
+
+    # Fingers of 20 um make every row far taller than the case is wide
+    set tallSizes [dict create MN5 {L 0.5 wf 20 nf 1 stack 1}]
+    foreach name {MN1 MN2 MN3 MN4} {
+        dict set tallSizes $name {L 0.5 wf 20 nf 1 stack 2}
+    }
+    set ports [lsearch -all -inline -not [dict get $block ports] vdd]
+    catch {
+        ::dsz::layout::write [file join [temporaryDirectory] aspect_default_layout.tcl] stacktest $ports \
+            [::dsz::output::layout_devices $block $tallSizes] [::dsz::output::layout_rows $block $tallSizes]
+    } message
+    file delete [file join [temporaryDirectory] aspect_default_layout.tcl]
+    set message
+} -match glob -result {layout: *aspect_default.tcl: no aspect statement, so the default: aspect 1: no placement comes within a factor of 2 of the target, and the nearest is too tall at *} -cleanup {
+    removeFile aspect_default.tcl
 }
 
 puts "spec against the lock"

@@ -374,10 +374,10 @@ centroid MIM MIP
 # layout rows, bottom to top, with each latch node's devices placed as the
 # mirror image of the other's
 # The latch's switched PMOS row and the gate row sit below the latch pair,
-# so that the pair's row lies next to the third stage's. The router stacks
-# each channel's tracks in name order, and with the pair next to its tail
-# switch, the tail nodes ts and dt ran beside o3p and o3m and kicked them
-# apart by tens of mV at every rising clock edge.
+# so that the pair's row lies next to the third stage's. With the pair next
+# to its tail switch, and tracks then stacked in name order, the tail nodes
+# ts and dt ran beside o3p and o3m and kicked them apart by tens of mV at
+# every rising clock edge.
 row nfet MB1 MB2 MB4 MK1M MK1P
 row nfet ML1M ML1P ML2M ML2P ML3M ML3P
 row nfet MZ1 MZ2 MZ3 MZA MZB

@@ -179,15 +179,15 @@ require casc_floor {id(MC1) - 4 * sigma(MC1)} >= {0.5 * id(MC1)}
 # the input pair drawn ABBA with a dummy at each end
 centroid M1 M2
 
-# layout rows, bottom to top, with each matched pair side by side, the
-# long bias stacks in rows of their own, and each folding sink in a row of
-# its own, because the sinks carry the most fingers of L = 8 um
+# layout rows, bottom to top, with each matched pair side by side and the
+# long bias stacks in rows of their own. Each folding sink has a row of its
+# own, which the writer splits into parts, because the sinks carry the most
+# fingers of L = 8 um. The short cascode, chopper and load rows share rows
+# with their neighbours to keep the cell near square.
 row nfet MB5
 row nfet MB2 MB6 MB1
 row nfet MS1
 row nfet MS2
-row nfet MC1 MC2
-row nfet MSI1 MSI2 MSI3 MSI4 MSF1 MSF2 MSF3 MSF4 MIN
-row pfet MB3 MB4 MTAIL M1 M2
-row pfet MP1 MP2 MPC1 MPC2
+row nfet MC1 MC2 MSI1 MSI2 MSI3 MSI4 MSF1 MSF2 MSF3 MSF4 MIN
+row pfet MB3 MB4 MP1 MP2 MPC1 MPC2 MTAIL M1 M2
 row pfet MB7 MIP

@@ -355,6 +355,42 @@ def moments(region):
     return twice_area, sum_x, sum_y
 
 
+def rows_of(fingers):
+    rows = []
+    for name, device in sorted(fingers, key=lambda finger: finger[1].box().bottom):
+        box = device.box()
+        if rows and box.bottom < rows[-1]["box"].top:
+            rows[-1]["box"] += box
+        else:
+            rows.append({"box": box, "fingers": {}})
+        rows[-1]["fingers"].setdefault(name, []).append(device)
+    return rows
+
+
+def separation(first_devices, second_devices, dbu):
+    scale = Fraction(str(dbu))
+    centroids = []
+    for group in (first_devices, second_devices):
+        region = db.Region()
+        for device in group:
+            region += device.gates
+        centroids.append(centroid(moments(region)))
+    delta_x = (centroids[0][0] - centroids[1][0]) * scale
+    delta_y = (centroids[0][1] - centroids[1][1]) * scale
+    return delta_x * delta_x + delta_y * delta_y
+
+
+def judge_centroids(title, first_devices, second_devices, report, dbu):
+    squared = separation(first_devices, second_devices, dbu)
+    distance = float(squared) ** 0.5 * 1000
+    counts = f"{len(first_devices)} and {len(second_devices)} fingers"
+    text = f"{title} ({counts}): gate centroids {distance:.2f} nm apart, limit {float(CENTROID_LIMIT_UM) * 1000:g} nm"
+    if squared <= CENTROID_LIMIT_UM * CENTROID_LIMIT_UM:
+        report.passed(text)
+    else:
+        report.fail(text)
+
+
 def check_pair(devices, first, second, report, dbu):
     groups = {}
     for name in (first, second):
@@ -367,30 +403,26 @@ def check_pair(devices, first, second, report, dbu):
         return
 
     # Compare gate-area centroids
-    scale = Fraction(str(dbu))
-    centroids = {}
-    for name in (first, second):
-        region = db.Region()
-        for device in groups[name]:
-            region += device.gates
-        twice_area, sum_x, sum_y = moments(region)
-        centroids[name] = (Fraction(sum_x, 3 * twice_area), Fraction(sum_y, 3 * twice_area))
-    delta_x = (centroids[first][0] - centroids[second][0]) * scale
-    delta_y = (centroids[first][1] - centroids[second][1]) * scale
-    squared = delta_x * delta_x + delta_y * delta_y
-    distance = float(squared) ** 0.5 * 1000
-    counts = f"{len(groups[first])} and {len(groups[second])} fingers"
-    text = f"pair {first} {second} ({counts}): gate centroids {distance:.2f} nm apart, limit {float(CENTROID_LIMIT_UM) * 1000:g} nm"
-    if squared <= CENTROID_LIMIT_UM * CENTROID_LIMIT_UM:
-        report.passed(text)
-    else:
-        report.fail(text)
+    judge_centroids(f"pair {first} {second}", groups[first], groups[second], report, dbu)
+
+    # Compare them again in every row of a folded pair
+    rows = rows_of([(name, device) for name in (first, second) for device in groups[name]])
+    if len(rows) > 1:
+        for number, row in enumerate(rows, 1):
+            title = f"pair {first} {second} row {number}"
+            first_row = row["fingers"].get(first, [])
+            second_row = row["fingers"].get(second, [])
+            absent = [name for name in (first, second) if name not in row["fingers"]]
+            if absent:
+                counts = f"{len(first_row)} and {len(second_row)} fingers"
+                report.fail(f"{title} ({counts}): no fingers of {absent[0]} in the row")
+                continue
+            judge_centroids(title, first_row, second_row, report, dbu)
+        check_folded_dummies(devices, first, second, rows, report, dbu)
+        return
 
     # Find the dummies at both row ends
-    row = db.Box()
-    for name in (first, second):
-        for device in groups[name]:
-            row += device.box()
+    row = rows[0]["box"]
     for side in ("L", "R"):
         dummy_name = f"{first}_dummy{side}"
         found = [device for device in devices if device.name == dummy_name]
@@ -407,6 +439,39 @@ def check_pair(devices, first, second, report, dbu):
             report.fail(f"pair {first} {second}: dummy {dummy_name} is drawn {len(found)} times")
         else:
             report.fail(f"pair {first} {second}: dummy {dummy_name} at {box_text(box, dbu)} is not at the {end} end of the row {box_text(row, dbu)}")
+
+
+def check_folded_dummies(devices, first, second, rows, report, dbu):
+    title = f"pair {first} {second}"
+
+    # Find the numbered dummies at both ends of every row
+    for number, row in enumerate(rows, 1):
+        row = row["box"]
+        for side, end in (("L", "left"), ("R", "right")):
+            dummy_name = f"{first}_dummy{side}{number}"
+            found = [device for device in devices if device.name == dummy_name]
+            if not found:
+                report.fail(f"{title}: dummy {dummy_name} is missing")
+                continue
+            box = found[0].box()
+            in_row = box.bottom < row.top and box.top > row.bottom
+            at_end = box.right <= row.left if side == "L" else box.left >= row.right
+            if len(found) > 1:
+                report.fail(f"{title}: dummy {dummy_name} is drawn {len(found)} times")
+            elif in_row and at_end:
+                report.passed(f"{title}: dummy {dummy_name} at the {end} end of row {number}")
+            else:
+                report.fail(f"{title}: dummy {dummy_name} at {box_text(box, dbu)} is not at the {end} end of row {number} {box_text(row, dbu)}")
+
+    # Flag dummies that belong to no row
+    pattern = re.compile(re.escape(first) + r"_dummy[LR]([0-9]*)")
+    expected = {f"{first}_dummy{side}{number}" for number in range(1, len(rows) + 1) for side in "LR"}
+    strays = sorted({device.name for device in devices if pattern.fullmatch(device.name)} - expected)
+    for name in strays:
+        if pattern.fullmatch(name).group(1):
+            report.fail(f"{title}: dummy {name} is numbered outside rows 1 to {len(rows)} of the folded pair")
+        else:
+            report.fail(f"{title}: dummy {name} is unnumbered in a pair folded over {len(rows)} rows")
 
 
 def stacks_of(devices, name):

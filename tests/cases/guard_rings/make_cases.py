@@ -194,6 +194,40 @@ def build_matched(options):
     return case.layout
 
 
+# A common-centroid pair folded over rows, one pattern a row from the bottom
+def build_folded(options):
+    case = Case(options)
+    rows = options.get("rows", ["ABBAABBA", "ABBAABBA"])
+    width = max(len(pattern) for pattern in rows)
+    right = 1000 + (width + 2) * PITCH + 1000
+    case.ring("p-tap", 0, 0, right, (len(rows) + 1) * 3000)
+    stack(case, 3000, 250)
+    names = {"A": "M1", "B": "M2"}
+    counts = {"A": 0, "B": 0}
+    for row, pattern in enumerate(rows):
+        y = 1500 + row * 3000
+        case.place("nfet", f"M1_dummyL{row + 1}", 1000, y)
+        for index, letter in enumerate(pattern):
+            counts[letter] += 1
+            case.place("nfet", f"{names[letter]}_f{counts[letter]}", 1000 + (index + 1) * PITCH, y)
+        case.place("nfet", f"M1_dummyR{row + 1}", 1000 + (len(pattern) + 1) * PITCH, y)
+    case.text("met3.label", "vss", 3000, 250)
+    return case.layout
+
+
+FOLDED = {
+    "folded_clean": {},
+    "folded_row_6nm": {"shift": {"M1_f1": (24, 0)}},
+    "folded_row_4nm": {"shift": {"M1_f1": (16, 0)}},
+    "folded_all_6nm": {"shift": {"M1_f1": (48, 0)}},
+    "folded_unbalanced": {"rows": ["AABBAABB", "BBAABBAA"]},
+    "folded_one_device": {"rows": ["ABBAABBA", "AAAA"]},
+    "folded_dummy_missing": {"omit": {"M1_dummyR2"}},
+    "folded_dummy_unnumbered": {"rename": {"M1_dummyL1": "M1_dummyL"}},
+    "folded_dummy_beyond": {"rename": {"M1_dummyR2": "M1_dummyR3"}},
+    "folded_dummy_swapped": {"rename": {"M1_dummyL1": "M1_dummyL2", "M1_dummyL2": "M1_dummyL1"}},
+}
+
 MATCHED = {
     "matched_clean": {},
     "matched_a_5p5nm": {"shift": {"A_1_f1": (22, 0), "B_1_f1": (-22, 0)}},
@@ -250,6 +284,9 @@ def main():
         print(f"make_cases: wrote {name}.gds", flush=True)
     for name, options in MATCHED.items():
         build_matched(options).write(os.path.join(folder, name + ".gds"))
+        print(f"make_cases: wrote {name}.gds", flush=True)
+    for name, options in FOLDED.items():
+        build_folded(options).write(os.path.join(folder, name + ".gds"))
         print(f"make_cases: wrote {name}.gds", flush=True)
 
     # Write an empty library, a cut-off GDS and a text file

@@ -110,7 +110,7 @@ The topology commands are these:
 | `ahead POSITIVE NEGATIVE EXPR` | the differential input, in volts at one sigma, that the stages ahead put on a pair inside an amplifier chain, such as `{fig(offset1) * fig(gain1)}` |
 | `trim plus P minus M legs {...} pedestal D on {...} dump {...} pins {...} branch B nominal CODE samples N seed S` | the binary trim of a reference pair and the branch that the trim study sets (see The reference sources) |
 | `row nfet\|pfet DEVICE...` | a layout row, bottom to top |
-| `aspect TARGET` | the layout's width over its height, a positive number, which the writer's placement aims at (see Placement) |
+| `aspect TARGET` | the layout's width over its height, a positive number, which the writer's placement aims at, 1 when the topology has no statement (see Placement) |
 
 The sizer options are these:
 
@@ -162,15 +162,19 @@ The sizer refuses, with the file and line, a statement of fewer than two devices
 
 ### Placement
 
-The layout writer draws every row across the width of its guard ring, stacks the rows from the bottom and tries several placements. Rows without a width limit are folded at nine limits, spaced evenly from the widest device to the longest row, and at each limit every interdigitated group takes the fewest bands that fit. Without an `aspect` statement the placement of least bounding-box area is kept.
+The layout writer draws every row across the width of its guard ring, stacks the rows from the bottom and tries several placements. Each try sets one width limit for the rows that give none, and a row longer than its limit is folded into rows of the same type in order, a series chain kept whole where it fits a row of its own. A device that stands in no series chain and is wider than the limit is split into parallel parts of nearly equal finger counts (MS1_r1, MS1_r2, ...), which fill the rows in order like any other device. A common-centroid group longer than the limit is folded into rows that each hold an even number of fingers of both devices in the ABBA order and a dummy at each end, so that both gate centroids coincide in every row. Row j of a folded pair carries the dummies A_dummyLj and A_dummyRj. An interdigitated group takes the fewest bands that fit.
 
-With `aspect TARGET` the writer also tries every width at which a group takes one band fewer and the whole length of every row. It keeps the placement of least area among those whose width over height lies within a factor of 2 of the target, a box of exactly 2 to 1 or 1 to 2 of the target included, and of equal areas the aspect nearer the target. When no placement comes that close, the writer stops with the file and line of the statement and the nearest placement:
+The writer tries nine limits spaced evenly from the widest part that cannot be narrowed (a series chain's widest unit, one finger of a device that can be split, a folded pair's narrowest row) to the longest row. It also tries the whole length of every row, every width at which a split device or a folded pair takes one row fewer, down to 16 rows, and every width at which a group takes one band fewer. A row with its own `max_width` is folded at that width however many rows it takes. It keeps the placement of least bounding-box area among those whose width over height lies within a factor of 2 of the target, a box of exactly 2 to 1 or 1 to 2 of the target included, and of equal areas the aspect nearer the target. The target is 1 unless the topology names another with `aspect TARGET`, so a block is drawn between 1 to 2 and 2 to 1 by default. A call of ::dsz::layout::write with no target in its rows, as in the writer's own tests, tries the nine limits alone and keeps the least area. When no placement comes that close, the writer stops with the file and line of the statement, or with the topology's file when it has none, and the nearest placement:
 
 ```
 write dsm_iref: layout: blocks/dsm_iref/topology.tcl:205: aspect 8: no placement comes within a factor of 2 of the target, and the nearest is too tall at 3.455 (720.240 um by 208.485 um)
 ```
 
-The sizer refuses, with the file and line, an `aspect` statement that does not give exactly one positive number, and a second statement. tests/topology.test covers these refusals, and tests/layout.test covers both ends of the factor of 2, a target that no placement meets, and the stack case of tests/cases/layout drawn at targets of 1 and 0.25 in 5 and 19 rows, both free of DRC errors and equal to their schematic in LVS.
+Nets run on metal3 tracks, 0.7 µm apart, in the channels between rows, and a net that meets more than one channel takes a metal2 column at the left of the cell, 0.64 µm from the next. The two nets that the devices of a `centroid` pair take on the same terminal are a matched pair, for example the drains outn and outp. In a channel that holds both, the nets of matched pairs come first, nested so that each pair lies mirrored about the middle of the pairs, then an empty track and the other nets, ports first. The columns follow the same order from the cell outwards: the pairs' columns nested about one axis, an empty column, then the single nets. Both nets of a pair then have the same neighbours once each pair is read as one net, and neither lies beside a single net. Nets whose spans lie a track pitch apart or more share a column, pairs with pairs and single nets with single nets. The writer refuses two pairs that match one net to two others.
+
+Note the limits of this symmetry. A net whose partner has no track in a channel is placed there as a single net, which happens where the circuit itself is not symmetric, such as the diode side of a mirror load. Only the nearest neighbours are mirrored, so the outer net of a nested pair faces the row below while its partner faces the empty track. The tracks of a pair reach their own columns, so they differ in length by the columns between them.
+
+The sizer refuses, with the file and line, an `aspect` statement that does not give exactly one positive number, and a second statement. tests/topology.test covers these refusals and the default target. tests/layout.test covers both ends of the factor of 2, a target that no placement meets, the stack case of tests/cases/layout drawn at targets of 1 and 0.25 in 5 and 19 rows, a 48-finger device split into four parts of 12, a pair folded into rows of two and four fingers just past the width of the longer row, the track order against a check of every pair's neighbours, the nested columns, and the column sharing just past a track pitch. A case with a device split into parts of 7 and 6 fingers and a pair folded into four rows is drawn by Magic, free of DRC errors, equal to its schematic in LVS, and passed by layout/rules/guard_rings.py in every row.
 
 Each line of predicted.txt is a record kind followed by key and value pairs:
 
@@ -394,7 +398,7 @@ The sized netlist writes `mult` beside `m` on every instance. The kit divides it
 
 ## Provenance and layout checks
 
-`make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and the gate centroids of every common-centroid pair within 5 nm with a dummy at each end (`--pair A B`, once for each pair). For each interdigitated group (`--interdigitated A B ...`, once for each group) it requires stacks of equal gate area, every device's gate centroid within 5 nm of the group's centre, and a dummy at both ends of every row of units. A device with an odd count of stacks may lie off the centre by the distance of the place that its unpaired stack takes, divided by its count of stacks.
+`make check-provenance` re-derives every width from the two table rows and the weight that predicted.txt records, with interpolation code of its own, and requires agreement within 0.5%, equal finger counts, and the netlist's W, L and m. `make check-layout` runs layout/rules/guard_rings.py on every GDS. It requires closed guard rings of tap around every device, tied to vss and vdd, and the gate centroids of every common-centroid pair within 5 nm with a dummy at each end (`--pair A B`, once for each pair). A pair that the writer folds over several rows must also have fingers of both devices in every row, with the row's gate centroids within the same limit. Row j of such a pair, counted from the bottom, carries the dummies A_dummyLj and A_dummyRj at its ends in place of A_dummyL and A_dummyR. For each interdigitated group (`--interdigitated A B ...`, once for each group) it requires stacks of equal gate area, every device's gate centroid within 5 nm of the group's centre, and a dummy at both ends of every row of units. A device with an odd count of stacks may lie off the centre by the distance of the place that its unpaired stack takes, divided by its count of stacks.
 
 ## Layout report
 
