@@ -74,10 +74,12 @@ Vrep3p rep3p_drive rep3p 0
 Xrep3p rep3p rep3p vss vss sky130_fd_pr__nfet_g5v0d10v5 l={load3_l} w={load3_w} nf={load3_nf}
 + mult={replica*load3_m} m={replica*load3_m}
 
-* solve with KLU
-* KLU solves the operating point of the extracted cell about four times
-* faster than Sparse, with equal figures.
-.options klu keepopinfo
+* solve with ngspice's default Sparse solver
+* On the cell drawn with folded rows, KLU's operating point left the servo
+* at its limit, or found none, in 44 of 120 samples, and hung in its
+* transient fallback in one. Sparse solves those samples with a balance of a
+* few mV, in about 2 to 5 s a run.
+.options keepopinfo
 
 .control
 set num_threads=1

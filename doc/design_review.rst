@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, the sizer's mismatch change, its currents-and-loads change and the comparator change had a review each, and runs of the landed OTA and comparator on a fresh clone gave four more findings (R15 to R18). This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
+The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, the sizer's mismatch change, its currents-and-loads change, the comparator change, the I_REF and trim change and the compaction change had a review each, and runs of the landed OTA and comparator on a fresh clone gave four more findings (R15 to R18). This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
 
 First review
 ------------
@@ -354,11 +354,11 @@ The first sized comparator (sinks that took half of every side, a latch reset to
    * - K12
      - high
      - comparator_trip decides trip + 1 mV low after 0.8 V below it in 12 of 40 extracted samples at ff_hot, though every sample decides on the schematic at tt, ss_hot and ff_hot.
-     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. The committed cell, run the same way at ss_cold (`signoff sim signoff/channel.toml comparator_trip --corner ss_cold --samples 40` on be2faaf), missed in 8 of 40, with the 32 others deciding in 15.8 to 22.7 ns and 14.1 to 19.0 ns. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule.
+     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. The compact cell of R17, whose stage outputs take nested tracks and columns, misses in 16 of 40 at ff_hot, 3 deciding + 1 mV low and 13 deciding − 1 mV high, with 45.7 fF and 51.6 fF of wiring on o1m and o1p (signoff run on the commit that carries R17). The cell before it, run the same way at ss_cold (`signoff sim signoff/channel.toml comparator_trip --corner ss_cold --samples 40` on be2faaf), missed in 8 of 40, with the 32 others deciding in 15.8 to 22.7 ns and 14.1 to 19.0 ns. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule.
      - comparator_rise_trip and comparator_fall_trip, listed in signoff/pending with the best figure
      - open
 
-Three findings came from the first extracted cell after the review. Its wiring took 40 to 120 fF on every stage node, and a starved node recovered too slowly, which the compact rows and the preamplifier resets answered. The router stacks each channel's tracks in alphabetical order, so the two latch nodes sat beside different nets and coupled differently to the clock, which turned the former reset switch's release into a difference of up to 60 mV on the latch nodes. The latch now climbs from vss with its own input current, and the latch pair's row lies beside the third stage's, away from the tail switch (K12). A symmetric track order for matched nets is not built yet.
+Three findings came from the first extracted cell after the review. Its wiring took 40 to 120 fF on every stage node, and a starved node recovered too slowly, which the compact rows and the preamplifier resets answered. The router stacks each channel's tracks in alphabetical order, so the two latch nodes sat beside different nets and coupled differently to the clock, which turned the former reset switch's release into a difference of up to 60 mV on the latch nodes. The latch now climbs from vss with its own input current, and the latch pair's row lies beside the third stage's, away from the tail switch (K12). The layout writer now gives the nets of every common-centroid pair nested tracks and columns (R17), so both nets of a pair have the same neighbours.
 
 Second review
 -------------
@@ -425,9 +425,9 @@ These came from runs of the landed OTA and comparator on a fresh clone, not from
    * - R17
      - medium
      - The drawn OTA is a strip of about 8 to 1 with a 27,310 µm² bounding box for about 1,400 µm² of gate, and the comparator takes 12,853 µm². The two blocks exceed the 30,000 µm² channel_area stretch for the whole analog half, and their wiring puts 1.6 to 2 pF and thousands of resistors into every extracted run.
-     - The layout writer folds a device's fingers over several rows and places rows to an aspect near 1. Each block reports its bounding box, gate area and wiring.
-     - not built yet
-     - open
+     - The layout writer folds rows at the width that gives the least box within a factor of 2 of the topology's aspect target (1 by default), splits a device that stands in no series chain into parallel parts, and folds a common-centroid pair row by row with numbered dummies. The nets of matched pairs take nested tracks and columns. dsm_ota is now 77.7 µm by 144.1 µm (11,190 µm², aspect 1.86, 1,516 fF of wiring), dsm_comparator 64.0 µm by 124.6 µm (7,974 µm², aspect 1.95, 1,036 fF) and dsm_iref 135,669 µm² (16,711 fF), against 27,310, 9,042 and 151,331 µm² and 1,953, 1,163 and 17,709 fF before (signoff runs on c7d70b2 and on the commit that carries this row). Both goals, 12,000 µm² and 8,000 µm², are met, the comparator's by 26 µm². The compact comparator misses its trip-point rows in 16 of 40 samples against 12 before (K12).
+     - tests/layout.test layout-6.10 to 6.12, 12.1 to 12.6 and 13.1 to 13.8; tests/guard_rings.test; make layout-report; signoff run (area_um2 and wiring_fF); the review of the change (L1 to L7)
+     - done, with K12 open
    * - R18
      - medium
      - comparator_tran on the extracted comparator at tt prints idd_ua = 57.8 µA, because the inverters that buffer the latch nodes conduct at the balanced reset level and four preamplifier tails take 4 µA each. The predicted decision time reads a third of the extracted one, because a flat 20 fF wiring allowance stands for 40 to 120 fF a node.
@@ -483,7 +483,7 @@ The change that built dsm_iref (stacked mirrors, the trim legs and their scaled-
    * - T5
      - medium
      - The cell is 725 µm by 231 µm (167,780 µm², aspect 3.1) for 11,558 µm² of gate, 5.6 times the whole channel's area stretch, and the trim branch takes 7,680 µm² of the gate.
-     - The legs' least current sets their 160 µm long stacks. The topology now asks for `aspect 1`, so the writer folds the legs into three bands, and the channels inside an interdigitated group are only as tall as their own tracks: 452.6 µm by 334.3 µm (151,331 µm², aspect 1.35). The channels between rows, one metal3 track for every node between units, still take most of the area, and rows side by side are not built yet.
+     - The legs' least current sets their 160 µm long stacks. The topology now asks for `aspect 1`, so the writer folds the legs into three bands, and the channels inside an interdigitated group are only as tall as their own tracks: 452.6 µm by 334.3 µm (151,331 µm², aspect 1.35). The channels between rows, one metal3 track for every node between units, still take most of the area, and rows side by side are not built yet. With the compaction change (R17), tracks 0.7 µm and columns 0.64 µm apart, it is 437.6 µm by 310.0 µm (135,669 µm², aspect 1.41).
      - make layout-report, dsm_iref.area_um2 in signoff run
      - partly done, the area is open
    * - T6
@@ -497,4 +497,62 @@ The change that built dsm_iref (stacked mirrors, the trim legs and their scaled-
      - The trim_sign fault had not been run, and the cost of one extracted run was not measured.
      - The fault fails iref_balance in 45 of 200 samples, worst 2.10% at ff_cold (signoff run on c7d70b2). One run on the cell extracted with capacitance takes about 2 s.
      - signoff run, faults
+     - done
+
+Review of the compaction change
+-------------------------------
+
+The change that carries R17 (folded rows, split devices, common-centroid pairs folded row by row, the aspect target, the nested track and column order for matched nets) had a review of its own, in one pass. L1 to L7 are its findings, each kept here with what the project did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - test or run
+     - status
+   * - L1
+     - high
+     - The tracks of a matched pair were mirrored in each channel, but the side columns stayed in their old order, so one net of a pair could run beside a single net on metal2 while its partner did not.
+     - The columns follow the channels' order from the cell outwards: the pairs' columns nested about one axis, an empty column, then the single nets, and spans share a column only with their own kind.
+     - tests/layout.test layout-13.3 and layout-13.8
+     - done
+   * - L2
+     - medium
+     - A channel that holds only one net of a pair places it among the single nets, so that net is not mirrored there.
+     - This happens where the circuit is not symmetric itself, such as the diode side of a mirror load, and the README's Placement section states it as a limit.
+     - README, Placement
+     - kept, written down
+   * - L3
+     - medium
+     - The README said that Magic draws a split device clean, but the Magic case of the writer's tests split none.
+     - The Magic case now splits MT into parts of 7 and 6 fingers beside a pair folded into four rows, and it is drawn, checked in DRC and LVS and passed by layout/rules/guard_rings.py.
+     - tests/layout.test layout-13.7
+     - done
+   * - L4
+     - medium
+     - A device that the writer split into one part took the name NAME_r1, which the netlist does not hold.
+     - A device that stays in one part keeps its own name.
+     - tests/layout.test layout-6.10
+     - done
+   * - L5
+     - medium
+     - The wording of the writer's part limit (partLimit, 16) in the README and in the code's comment did not say what it bounds.
+     - Both now say that the trial widths split a device or fold a pair into at most 16 rows.
+     - README, Placement
+     - done
+   * - L6
+     - low
+     - Only the nearest neighbours are mirrored: the outer net of a nested pair faces the row below while its partner faces the empty track, and the tracks of a pair differ in length by the columns between them.
+     - Stated as a limit in the README's Placement section. The comparator's trip rows (K12) are the figures that such a difference would move.
+     - README, Placement; comparator_rise_trip and comparator_fall_trip in signoff run
+     - kept, written down
+   * - L7
+     - low
+     - Two centroid pairs that match one net to two others cannot both be mirrored.
+     - The writer refuses them with both pairs named, and no block of the project has such pairs.
+     - tests/layout.test layout-13.5
      - done

@@ -167,7 +167,7 @@ The layout writer draws every row across the width of its guard ring, stacks the
 The writer tries nine limits spaced evenly from the widest part that cannot be narrowed (a series chain's widest unit, one finger of a device that can be split, a folded pair's narrowest row) to the longest row. It also tries the whole length of every row, every width at which a split device or a folded pair takes one row fewer, down to 16 rows, and every width at which a group takes one band fewer. A row with its own `max_width` is folded at that width however many rows it takes. It keeps the placement of least bounding-box area among those whose width over height lies within a factor of 2 of the target, a box of exactly 2 to 1 or 1 to 2 of the target included, and of equal areas the aspect nearer the target. The target is 1 unless the topology names another with `aspect TARGET`, so a block is drawn between 1 to 2 and 2 to 1 by default. A call of ::dsz::layout::write with no target in its rows, as in the writer's own tests, tries the nine limits alone and keeps the least area. When no placement comes that close, the writer stops with the file and line of the statement, or with the topology's file when it has none, and the nearest placement:
 
 ```
-write dsm_iref: layout: blocks/dsm_iref/topology.tcl:205: aspect 8: no placement comes within a factor of 2 of the target, and the nearest is too tall at 3.455 (720.240 um by 208.485 um)
+write dsm_iref: layout: blocks/dsm_iref/topology.tcl:205: aspect 8: no placement comes within a factor of 2 of the target, and the nearest is too tall at 3.692 (715.495 um by 193.815 um)
 ```
 
 Nets run on metal3 tracks, 0.7 µm apart, in the channels between rows, and a net that meets more than one channel takes a metal2 column at the left of the cell, 0.64 µm from the next. The two nets that the devices of a `centroid` pair take on the same terminal are a matched pair, for example the drains outn and outp. In a channel that holds both, the nets of matched pairs come first, nested so that each pair lies mirrored about the middle of the pairs, then an empty track and the other nets, ports first. The columns follow the same order from the cell outwards: the pairs' columns nested about one axis, an empty column, then the single nets. Both nets of a pair then have the same neighbours once each pair is read as one net, and neither lies beside a single net. Nets whose spans lie a track pitch apart or more share a column, pairs with pairs and single nets with single nets. The writer refuses two pairs that match one net to two others.
@@ -207,11 +207,11 @@ dsm_ota is a single-ended folded cascode with a PMOS input pair, NMOS cascodes a
 
 The benches ota_ac, ota_op and ota_noise run both chop phases where the phase matters and report the worse. ota_noise reports the chopped density at 1 kHz as the sum of every noise contribution but flicker noise, because a noise analysis holds the chopper still. It also prints the unchopped density, and it voids its figure when the negative thermal noise that the kit gives a fully-on switch is more than 1% of the rest.
 
-The search takes the least supply current that meets every entry with its margin, so the margins decide how much slack the signed-off OTA keeps. With a unity-gain margin of 0.15 MHz the sizer chose a tail of 10 times ibias (8.25 µA in all). Its predicted 1.183 MHz at ss_hot came out as 1.106 MHz after extraction (signoff run), and as 1.015 MHz in the worst of 40 mismatch samples there (signoff sim ota_ac --corner ss_hot --samples 40). The margin is therefore 0.25 MHz, and the committed OTA has a tail of 12 times ibias and 9.25 µA in all. Note that the cell has grown from 13,804 µm² at a tail of 10 times ibias (signoff figure dsm_ota.area_um2) to 27,310 µm² (the bounding box of build/gds/dsm_ota.gds). Each folding sink now carries 48 fingers of 1 µm at L = 8 µm, because the cascode floor needs 384 µm² of gate a sink at ff_cold with the 1 µA cascode that the supply limit leaves, and its unit is a 0.25 µA bias leg of three fingers. The sinks therefore have a row each.
+The search takes the least supply current that meets every entry with its margin, so the margins decide how much slack the signed-off OTA keeps. With a unity-gain margin of 0.15 MHz the sizer chose a tail of 10 times ibias (8.25 µA in all). Its predicted 1.183 MHz at ss_hot came out as 1.106 MHz after extraction (signoff run), and as 1.015 MHz in the worst of 40 mismatch samples there (signoff sim ota_ac --corner ss_hot --samples 40). The margin is therefore 0.25 MHz, and the committed OTA has a tail of 12 times ibias and 9.25 µA in all. Each folding sink carries 48 fingers of 1 µm at L = 8 µm, because the cascode floor needs 384 µm² of gate a sink at ff_cold with the 1 µA cascode that the supply limit leaves, and its unit is a 0.25 µA bias leg of three fingers. Drawn with a row for each sink, the cell grew from 13,804 µm² at a tail of 10 times ibias (signoff figure dsm_ota.area_um2) to a strip of 27,310 µm² at aspect 6.2 (signoff run on c7d70b2). The writer now splits each sink into six parallel parts of 8 fingers (MS1_r1 to MS1_r6) and the tail into three, and folds the rows to an aspect near 1 (see Placement), so the cell is 11,190 µm² (Layout report).
 
 Signoff runs ota_ac on the extracted OTA over 40 fixed-seed mismatch samples at ss_cold, ff_cold and ff_hot, and ss_hot for the unity-gain frequency, in the project's own rows ota_gain_mismatch, ota_ugf_mismatch, ota_pm_mismatch and ota_supply_mismatch, which hold the locked limits of the four OTA rows in every sample. ota_ac also prints idd_ua, the supply current of the operating point that its own AC analysis solves (ngspice's keepopinfo option keeps that point), so each sample costs one run. The locked row ota_supply is read from ota_op, which holds out at vmid with a source. On the extracted OTA at ff_cold the two benches agree within 0.00001 µA (9.11338 µA against 9.11339 µA, in the runs of doc/run_times.rst).
 
-ota_ac and ota_op select ngspice's KLU solver, which runs these benches on the extracted OTA about four times faster than the default Sparse solver, with equal figures. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and so does comparator_tran, because KLU is much slower than Sparse on a transient of the extracted comparator. doc/run_times.rst gives the run time of each bench before and after this choice.
+ota_ac and ota_op select ngspice's KLU solver, which runs these benches on the extracted OTA about four times faster than the default Sparse solver, with equal figures. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and so does comparator_tran, because KLU is much slower than Sparse on a transient of the extracted comparator. comparator_balance keeps Sparse too, because on the compact comparator KLU's operating point left the servo at its limit or found none in 44 of 120 samples, all of which Sparse solves (`signoff sim signoff/channel.toml comparator_balance --corner tt,ss_hot,ff_cold --samples 40`, least share 0.648 and offsets from −21.0 mV to +23.6 mV). doc/run_times.rst gives the run time of each bench before and after this choice.
 
 benches/ota_startup.sp ramps vdd, ibias and the input level from 0 V over 1, 10 and 100 µs in both chop phases, with the OTA in unity feedback through the 0.55 V shift, and prints the worst distance of out from 1.65 V (start_err_mv) and the least cascode gate drive vbnc − fl (start_drive_v). To run it over mismatch samples on the schematic, with the operating point of each sample beside it:
 
@@ -253,22 +253,22 @@ In comparator_balance, a servo of ±250 mV reach holds the third stage's outputs
 
 ### Results
 
-The figures after extraction come from `signoff run signoff/channel.toml` on 157d9d8, the mismatch rows over signoff's 40 fixed-seed samples.
+The figures after extraction come from `signoff run signoff/channel.toml` on the commit that carries this table, the mismatch rows over signoff's 40 fixed-seed samples, and those of comparator_balance from `signoff sim signoff/channel.toml comparator_balance --corner tt,ss_hot,ff_cold --samples 40` on the same commit.
 
 | row | corners | result |
 |---|---|---|
-| comparator_rise | five | 17.5 to 19.7 ns (worst ss_hot) |
-| comparator_fall | five | 14.3 to 16.2 ns (worst ss_hot) |
-| comparator_supply | five | 22.0 to 24.0 µA (worst ff_hot), predicted 19.2 µA at tt |
-| comparator_alive | tt, ss_hot, ff_cold | least share 0.66 (ff_cold), every sample alive |
-| comparator_offset_bound | tt, ss_hot, ff_cold | −25.2 mV to +20.8 mV, sigma 11.5 mV against 8.5 mV predicted |
-| comparator_rise_trip, comparator_fall_trip | ff_hot | 28 of 40 samples decide in 15.2 to 21.4 ns and 13.6 to 17.9 ns, 12 decide trip + 1 mV low |
-| (study) comparator_trip | ss_cold | 32 of 40 samples decide in 15.8 to 22.7 ns and 14.1 to 19.0 ns, 8 decide trip + 1 mV low (`signoff sim ... comparator_trip --corner ss_cold --samples 40` on be2faaf) |
-| (study) comparator_balance | ss_cold, ff_hot | every sample alive, least share 0.71 and 0.78, offset −25.2 mV to +20.7 mV (`signoff sim ... comparator_balance --corner C --samples 40` on be2faaf) |
+| comparator_rise | five | 14.3 to 16.4 ns (worst ss_hot) |
+| comparator_fall | five | 16.3 to 22.4 ns (worst ss_cold) |
+| comparator_supply | five | 21.6 to 24.2 µA (worst ff_hot), predicted 19.2 µA at tt |
+| comparator_alive | tt, ss_hot, ff_cold | least share 0.648 (ff_cold), every sample alive |
+| comparator_offset_bound | tt, ss_hot, ff_cold | −21.0 mV to +23.6 mV, sigma 11.2 mV at tt against 8.5 mV predicted |
+| comparator_rise_trip, comparator_fall_trip | ff_hot | 24 of 40 samples decide in 13.7 to 18.2 ns and 14.0 to 22.7 ns, 3 decide trip + 1 mV low and 13 decide trip − 1 mV high |
+| (study) comparator_trip | ss_cold | before the rows were folded, 32 of 40 samples decided in 15.8 to 22.7 ns and 14.1 to 19.0 ns, 8 decided trip + 1 mV low (`signoff sim ... comparator_trip --corner ss_cold --samples 40` on be2faaf) |
+| (study) comparator_balance | ss_cold, ff_hot | before the rows were folded, every sample was alive, least share 0.71 and 0.78, offset −25.2 mV to +20.7 mV (`signoff sim ... comparator_balance --corner C --samples 40` on be2faaf) |
 
 On the schematic at tt (`signoff sim signoff/channel.toml comparator_offset --schematic --corner tt --samples 40`), every sample is alive and the bisection gives offsets from −16.5 mV to +21.9 mV, a sigma of 9.86 mV. For the first ten of these samples, comparator_balance and the bisection agree within 0.69 mV, inside 1 mV plus the latch's predicted share of 0.36 mV. comparator_trip decides every one of the 40 samples at tt, ss_hot and ff_hot on the schematic.
 
-The predicted decision time reads 27 to 29 ns against 14 to 20 ns after extraction, because the climb of the latch nodes counts 40 fF of wiring on each and the tail current alone, while the drawn nodes carry 13 to 15 fF and the tail's drain node gives up its charge at the edge. The predicted supply current, 19.2 µA at tt, reads 16% below comparator_tran's 22.8 µA there and 10% above the 17.4 µA of the schematic.
+The predicted decision time reads 27 to 29 ns against 14 to 23 ns after extraction, because the climb of the latch nodes counts 40 fF of wiring on each and the tail current alone, while the drawn nodes carry 22 fF to 23 fF and the tail's drain node gives up its charge at the edge. The predicted supply current, 19.2 µA at tt, reads 16% below comparator_tran's 22.8 µA there and 10% above the 17.4 µA of the schematic.
 
 The trip-point rows stay in signoff/pending. After extraction, the first stage settles more slowly than the later ones, so at the deciding edge the later stages' own offsets are not yet cancelled by the first stage's output, and the clocked trip point of some samples lies more than 1 mV from the balance. doc/design_review.rst (K12) records the layouts and sizings that were tried.
 
@@ -343,14 +343,15 @@ interdigitate MPT MPT2
 aspect 1
 ```
 
-`make` draws ntrim's 31 stacks of eight 20 µm units in three bands of eleven columns, and the other groups in one band each, so ptrim's 17 stacks and two dummies (405.4 µm) set the width. The smallest placement within 2 to 1 of the target is 1.35 to 1, and the single-band placement that the writer takes without the statement is 3.45 to 1 and 0.8% smaller. `make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml --only drc,lvs,pex` passes drc, lvs and pex for all three cells. The figures below are those of layout/report.py on build/gds/dsm_iref.gds after `make`, before on 89519c1 (nine rows, one band each) and after on the commit that carries this table, whose signoff run gives dsm_iref.area_um2 = 151,331.
+`make` draws ntrim's 31 stacks of eight 20 µm units in three bands of eleven columns, and the other groups in one band each, so ptrim's 17 stacks and two dummies (405.4 µm) set the width. The smallest placement within 2 to 1 of the target is 1.41 to 1, and the single-band placement, which the writer names as the nearest when the topology asks for `aspect 8`, is 3.69 to 1 (715.5 µm by 193.8 µm) and 2.2% larger. `make check-layout` finds the gate centroid of every device of these groups on its group's centre (0.00 nm off, within the 5 nm limit), and `signoff run signoff/channel.toml --only drc,lvs,pex` passes drc, lvs and pex for all three cells. The figures below are those of layout/report.py on build/gds/dsm_iref.gds after `make`: on 89519c1 (nine rows, one band each), on c7d70b2 (aspect 1, tracks 0.8 µm apart, whose signoff run gave dsm_iref.area_um2 = 151,331), and on the commit that carries this table (tracks 0.7 µm and columns 0.64 µm apart, whose signoff run gives dsm_iref.area_um2 = 135,669).
 
 | layout | box (µm) | area (µm²) | aspect | gate, netlist (µm²) | gate, drawn with dummies (µm²) |
 |---|---|---|---|---|---|
-| before | 725.255 × 231.340 | 167,780 | 3.135 | 11,558 | 12,678 |
-| after | 452.620 × 334.345 | 151,331 | 1.354 | 11,558 | 13,638 |
+| 89519c1 | 725.255 × 231.340 | 167,780 | 3.135 | 11,558 | 12,678 |
+| aspect 1, c7d70b2 | 452.620 × 334.345 | 151,331 | 1.354 | 11,558 | 13,638 |
+| now | 437.580 × 310.045 | 135,669 | 1.411 | 11,558 | 13,638 |
 
-The cell is still thirteen times its gate area, and the writer's plan shows where the area goes. The space between rows, mostly routing channels, takes about 90,000 µm² and 220 µm of the height, because a row of 20 µm units is 2.4 µm tall while the channel above it carries a metal3 track, 0.8 µm apart, for the node between units of every device in the group. The side columns at the left, one metal2 column for every net that meets more than one channel, take 44.7 µm of the width (about 15,000 µm²), and 35 of the 55 join the nodes between units of ntrim's devices across its three bands. The space beside rows shorter than ptrim's takes about 11,000 µm², because the writer never places two rows side by side, and the device rows themselves take about 34,000 µm².
+The cell is still ten times its gate area, and the writer's plan shows where the area goes (a probe of ::dsz::layout::Plan on the sizes of the commit that carries this table). The rows with their rings take 110 µm of the 310 µm height, and the space between them, mostly routing channels, takes the other 200 µm (about 81,000 µm² over the rows' 408 µm), because a row of 20 µm units is 2.4 µm tall while the channel above it carries a metal3 track, 0.7 µm apart, for the node between units of every device in the group. The 55 side columns at the left, one metal2 column for every net that meets more than one channel, 0.64 µm apart, take 29.6 µm of the width (about 9,200 µm²), and most of them join the nodes between units of ntrim's devices across its three bands. The writer never places two rows side by side, so the space beside rows shorter than ptrim's stays empty.
 
 ### Benches
 
@@ -370,17 +371,17 @@ tests/iref_trim.test runs the bench on behavioural stand-ins with set currents, 
 
 signoff extracts dsm_iref with its wiring capacitance alone (`parasitics = "c"` in signoff/channel.toml), because its figures are DC currents of at most 300 nA, whose drops over the wiring are microvolts. The RC netlist of the drawn cell holds 376,000 lines, and its three operating points took 14 minutes of wall time while other runs shared the machine, against about 2 s with capacitance alone. Both give the same balance without mismatch at ff_hot, 0.0230 nA with capacitance alone and 0.0211 nA with RC (`signoff sim ... iref_trim --corner ff_hot --samples 0` on 7bc7e94, the RC run with the cell's parasitics set to rc in a scratch copy of the configuration).
 
-The figures after extraction come from `signoff run signoff/channel.toml` on c7d70b2, over signoff's 40 fixed-seed samples at each corner:
+The figures after extraction come from `signoff run signoff/channel.toml` on the commit that carries this table, over signoff's 40 fixed-seed samples at each corner:
 
 | corner | worst balance_pct | untrimmed_pct, sigma and mean | codes |
 |---|---|---|---|
-| tt | 0.101 | 0.380, −0.049 | 3 to 12 |
-| ss_cold | 0.304 | 0.439, −0.212 | 3 to 12 |
-| ss_hot | 0.264 | 0.311, 0.010 | 3 to 12 |
-| ff_cold | 0.246 | 0.458, −0.132 | 3 to 12 |
-| ff_hot | 0.292 | 0.324, 0.065 | 3 to 12 |
+| tt | 0.107 | 0.535, −0.227 | 3 to 13 |
+| ss_cold | 0.349 | 0.616, −0.421 | 2 to 13 |
+| ss_hot | 0.353 | 0.439, −0.133 | 2 to 13 |
+| ff_cold | 0.428 | 0.642, −0.352 | 3 to 14 |
+| ff_hot | 0.276 | 0.457, −0.085 | 3 to 14 |
 
-iref_balance (at most 1%) holds in all 200 samples, and iref_mismatch, the untrimmed sigma at tt, is 0.380% against its 1% stretch bound. The kit draws each sample's thresholds in the order of the netlist's devices, so a new extraction draws other samples: the run on 7bc7e94, before the layout took aspect 1, gave a worst balance of 0.339% (ff_cold) and an untrimmed sigma of 0.441% at tt. The study predicts an untrimmed sigma of 0.405% at tt, between the two, and the schematic's 0.44% and make check-mismatch's 15% to 23% on the stacks' own currents read above it, because the study takes the area rule for the stacks (signoff/pending, miss:stack_sigma). Its worst balance over 200 samples, 0.65%, reads about twice the worst of the 40 samples. On the schematic, the same 40 samples give a worst balance of 0.39% at ss_cold and untrimmed sigmas of 0.36% to 0.53% (`signoff sim signoff/channel.toml iref_trim --schematic --corner C --samples 40` on 7bc7e94).
+iref_balance (at most 1%) holds in all 200 samples, and iref_mismatch, the untrimmed sigma at tt, is 0.535% against its 1% stretch bound. The kit draws each sample's thresholds in the order of the netlist's devices, so a new extraction draws other samples: the run on c7d70b2, before the rows were folded, gave a worst balance of 0.304% (ss_cold) and an untrimmed sigma of 0.380% at tt, and the run on 7bc7e94, before the layout took aspect 1, 0.339% (ff_cold) and 0.441%. The study predicts an untrimmed sigma of 0.405% at tt, inside the spread of these three draws, and the schematic's 0.44% and make check-mismatch's 15% to 23% on the stacks' own currents read above it, because the study takes the area rule for the stacks (signoff/pending, miss:stack_sigma). Its worst balance over 200 samples, 0.65%, reads about twice the worst of the 40 samples. On the schematic, the same 40 samples give a worst balance of 0.39% at ss_cold and untrimmed sigmas of 0.36% to 0.53% (`signoff sim signoff/channel.toml iref_trim --schematic --corner C --samples 40` on 7bc7e94).
 
 ## Prediction check
 
@@ -424,11 +425,11 @@ The script exits with status 1 and a message when the file is missing or is not 
 
 | block | box (µm) | area (µm²) | aspect | gate area (µm²) | gate over box | wiring (fF) |
 |---|---|---|---|---|---|---|
-| dsm_ota | 412.325 × 66.235 | 27,310.3 | 6.225 | 1,903.0 | 0.0697 | 1,953.1 |
-| dsm_comparator | 75.770 × 119.335 | 9,042.0 | 1.575 | 436.0 | 0.0482 | 1,163.2 |
-| dsm_iref | 452.620 × 334.345 | 151,331.2 | 1.354 | 13,638.0 | 0.0901 | 17,709.3 |
+| dsm_ota | 77.650 × 144.105 | 11,189.8 | 1.856 | 1,903.0 | 0.1701 | 1,516.4 |
+| dsm_comparator | 63.995 × 124.600 | 7,973.8 | 1.947 | 436.0 | 0.0547 | 1,036.1 |
+| dsm_iref | 437.580 × 310.045 | 135,669.5 | 1.411 | 13,638.0 | 0.1005 | 16,710.8 |
 
-The wiring capacitance is the figure CELL.wiring_fF of `signoff run signoff/channel.toml` on c7d70b2, whose recorded SHA-256 of each GDS equals that of the file reported here. The box areas equal that run's CELL.area_um2.
+The wiring capacitance is the figure CELL.wiring_fF of `signoff run signoff/channel.toml` on the commit that carries this table, and the box areas equal that run's CELL.area_um2. Drawn in single rows on c7d70b2, the same blocks took 27,310 µm² at aspect 6.2 (dsm_ota, 1,953 fF of wiring), 9,042 µm² (dsm_comparator, 1,163 fF) and 151,331 µm² (dsm_iref, 17,709 fF).
 
 The pictures below are written by layout/report.py (`make layout-report`), so commit doc/layout/ again after a change that moves the layout.
 
