@@ -6,7 +6,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZER_SOURCES := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables size netlist layout layout-report views check-predict check-provenance check-mismatch check-layout check-retarget test unit-tests signoff update-views clean
+.PHONY: all tables size netlist layout layout-report views check-predict check-provenance check-mismatch check-layout check-retarget check-wiring wiring test unit-tests signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: tables size netlist layout views
@@ -15,7 +15,7 @@ include tables/tables.mk
 
 # sizing, netlist and layout rules of one block
 define block_rules
-build/$(1)/predicted.txt build/$(1)/sizes.tcl &: blocks/$(1)/topology.tcl blocks/$(1)/spec.tcl signoff/channel.limits.toml $(SIZER_SOURCES) | tables
+build/$(1)/predicted.txt build/$(1)/sizes.tcl &: blocks/$(1)/topology.tcl blocks/$(1)/spec.tcl $(wildcard blocks/$(1)/wiring.txt) signoff/channel.limits.toml $(SIZER_SOURCES) | tables
 	$(TCLSH) sizer/size.tcl $(1)
 
 build/$(1)/$(1).spice build/$(1)/layout.tcl build/$(1)/trim.txt &: build/$(1)/sizes.tcl blocks/$(1)/topology.tcl $(SIZER_SOURCES)
@@ -57,6 +57,15 @@ $(foreach block,$(BLOCKS),$(eval $(call mismatch_rule,$(block))))
 
 check-provenance: size netlist
 	for block in $(BLOCKS); do $(TCLSH) sizer/check_provenance.tcl $$block || exit 1; done
+
+# wiring capacitance of every block from the last signoff run's extraction,
+# which the sizer's wire(NET) reads
+wiring:
+	for block in $(BLOCKS); do $(TCLSH) sizer/write_wiring.tcl $$block || exit 1; done
+
+# the last signoff run's extraction against each block's wiring.txt
+check-wiring:
+	$(TCLSH) sizer/check_wiring.tcl $(BLOCKS)
 
 # retargeted specs of dsm_ota, sized from the committed topology and checked
 # against ngspice at tt

@@ -27,10 +27,11 @@ Vshift buffered shifted {vmid-vcm}
 Rfeed shifted inn 1e9
 Cfeed inn vss 1
 
-* solve with KLU
-* KLU is several times faster than Sparse in the operating point of the
-* extracted cell, with equal figures.
-.options klu keepopinfo
+* Keep ngspice's default Sparse solver. On the cell drawn with the ground
+* column beside the pairs' columns, KLU's operating point failed at every
+* corner and fell back to a transient that left the chopped phase pinned
+* (gain -97 dB at tt), while Sparse solves it in about 16 s a run.
+.options keepopinfo
 
 .control
 set num_threads=1

@@ -14,10 +14,10 @@ Vchop chop vss 0
 Vinp inp vss {vcm}
 Vshift out inn {vmid-vcm}
 
-* solve with KLU
-* KLU is several times faster than Sparse in the operating point of the
-* extracted cell, with equal figures.
-.options klu
+* Keep ngspice's default Sparse solver. On the cell drawn with the ground
+* column beside the pairs' columns, KLU's operating point failed at every
+* corner and fell back to a transient (9.235 uA at tt against 9.178 uA
+* from Sparse), while Sparse solves it in about 11 s a run.
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, the sizer's mismatch change, its currents-and-loads change, the comparator change, the I_REF and trim change and the compaction change had a review each, and runs of the landed OTA and comparator on a fresh clone gave four more findings (R15 to R18). This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
+The plan of the channel was reviewed before any design work, a second set of cases was raised later by reading the plan and the specification, the sizer's mismatch change, its currents-and-loads change, the comparator change, the I_REF and trim change, the compaction change and the wiring change had a review each, and runs of the landed OTA and comparator on a fresh clone gave four more findings (R15 to R18). This table keeps every finding with the fix that the project carries, the test or run that covers it, and its status. A finding whose part is not built yet stays open, and its case stands in signoff/pending until the part is built.
 
 First review
 ------------
@@ -299,9 +299,9 @@ The first sized comparator (sinks that took half of every side, a latch reset to
    * - K3
      - medium
      - The decision-time prediction read 13 ns against 5.5 to 8.5 ns on the schematic.
-     - The latch now climbs from vss at every edge, and the prediction counts that climb on the tail current with 40 fF of wiring on each latch node. It reads 27 to 29 ns against 14 to 20 ns after extraction, on the safe side, because the drawn latch nodes carry 13 to 15 fF and the tail's drain node gives up its charge at the edge. The regeneration time constant is within 10% of a simulation with the same wiring.
-     - tests/comparator.test latch-tau; comparator_rise and comparator_fall after extraction
-     - partly done
+     - The latch now climbs from vss at every edge. The prediction counts that climb on the tail current together with the charge that the tail's drain node gives up at the edge, and the winner's ramp until its buffer's long NMOS has pulled half the buffer's charge, with every node's wiring read from wiring.txt. It reads 24.4 and 23.2 ns for the rising and falling decision at tt against 25.2 and 21.6 ns after extraction, and 27.6 and 26.5 ns at ss_cold, the slowest corner, against 28.9 and 22.4 ns, all within 20%. The regeneration time constant reads 19% below a simulation that draws the latch nodes' coupling between them (W2).
+     - tests/comparator.test latch-tau; comparator_rise and comparator_fall after extraction (signoff run of the commit that carries the wiring change)
+     - done
    * - K4
      - medium
      - The output latch's drive was compared in one held state only, and a ratioed NOR fought its own PMOS stack.
@@ -354,7 +354,7 @@ The first sized comparator (sinks that took half of every side, a latch reset to
    * - K12
      - high
      - comparator_trip decides trip + 1 mV low after 0.8 V below it in 12 of 40 extracted samples at ff_hot, though every sample decides on the schematic at tt, ss_hot and ff_hot.
-     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. The compact cell of R17, whose stage outputs take nested tracks and columns, misses in 16 of 40 at ff_hot, 3 deciding + 1 mV low and 13 deciding − 1 mV high, with 45.7 fF and 51.6 fF of wiring on o1m and o1p (signoff run on the commit that carries R17). The cell before it, run the same way at ss_cold (`signoff sim signoff/channel.toml comparator_trip --corner ss_cold --samples 40` on be2faaf), missed in 8 of 40, with the 32 others deciding in 15.8 to 22.7 ns and 14.1 to 19.0 ns. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule.
+     - The first stage's nodes carry the most wiring and settle last, so at the deciding edge the later stages' own offsets are not yet cancelled by its output. The clocked trip point then lies more than 1 mV from the balance. Five attempts are recorded, each over the same 40 samples at ff_hot: the first rows, with the latch tail's nets beside the third stage's outputs, missed in 18; the latch pair's row moved beside the third stage missed in 12 (committed); preamplifier resets with a slow opening edge, which moved the search to another sizing, missed in 34; the stage outputs nested in the router's channels missed in 24, and nested with empty tracks between them in 17. The compact cell of R17, whose stage outputs take nested tracks and columns, misses in 16 of 40 at ff_hot, 3 deciding + 1 mV low and 13 deciding − 1 mV high, with 45.7 fF and 51.6 fF of wiring on o1m and o1p (signoff run on the commit that carries R17). The cell before it, run the same way at ss_cold (`signoff sim signoff/channel.toml comparator_trip --corner ss_cold --samples 40` on be2faaf), missed in 8 of 40, with the 32 others deciding in 15.8 to 22.7 ns and 14.1 to 19.0 ns. A faster first stage needs more current than the 25 µA row leaves, and a sizing with 0.95 settling predicted 21.3 µA against the 21 µA rule. The comparator re-sized with its drawn wiring (14.5 µA of branches, a latch tail of 6 fingers) and drawn with the ground column of W8 misses in 12 of 40 at ff_hot, every one deciding − 1 mV high, while the 28 others decide in 20.2 to 29.2 ns and 18.2 to 26.1 ns (signoff run of the commit that carries the wiring change). Its first-stage outputs o1m and o1p now carry 45.4 fF and 55.7 fF of wiring, and most of that difference of 10 fF is o1p's coupling to vss (21.2 fF against 9.8 fF), because o1p's column faces the ground column. Evening out the pair's ground capacitance, for example with a ground column on the inner side of the pairs as well, is the next attempt.
      - comparator_rise_trip and comparator_fall_trip, listed in signoff/pending with the best figure
      - open
 
@@ -421,19 +421,19 @@ These came from runs of the landed OTA and comparator on a fresh clone, not from
      - The CI budget assumed runs of about 4 s. On the extracted OTA (8,033 resistors) ota_ac took about 42 s and ota_op about 31 s a run, mostly the operating point in ngspice's default Sparse solver, and the two-block CI took 219 CPU minutes (35 minutes on eight cores, about 110 on two against CI's 120).
      - ota_ac and ota_op select KLU. ota_noise keeps Sparse, because ngspice 45 refuses a noise analysis under KLU, and comparator_tran keeps it, because KLU is much slower on that transient. ota_supply_mismatch reads idd_ua from the operating point that ota_ac's own AC analysis solves, which removes 120 ota_op runs. .ci/run prints the wall time and CPU minutes of every stage.
      - .ci/run on a fresh clone of 518c449: 54.9 CPU minutes and 12.1 minutes of wall time on eight cores, with every figure of the OTA rows equal to the Sparse run in every printed digit (doc/run_times.rst); tests/stages.test
-     - done
+     - done, and ota_ac and ota_op went back to Sparse when KLU lost the operating point of the OTA drawn with a ground column (W10)
    * - R17
      - medium
      - The drawn OTA is a strip of about 8 to 1 with a 27,310 µm² bounding box for about 1,400 µm² of gate, and the comparator takes 12,853 µm². The two blocks exceed the 30,000 µm² channel_area stretch for the whole analog half, and their wiring puts 1.6 to 2 pF and thousands of resistors into every extracted run.
-     - The layout writer folds rows at the width that gives the least box within a factor of 2 of the topology's aspect target (1 by default), splits a device that stands in no series chain into parallel parts, and folds a common-centroid pair row by row with numbered dummies. The nets of matched pairs take nested tracks and columns. dsm_ota is now 77.7 µm by 144.1 µm (11,190 µm², aspect 1.86, 1,516 fF of wiring), dsm_comparator 64.0 µm by 124.6 µm (7,974 µm², aspect 1.95, 1,036 fF) and dsm_iref 135,669 µm² (16,711 fF), against 27,310, 9,042 and 151,331 µm² and 1,953, 1,163 and 17,709 fF before (signoff runs on c7d70b2 and on the commit that carries this row). Both goals, 12,000 µm² and 8,000 µm², are met, the comparator's by 26 µm². The compact comparator misses its trip-point rows in 16 of 40 samples against 12 before (K12).
+     - The layout writer folds rows at the width that gives the least box within a factor of 2 of the topology's aspect target (1 by default), splits a device that stands in no series chain into parallel parts, and folds a common-centroid pair row by row with numbered dummies. The nets of matched pairs take nested tracks and columns. dsm_ota is now 77.7 µm by 144.1 µm (11,190 µm², aspect 1.86, 1,516 fF of wiring), dsm_comparator 64.0 µm by 124.6 µm (7,974 µm², aspect 1.95, 1,036 fF) and dsm_iref 135,669 µm² (16,711 fF), against 27,310, 9,042 and 151,331 µm² and 1,953, 1,163 and 17,709 fF before (signoff runs on c7d70b2 and 9353c03). Both goals, 12,000 µm² and 8,000 µm², are met, the comparator's by 26 µm². The compact comparator misses its trip-point rows in 16 of 40 samples against 12 before (K12). Re-sized with its drawn wiring, the comparator takes 64.0 µm by 117.1 µm (7,496 µm²), and dsm_ota with the ground column of W8 takes 77.0 µm by 144.1 µm (11,098 µm²), in make layout-report on the commit that carries the wiring change.
      - tests/layout.test layout-6.10 to 6.12, 12.1 to 12.6 and 13.1 to 13.8; tests/guard_rings.test; make layout-report; signoff run (area_um2 and wiring_fF); the review of the change (L1 to L7)
      - done, with K12 open
    * - R18
      - medium
      - comparator_tran on the extracted comparator at tt prints idd_ua = 57.8 µA, because the inverters that buffer the latch nodes conduct at the balanced reset level and four preamplifier tails take 4 µA each. The predicted decision time reads a third of the extracted one, because a flat 20 fF wiring allowance stands for 40 to 120 fF a node.
-     - The latch and its buffers draw nothing in reset, the preamplifier tails take 3 and 2 µA, and comparator_supply bounds the average at 25 µA. The allowance is now 40 fF, and the prediction reads high (K3). Wiring read from the block's last extraction is not built yet.
-     - comparator_supply at five corners (22.0 to 24.0 µA after extraction)
-     - partly done, the wiring from extraction is open
+     - The latch and its buffers draw nothing in reset, the preamplifier tails take 3 and 2 µA, and comparator_supply bounds the average at 25 µA. Every node of the comparator's and the OTA's formulas now counts its own wiring from the last extraction through wire(NET), and make check-wiring fails a net that moved by more than 10% (see the review of the wiring change, W1 to W10). The predicted decision time is within 20% of comparator_tran after extraction at tt and at ss_cold (K3). The predicted supply current, 16.7 µA at tt, still reads 20% below the extracted 20.9 µA.
+     - comparator_supply at five corners (20.0 to 22.6 µA after extraction, signoff run of the commit that carries this row); make check-wiring; tests/wiring.test and tests/wiring_hand.test
+     - done
 
 Review of the I_REF and trim change
 -----------------------------------
@@ -547,7 +547,7 @@ The change that carries R17 (folded rows, split devices, common-centroid pairs f
    * - L6
      - low
      - Only the nearest neighbours are mirrored: the outer net of a nested pair faces the row below while its partner faces the empty track, and the tracks of a pair differ in length by the columns between them.
-     - Stated as a limit in the README's Placement section. The comparator's trip rows (K12) are the figures that such a difference would move.
+     - Stated as a limit in the README's Placement section. The comparator's trip rows (K12) are the figures that such a difference would move. The empty column between the pairs and the single nets is now a ground column, which took the clock's coupling to o1p and o1m from 1.42 fF and 0.30 fF to 0.13 fF and 0.30 fF (W8).
      - README, Placement; comparator_rise_trip and comparator_fall_trip in signoff run
      - kept, written down
    * - L7
@@ -555,4 +555,80 @@ The change that carries R17 (folded rows, split devices, common-centroid pairs f
      - Two centroid pairs that match one net to two others cannot both be mirrored.
      - The writer refuses them with both pairs named, and no block of the project has such pairs.
      - tests/layout.test layout-13.5
+     - done
+
+Review of the wiring change
+---------------------------
+
+The change that carries the wiring half of R18 (blocks/BLOCK/wiring.txt from signoff's extracted netlists, `wire(NET)` in topology formulas, `wiring flat`, `make check-wiring`, the hand calculation of one net, and a ground column between the pairs' columns and the single nets) had a review of its own, in one pass that read only the request, the locked specification, the plan and a description of the change. W1 to W9 are its findings. W10 came from the project's own signoff run of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - test or run
+     - status
+   * - W1
+     - high
+     - The change did not say how a node of the extracted netlist becomes a net of the block. Magic names unlabelled nets after a position, RC extraction splits a net into subnodes, and the nodes between a stack's units are not nets of the topology, so the sizer could stop on every file or read one subnode's share.
+     - Signoff's extracted netlist names every node after its net of the schematic, and each RC subnode as the net's name, a double underscore and a suffix (dm__a_370_6070n10). The writer merges the subnodes of a net, counts the nodes between a stack's units (DEVICE_nN) apart, and stops with the file and line on any other node. A block net is a port or a device terminal of the topology, so the stack nodes are not block nets, and a block net without a node stops the writer.
+     - tests/wiring.test wiring-sums, wiring-unknown-node, wiring-unknown-stack and wiring-net-absent; make wiring on every block
+     - done
+   * - W2
+     - high
+     - wire(NET) is a net's total, which counts each coupling once, as if the other net stood still. The latch nodes move apart during regeneration, so their coupling (6.71 fF between dm and dp, of 21.9 fF on dm) loads each node twice over. The predicted latch capacitance (31.1 fF at tt) then reads 6.7 fF low.
+     - tests/comparator.test now draws the extracted coupling between dm and dp in its latch deck. The simulated time constant rises from 2.01 ns with the wiring to ground to 2.35 ns, against 1.90 ns predicted (19% low, inside the test's 40%). The decision time holds within 20% of comparator_tran after extraction at tt and at ss_cold (W3), because the common climb of both nodes, in which the coupling carries nothing, takes most of it. A coupling term in the formulas is not built.
+     - tests/comparator.test latch-tau
+     - open, written down
+   * - W3
+     - high
+     - The decision-time sum has no term for recovery from the 0.8 V swing that comparator_tran puts before each ±1 mV decision, and it gives one figure for two rows.
+     - The preamplifier resets close after every decision and hold each stage's outputs together until the next falling edge, so no overdrive is carried into the next decision (K2). The prediction gives decide_pos_ns and decide_neg_ns apart. Against comparator_tran after extraction they read 24.4 and 23.2 ns against 25.2 and 21.6 ns at tt (−3.3% and +7.6%), and 27.6 and 26.5 ns against 28.9 and 22.4 ns at ss_cold, the slowest corner (−4.5% and +18.5%).
+     - comparator_rise and comparator_fall in the signoff run of the commit that carries this row; build/dsm_comparator/predicted.txt
+     - done
+   * - W4
+     - medium
+     - make check-wiring compares each net's total, so a coupling that moves from vss to a switching net with the total unchanged passes. The change did not say what the 10% is taken against.
+     - The change is taken against wiring.txt, and a total 10.00% away passes while 10.01% fails in both directions. The couplings of clk to the comparator's pairs are held by a test of their own (W8). Other couplings are not compared.
+     - tests/wiring.test wiring-check-plus-limit, plus-past, minus-limit and minus-past, file-short, netlist-short
+     - partly done
+   * - W5
+     - medium
+     - The loop of sizing, drawing, extraction and make wiring has no bound, and a size that crosses a fold of the layout can make two netlists alternate.
+     - The loop is run by hand, so it cannot spin. After the comparator was re-sized, a second pass of signoff run and make wiring left every size and net unchanged. An alternating pair would show as check-wiring failing after the re-size.
+     - make check-wiring in make test (85 nets, none failed)
+     - kept, written down
+   * - W6
+     - medium
+     - A topology that keeps `wiring flat` after its block is drawn leaves the drawn wiring unread, and check-wiring still passes.
+     - `wiring flat` beside a wiring.txt now stops the sizer with the statement's file and line.
+     - tests/wiring.test wiring-flat-beside-file
+     - done
+   * - W7
+     - low
+     - The hand calculation's bound of 0.6 to 1.0 did not name the net or the sense of the ratio.
+     - The test names the net (l3 of dsm_iref, its tracks, column and straps) and takes hand over extracted, 192.8 fF over 232.3 fF, or 0.830. The hand figure leaves out contacts, vias and crossings, so it must read below the extraction, and the bound catches a factor of 2 either way.
+     - tests/wiring_hand.test
+     - done
+   * - W8
+     - low
+     - Nothing holds the ground column in place, and a later route could put clk beside one net of a pair again.
+     - A test reads the comparator's wiring.txt and requires clk's coupling to the two nets of each pair (o1m and o1p, o2m and o2p, o3m and o3p, dm and dp) to agree within 0.5 fF, with cases just past the bound in both orders and the coupling before the column (1.42 fF against 0.30 fF). The drawn cell's worst difference is 0.17 fF, at o1m and o1p. The buffer nodes dmb and dpb differ by 0.71 fF and are not held.
+     - tests/wiring.test wiring-clock-drawn, wiring-clock-unshielded, past-minus, past-plus, within and absent
+     - done
+   * - W9
+     - low
+     - The header's GDS hash changes with every build, because Magic writes the time of writing into the library and every structure.
+     - Magic 8.3 revision 629 zeroes the creation date with `gds nodatestamp` but still writes the modification date, so the hash names the file that signoff checked, not the geometry. The header says so by naming the report that recorded it.
+     - none
+     - kept, written down
+   * - W10
+     - high
+     - In the first signoff run of the change, KLU found no operating point for the extracted OTA with the ground column at any corner. Its transient fallback left the chopped phase of ota_ac pinned (gain −97 dB at tt), and ota_op read 9.235 µA against 9.178 µA.
+     - ota_ac and ota_op keep ngspice's Sparse solver, which solves both phases at every corner (92.5 dB, 1.60 MHz and 82.7° in both phases at tt), at about 16 s and 11 s a run.
+     - ota_gain, ota_ugf, ota_pm, ota_supply and the OTA's mismatch rows in the signoff run of the commit that carries this row
      - done

@@ -103,7 +103,7 @@ Each deck below was run alone with ``ngspice -b`` in a copy of a run folder of t
      - more than 600
      - the KLU run was stopped after 10 minutes of CPU time, still in its transient
 
-ota_ac and ota_op therefore select KLU, and ota_noise and comparator_tran keep Sparse.
+ota_ac and ota_op therefore selected KLU, and ota_noise and comparator_tran kept Sparse. ota_ac and ota_op went back to Sparse when the OTA was drawn with a ground column beside its pairs' columns, because KLU then found no operating point of the extracted cell at any corner (doc/design_review.rst, W10). A Sparse run of ota_ac at tt on that cell takes 16.1 s of user CPU time for both phases, against 3.5 s for one phase under KLU.
 
 Work removed and work kept
 --------------------------

@@ -4,7 +4,7 @@ namespace eval ::dsz {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {toml table mismatch topology engine trim output layout} {
+foreach part {toml table mismatch wiring topology engine trim output layout} {
     source [file join $::dsz::home $part.tcl]
 }
 

@@ -98,6 +98,7 @@ proc ::dsz::engine::translate {formula} {
     set text [regsub -all {\mv\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::v \1]}]
     set text [regsub -all {\mfig\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::fig \1]}]
     set text [regsub -all {\mcond\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::cond \1]}]
+    set text [regsub -all {\mwire\(\s*([A-Za-z_]\w*)\s*\)} $text {[::dsz::engine::wire \1]}]
     return $text
 }
 
@@ -161,6 +162,15 @@ proc ::dsz::engine::cond {name} {
         error "no spec entry gives condition '$name'"
     }
     return [dict get $state conditions $name]
+}
+
+# Wiring capacitance of a net in farads
+proc ::dsz::engine::wire {net} {
+    variable state
+    if {![dict exists $state wiring $net]} {
+        error "no wiring capacitance for net '$net'"
+    }
+    return [dict get $state wiring $net]
 }
 
 proc ::dsz::engine::fig {name} {
@@ -481,7 +491,15 @@ proc ::dsz::engine::sizing_ops {block sizes} {
             [dict get $device vsb] [current $block $name]]
     }
     return [dict create ops $ops volts [dict get $block pins] figures {} \
-        conditions [dict get $block conditions]]
+        conditions [dict get $block conditions] wiring [wiring $block]]
+}
+
+# Net capacitances that wire(NET) reads, none for a block read without them
+proc ::dsz::engine::wiring {block} {
+    if {![dict exists $block wiring totals]} {
+        return {}
+    }
+    return [dict get $block wiring totals]
 }
 
 proc ::dsz::engine::set_state {value} {
@@ -545,7 +563,7 @@ proc ::dsz::engine::predict {block sizes corner {start ""}} {
     }
     set state [dict create ops $ops volts [dict get $block pins] \
         figures [dict create reference [dict get $block reference current]] \
-        conditions [dict get $block conditions]]
+        conditions [dict get $block conditions] wiring [wiring $block]]
     nodes $block
 
     set settled 0

@@ -1671,9 +1671,11 @@ proc ::dsz::layout::Bounds {plan} {
 
 # Give each spanning net, {net bottom top}, a column, 0 the innermost. The
 # nets of matched pairs take nested columns, A at level i and its partner at
-# 2L - 1 - i of L levels, then one column stays empty, and the single nets
-# follow. Spans a track pitch apart or more share a column, lowest first.
-proc ::dsz::layout::PackColumns {spanning {pairs {}}} {
+# 2L - 1 - i of L levels, then the shield net's column or an empty one, and
+# the single nets follow. Spans a track pitch apart or more share a column,
+# lowest first. The shield takes its column whenever pairs have columns,
+# though it may span one channel alone.
+proc ::dsz::layout::PackColumns {spanning {pairs {}} {shield ""}} {
     set spans [dict create]
     foreach item $spanning {
         dict set spans [lindex $item 0] [lrange $item 1 2]
@@ -1692,7 +1694,9 @@ proc ::dsz::layout::PackColumns {spanning {pairs {}}} {
             }
             continue
         }
-        lappend singles $item
+        if {$net ne $shield} {
+            lappend singles $item
+        }
     }
 
     set indices [dict create]
@@ -1702,6 +1706,11 @@ proc ::dsz::layout::PackColumns {spanning {pairs {}}} {
         lassign $pair net partner
         dict set indices $net $level
         dict set indices $partner [expr {2 * $count - 1 - $level}]
+    }
+    if {$shield ne "" && $count} {
+        dict set indices $shield [expr {2 * $count}]
+    } elseif {$shield ne "" && [dict exists $spans $shield]} {
+        lappend singles [list $shield {*}[dict get $spans $shield]]
     }
     set base [expr {$count ? 2 * $count + 1 : 0}]
     dict for {net level} [LeftEdge $singles] {
@@ -1768,8 +1777,30 @@ proc ::dsz::layout::Build {inputs limit} {
             lappend spanning [list $net [lindex $levels 0] [lindex $levels end]]
         }
     }
+    # Run the ground between the pairs' columns and the single nets' as a
+    # shield, as long as the pairs' columns, so that no pair's outer column
+    # faces a switching net such as the clock.
+    set indices [PackColumns $spanning [dict get $inputs pairs] vss]
+    if {[dict exists $indices vss] && [dict exists $spans vss]} {
+        set levels [dict get $spans vss]
+        set bottom [tcl::mathfunc::min {*}$levels]
+        set top [tcl::mathfunc::max {*}$levels]
+        set kept {}
+        foreach item $spanning {
+            lassign $item net low high
+            if {$net eq "vss"} {
+                continue
+            }
+            if {[dict exists $indices $net] && [dict get $indices $net] < [dict get $indices vss]} {
+                set bottom [expr {min($bottom, $low)}]
+                set top [expr {max($top, $high)}]
+            }
+            lappend kept $item
+        }
+        set spanning [linsert $kept 0 [list vss $bottom $top]]
+    }
     set columns [dict create]
-    dict for {net index} [PackColumns $spanning [dict get $inputs pairs]] {
+    dict for {net index} $indices {
         foreach item $spanning {
             if {[lindex $item 0] eq $net} {
                 lassign $item net bottom top

@@ -53,16 +53,25 @@ proc ::dsz::topo::evaluate {path commands} {
     }
 }
 
-# Read blocks/BLOCK/topology.tcl into a fresh block dict
+# Read blocks/BLOCK/topology.tcl into a fresh block dict, with the wiring
+# capacitance of its nets
 proc ::dsz::topo::load {path} {
+    return [::dsz::wiring::attach [load_statements $path]]
+}
+
+# The topology alone. The wiring writer and check read the nets this way,
+# so that a stale or damaged wiring.txt never stops them.
+proc ::dsz::topo::load_statements {path} {
     variable block
     variable default_floor
     set block [dict create name "" ports {} pins {} reference {} \
         devices {} order {} groups {} choices {} nodes {} figures {} \
         flows {} requires {} rows {} supply "" ground "" file $path places {} centroids {} \
-        interdigitated {} branches {} conditions {} holds {} floor $default_floor aheads {} trim {} aspect {}]
+        interdigitated {} branches {} conditions {} holds {} floor $default_floor aheads {} trim {} \
+        aspect {} wiring {}]
     evaluate $path {block ports pin supply ground reference branch device group \
-        choose bias switch flow node hold figure require floor ahead row centroid interdigitate trim aspect}
+        choose bias switch flow node hold figure require floor ahead row centroid interdigitate trim \
+        aspect wiring}
     check
     set starts [dict create]
     dict for {name branch} [dict get $block branches] {
@@ -720,6 +729,25 @@ proc ::dsz::topo::cmd_aspect {args} {
     }
     dict set block aspect [dict create target $target where $where]
     dict set block places aspect $where
+}
+
+# wiring flat FARADS: one wiring capacitance for every net, in place of
+# the extracted wiring.txt
+proc ::dsz::topo::cmd_wiring {args} {
+    variable block
+    variable where
+    if {[llength $args] != 2 || [lindex $args 0] ne "flat"} {
+        error "wiring needs 'flat FARADS', one capacitance for every net"
+    }
+    set farads [lindex $args 1]
+    if {![string is double -strict $farads] || !($farads >= 0 && $farads < Inf)} {
+        error "wiring flat: '$farads' is not a capacitance of zero or more"
+    }
+    if {[dict exists $block places wiring]} {
+        error "wiring given twice, first at [dict get $block places wiring]"
+    }
+    dict set block wiring [dict create source flat farads [expr {double($farads)}] where $where]
+    dict set block places wiring $where
 }
 
 # Read blocks/BLOCK/spec.tcl: entry ROW figure NAME min|max LIMIT margin M

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source sizer/check_common.tcl
+source sizer/wiring.tcl
 
 set built build/dsm_comparator/predicted.txt
 
@@ -50,6 +51,12 @@ proc simulate_tau {} {
     puts $channel ".lib [::dsz::common::kit_library] tt"
     puts $channel ".temp 27\n.param vdd=3.3"
     puts $channel ".include [file normalize build/dsm_comparator/dsm_comparator.spice]"
+    # the drawn wiring of the latch nodes, which the prediction counts
+    set wiring [::dsz::wiring::parse blocks/dsm_comparator/wiring.txt]
+    foreach net {dm dp} {
+        puts $channel ".param wire_$net=[dict get $wiring nets $net total]"
+    }
+    puts $channel ".param couple_latch=[dict get $wiring couples {dm dp} farads]"
     close $channel
     ::dsz::common::write_spiceinit $folder
     file copy tests/cases/comparator/regeneration.sp $folder/

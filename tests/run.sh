@@ -56,6 +56,9 @@ else
     failed=$((failed + 1))
 fi
 
+# the run's extracted wiring against the wiring that the sizes assumed
+check check-wiring
+
 # open items
 echo "== signoff/pending"
 cat signoff/pending

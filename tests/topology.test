@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach part {toml topology output layout} {
+foreach part {toml wiring topology output layout} {
     source sizer/$part.tcl
 }
 set cases tests/cases/topology

@@ -265,11 +265,9 @@ hold qa 3.3
 hold qba 0.0
 hold cmp 3.3
 
-# preamplifier gains and poles, with a wiring allowance on every node
-# The first extraction of this cell put 40 to 120 fF of wiring on the latch
-# and stage nodes of a 269 um wide layout. The allowance is for the compact
-# rows below.
-figure croute {40e-15}
+# preamplifier gains and poles
+# Every node counts the extracted wiring of its own net, ground and
+# coupling together.
 figure gload1 {gm(ML1M) + gds(ML1M) + gds(MK1M) + gds(MA1) + gds(MN1)}
 figure gload2 {gm(ML2M) + gds(ML2M) + gds(MP2M)}
 figure gload3 {gm(ML3M) + gds(ML3M) + gds(MP3M)}
@@ -277,9 +275,9 @@ figure gain1 {(gm(MA1) + gm(MN1)) / (2 * fig(gload1))}
 figure gain2 {gm(MP2M) / fig(gload2)}
 figure gain3 {gm(MP3M) / fig(gload3)}
 figure gain_db {20 * log10(fig(gain1) * fig(gain2) * fig(gain3))}
-figure cnode1 {cgg(ML1M) + cdd(ML1M) + cdd(MK1M) + cgd(MK1M) + cdd(MA1) + cgd(MA1) + cdd(MN1) + cgd(MN1) + cgg(MP2P) + fig(croute)}
-figure cnode2 {cgg(ML2M) + cdd(ML2M) + cdd(MP2M) + cgd(MP2M) + cgg(MP3P) + fig(croute)}
-figure cnode3 {cgg(ML3M) + cdd(ML3M) + cdd(MP3M) + cgd(MP3M) + cgg(MIM) + fig(croute)}
+figure cnode1 {cgg(ML1M) + cdd(ML1M) + cdd(MK1M) + cgd(MK1M) + cdd(MA1) + cgd(MA1) + cdd(MN1) + cgd(MN1) + cgg(MP2P) + wire(o1m)}
+figure cnode2 {cgg(ML2M) + cdd(ML2M) + cdd(MP2M) + cgd(MP2M) + cgg(MP3P) + wire(o2m)}
+figure cnode3 {cgg(ML3M) + cdd(ML3M) + cdd(MP3M) + cgd(MP3M) + cgg(MIM) + wire(o3m)}
 figure tau1 {fig(cnode1) / fig(gload1)}
 figure tau2 {fig(cnode2) / fig(gload2)}
 figure tau3 {fig(cnode3) / fig(gload3)}
@@ -291,36 +289,75 @@ figure pole3_mhz {1 / (2 * pi() * fig(tau3)) / 1e6}
 # period, from its reset to the deciding edge
 figure settle {(1 - exp(-cond(tsettle) / fig(tau1))) * (1 - exp(-cond(tsettle) / fig(tau2))) * (1 - exp(-cond(tsettle) / fig(tau3)))}
 
-# latch: at the rising edge both nodes climb from vss on the input pair's
-# currents until the cross pair conducts, and the input's imbalance current
-# leaves them apart by its share of that climb. The pair then regenerates
-# with its time constant, and the winning node slews to the level at which
-# its buffer discharges.
+# latch input and latch nodes
+# A falling decision is won by dm and a rising one by dp, whose wiring
+# differs, so each node has its own capacitance.
 figure vlatch {1e-3 * fig(gain1) * fig(gain2) * fig(gain3) * fig(settle)}
 figure dlatch {min(gm(MIM) * fig(vlatch), id(MTL))}
-figure clatch {cdd(MXM) + cgd(MXM) + cgg(MXP) + cdd(MRM) + cgd(MRM) + cdd(MIM) + cgd(MIM) + cgg(MIMN) + fig(croute)}
-figure crst {cdd(MCN) + cgd(MCN) + cdd(MCP) + cgd(MCP) + cgg(MTS) + cgg(MRM) + cgg(MRP) + fig(croute)}
-figure tclock {log(2) * rdrive(MCN) * fig(crst)}
-figure tint {fig(clatch) * vgs(MXM) / id(MIM)}
+figure clatch {cdd(MXM) + cgd(MXM) + cgg(MXP) + cdd(MRM) + cgd(MRM) + cdd(MIM) + cgd(MIM) + cgg(MIMN) + wire(dm)}
+figure clatch_dp {cdd(MXP) + cgd(MXP) + cgg(MXM) + cdd(MRP) + cgd(MRP) + cdd(MIP) + cgd(MIP) + cgg(MIPN) + wire(dp)}
 figure tau_latch_ns {fig(clatch) / gm(MXM) * 1e9}
-figure vstart {min(fig(dlatch) * fig(tint) / fig(clatch), vgs(MXM))}
-figure tregen {fig(tau_latch_ns) * 1e-9 * log(vgs(MXM) / fig(vstart))}
-figure tslew {fig(clatch) * max(0.0, v(vdd) / 2 - vgs(MXM)) / (id(MIM) + fig(dlatch) / 2)}
 
-# buffers, output latch and inverter
+# reset line
+figure crst {cdd(MCN) + cgd(MCN) + cdd(MCP) + cgd(MCP) + cgg(MTS) + cgg(MRM) + cgg(MRP) + wire(rst)}
+figure tclock {log(2) * rdrive(MCN) * fig(crst)}
+
+# common climb of both latch nodes to the cross pair's threshold
+# While clk is low the tail holds ts at vdd. At the edge that charge
+# drains through the input pair into dt and both latch nodes with the time
+# constant tshare, in parallel with the tail current, and it lifts the
+# nodes several times faster than the tail alone. The climb ends where the
+# two charges together reach qclimb. Two Newton steps from the initial
+# rate solve that balance to within 3%.
+figure cnode_ts {wire(ts) + cdd(MTL) + cgd(MTL) + cdd(MTS) + cgd(MTS)}
+figure cnode_dt {wire(dt) + cdd(MTS) + cdd(MIM) + cdd(MIP) + cgg(MIM) - cgd(MIM) + cgg(MIP) - cgd(MIP)}
+figure qclimb {(fig(clatch) + fig(clatch_dp)) * vth(MXM) + fig(cnode_dt) * (vgs(MIM) - vth(MIM))}
+figure qtail {fig(cnode_ts) * (v(vdd) - v(ts))}
+figure tshare {(fig(cnode_ts) + fig(cnode_dt)) / (gm(MIM) + gm(MIP))}
+figure tint_start {fig(qclimb) / (id(MTL) + fig(qtail) / fig(tshare))}
+figure tint_first {fig(tint_start) - (id(MTL) * fig(tint_start) + fig(qtail) * (1 - exp(-fig(tint_start) / fig(tshare))) - fig(qclimb)) / (id(MTL) + fig(qtail) / fig(tshare) * exp(-fig(tint_start) / fig(tshare)))}
+figure tint {fig(tint_first) - (id(MTL) * fig(tint_first) + fig(qtail) * (1 - exp(-fig(tint_first) / fig(tshare))) - fig(qclimb)) / (id(MTL) + fig(qtail) / fig(tshare) * exp(-fig(tint_first) / fig(tshare)))}
+
+# winner ramp until its buffer output reaches half the supply
+# The winner keeps one slope through regeneration, on half the tail current
+# and half the imbalance. The precharged buffer has no switching level. Its
+# long NMOS conducts from its own threshold with a square-law current, whose
+# factor follows from rdrive at full gate drive, and the buffer output
+# crosses half the supply when the integrated current has removed half of
+# its charge.
+figure iwin {id(MIM) + fig(dlatch) / 2}
+figure slope_dm {fig(iwin) / fig(clatch)}
+figure slope_dp {fig(iwin) / fig(clatch_dp)}
+figure cbuffer {cdd(MIMN) + cgd(MIMN) + cdd(MIMP) + cgd(MIMP) + cgg(MQB1) + cgg(MQB3) + cgg(MZA) + cgg(MZC) + wire(dmb)}
+figure cbuffer_dp {cdd(MIPN) + cgd(MIPN) + cdd(MIPP) + cgd(MIPP) + cgg(MQ1) + cgg(MQ3) + cgg(MZB) + cgg(MZD) + wire(dpb)}
+figure tbuffer_neg {(3 * fig(cbuffer) * v(vdd) * rdrive(MIMN) * (v(vdd) - vth(MIMN)) / fig(slope_dm)**2)**(1.0 / 3)}
+figure tbuffer_pos {(3 * fig(cbuffer_dp) * v(vdd) * rdrive(MIPN) * (v(vdd) - vth(MIPN)) / fig(slope_dp)**2)**(1.0 / 3)}
+figure tslew_neg {fig(tbuffer_neg) - (vth(MXP) - vth(MIMN)) / fig(slope_dm)}
+figure tslew_pos {fig(tbuffer_pos) - (vth(MXM) - vth(MIPN)) / fig(slope_dp)}
+
+# output latch and inverter
 # A rising decision takes dpb down, q up, qb down through its NAND stack and
-# cmp up. A falling one takes dmb down, qb up and cmp down.
-figure cbuffer {cdd(MIMN) + cgd(MIMN) + cdd(MIMP) + cgd(MIMP) + cgg(MQB1) + cgg(MQB3) + cgg(MZA) + cgg(MZC) + fig(croute)}
-figure czero {cdd(MZA) + cdd(MZC) + cdd(MZD) + cgg(MZ1) + cgg(MZ2) + cgg(MZ3) + fig(croute)}
-figure cq {cdd(MQ1) + cgd(MQ1) + cdd(MQ2) + cgd(MQ2) + cdd(MQ3) + cgd(MQ3) + cgg(MQB2) + cgg(MQB4) + fig(croute)}
-figure cqb {cdd(MQB1) + cgd(MQB1) + cdd(MQB2) + cgd(MQB2) + cdd(MQB3) + cgd(MQB3) + cgg(MQ2) + cgg(MQ4) + cgg(MON) + cgg(MOP) + fig(croute)}
-figure ccmp {cond(cload) + cdd(MON) + cgd(MON) + cdd(MOP) + cgd(MOP)}
-figure tgates_pos {log(2) * (rdrive(MIPN) * fig(cbuffer) + rdrive(MQ1) * fig(cq) + (rdrive(MQB3) + rdrive(MQB4)) * fig(cqb) + rdrive(MOP) * fig(ccmp))}
-figure tgates_neg {log(2) * (rdrive(MIMN) * fig(cbuffer) + rdrive(MQB1) * fig(cqb) + rdrive(MON) * fig(ccmp))}
+# cmp up. A falling one takes dmb down, qb up and cmp down. Each gate takes
+# the square-law Sakurai-Newton delay, a share of its input's full-swing
+# transition set by the threshold of the device that turns on, plus its
+# load charged at that device's saturation current. The buffer output's
+# transition is two thirds of tbuffer, and every later input's is its load
+# charged at the saturation current of the gate before.
+figure czero {cdd(MZA) + cdd(MZC) + cdd(MZD) + cgg(MZ1) + cgg(MZ2) + cgg(MZ3) + wire(zero)}
+figure cq {cdd(MQ1) + cgd(MQ1) + cdd(MQ2) + cgd(MQ2) + cdd(MQ3) + cgd(MQ3) + cgg(MQB2) + cgg(MQB4) + wire(q)}
+figure cqb {cdd(MQB1) + cgd(MQB1) + cdd(MQB2) + cgd(MQB2) + cdd(MQB3) + cgd(MQB3) + cgg(MQ2) + cgg(MQ4) + cgg(MON) + cgg(MOP) + wire(qb)}
+figure ccmp {cond(cload) + cdd(MON) + cgd(MON) + cdd(MOP) + cgd(MOP) + wire(cmp)}
+figure tq_rise {(0.5 - (1 - vth(MQ1) / v(vdd)) / 3) * fig(tbuffer_pos) / 1.5 + fig(cq) * v(vdd) * rdrive(MQ1) / (v(vdd) - vth(MQ1))}
+figure tqb_fall {(0.5 - (1 - vth(MQB4) / v(vdd)) / 3) * 2 * fig(cq) * v(vdd) * rdrive(MQ1) / (v(vdd) - vth(MQ1)) + fig(cqb) * v(vdd) * (rdrive(MQB3) + rdrive(MQB4)) / (v(vdd) - vth(MQB4))}
+figure tcmp_rise {(0.5 - (1 - vth(MOP) / v(vdd)) / 3) * 2 * fig(cqb) * v(vdd) * (rdrive(MQB3) + rdrive(MQB4)) / (v(vdd) - vth(MQB4)) + fig(ccmp) * v(vdd) * rdrive(MOP) / (v(vdd) - vth(MOP))}
+figure tqb_rise {(0.5 - (1 - vth(MQB1) / v(vdd)) / 3) * fig(tbuffer_neg) / 1.5 + fig(cqb) * v(vdd) * rdrive(MQB1) / (v(vdd) - vth(MQB1))}
+figure tcmp_fall {(0.5 - (1 - vth(MON) / v(vdd)) / 3) * 2 * fig(cqb) * v(vdd) * rdrive(MQB1) / (v(vdd) - vth(MQB1)) + fig(ccmp) * v(vdd) * rdrive(MON) / (v(vdd) - vth(MON))}
+figure tgates_pos {fig(tq_rise) + fig(tqb_fall) + fig(tcmp_rise)}
+figure tgates_neg {fig(tqb_rise) + fig(tcmp_fall)}
 
 # decision time from the rising clock edge to cmp at vdd/2
-figure decide_pos_ns {(fig(tclock) + fig(tint) + fig(tregen) + fig(tslew) + fig(tgates_pos)) * 1e9}
-figure decide_neg_ns {(fig(tclock) + fig(tint) + fig(tregen) + fig(tslew) + fig(tgates_neg)) * 1e9}
+figure decide_pos_ns {(fig(tclock) + fig(tint) + fig(tslew_pos) + fig(tgates_pos)) * 1e9}
+figure decide_neg_ns {(fig(tclock) + fig(tint) + fig(tslew_neg) + fig(tgates_neg)) * 1e9}
 
 # input-referred offset, one sigma, from each device's own threshold draw
 # Pair devices shift the input by their threshold, and a load or sink by its

@@ -151,16 +151,17 @@ figure gup {1 / ((gm(MPC2) + gmb(MPC2)) * ro(MPC2) * fig(rmirror) + ro(MPC2) + f
 figure gain_db {20 * log10(gm(M1) / (fig(gdown) + fig(gup)))}
 
 # unity-gain frequency with the spec's load
-figure cout {cond(cload) + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2)}
+# Every node below counts the extracted wiring of its nets.
+figure cout {cond(cload) + cdd(MC2) + cgd(MC2) + cdd(MPC2) + cgd(MPC2) + wire(out)}
 figure ugf_mhz {gm(M1) / (2 * pi() * fig(cout)) / 1e6}
 
 # folding and mirror poles
 # The closed folding switch joins the pair's drain to the folding node, and
 # each switch adds its junction and overlap at both of its ends there.
 figure cswitch {2 * (cdd(MSF2) + cgd(MSF2)) + cdd(MSF3) + cgd(MSF3) + cdd(MSF4) + cgd(MSF4)}
-figure cfold {cdd(M2) + cgd(M2) + cdd(MS2) + cgd(MS2) + cgg(MC2) - cgd(MC2) + fig(cswitch)}
+figure cfold {cdd(M2) + cgd(M2) + cdd(MS2) + cgd(MS2) + cgg(MC2) - cgd(MC2) + fig(cswitch) + wire(fr) + wire(d2)}
 figure fold_pole_mhz {(gm(MC2) + gmb(MC2)) / (2 * pi() * fig(cfold)) / 1e6}
-figure cmirror {cgg(MP1) + cgg(MP2) + cdd(MC1) + cgd(MC1) + cdd(MPC1) + cgd(MPC1)}
+figure cmirror {cgg(MP1) + cgg(MP2) + cdd(MC1) + cgd(MC1) + cdd(MPC1) + cgd(MPC1) + wire(xl)}
 figure mirror_pole_mhz {gm(MP1) / (2 * pi() * fig(cmirror)) / 1e6}
 
 # The mirror half of the signal sees a pole and a zero at twice its frequency.
