@@ -32,20 +32,23 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/channel.toml` means
 
 `.ci/run` runs in timed stages: the tables, the rest of the build, the unit tests, each own check and `signoff run`. As each stage ends it prints its wall time and CPU minutes, the user and sys time of all its processes as GNU time reports them, and before its last line it prints a table of every stage with the totals. The whole run must stay under 180 CPU minutes, so that a machine with two cores finishes within CI's 120 minutes.
 
-The last measured run took 106.2 CPU minutes and 24.5 minutes of wall time on eight cores, which other jobs shared (`.ci/run` on a fresh clone of 89519c1 with an empty HOME):
+The last measured run took 126.7 CPU minutes and 28.8 minutes of wall time on eight cores, which other jobs shared (`.ci/run` on a fresh clone of 4728dae with an empty HOME, 732 passed and 0 failed):
 
 | stage | wall (s) | CPU (min) |
 |---|---|---|
-| tables | 83 | 10.5 |
-| build | 91 | 2.5 |
-| unit tests | 253 | 4.2 |
+| tables | 82 | 10.4 |
+| build | 92 | 2.5 |
+| unit tests | 248 | 4.1 |
 | check-predict | 20 | 1.5 |
-| check-mismatch | 127 | 3.5 |
+| check-mismatch | 96 | 2.6 |
 | check-provenance | 0 | 0.0 |
-| check-layout | 13 | 0.2 |
-| check-retarget | 74 | 1.2 |
-| signoff run | 812 | 82.6 |
-| total | 1473 | 106.2 |
+| check-layout | 10 | 0.2 |
+| check-retarget | 59 | 1.0 |
+| signoff run | 1122 | 104.5 |
+| check-wiring | 0 | 0.0 |
+| total | 1730 | 126.7 |
+
+`signoff run` took 21.9 CPU minutes more than on 89519c1, mostly because ota_ac and ota_op went back to ngspice's Sparse solver (doc/design_review.rst, W10).
 
 dsm_iref added 32 CPU minutes to `signoff run` against the run of be2faaf, most of it the 200 runs of iref_balance and the 200 runs of the trim_sign fault.
 
