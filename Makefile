@@ -1,6 +1,6 @@
 # dilslope-sizer
 
-BLOCKS := dsm_ota dsm_comparator dsm_iref
+BLOCKS := dsm_ota dsm_comparator dsm_iref dsm_conveyor
 TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -60,12 +60,15 @@ check-provenance: size netlist
 
 # wiring capacitance of every block from the last signoff run's extraction,
 # which the sizer's wire(NET) reads
+# dsm_conveyor is still sized with its topology's flat allowance, and
+# signoff/pending lists its re-size with the drawn wiring.
+WIRED := dsm_ota dsm_comparator dsm_iref
 wiring:
-	for block in $(BLOCKS); do $(TCLSH) sizer/write_wiring.tcl $$block || exit 1; done
+	for block in $(WIRED); do $(TCLSH) sizer/write_wiring.tcl $$block || exit 1; done
 
 # the last signoff run's extraction against each block's wiring.txt
 check-wiring:
-	$(TCLSH) sizer/check_wiring.tcl $(BLOCKS)
+	$(TCLSH) sizer/check_wiring.tcl $(WIRED)
 
 # retargeted specs of dsm_ota, sized from the committed topology and checked
 # against ngspice at tt
@@ -87,6 +90,8 @@ comma := ,
 PAIRS_dsm_ota := M1 M2
 PAIRS_dsm_comparator := MA1 MA2 MN1 MN2 MP2M MP2P MP3M MP3P MIM MIP
 STACKS_dsm_iref := MN0,MN1,MN2,MNB,MN3 MP0,MP1,MPB MNT,ML1,ML2,ML4,ML8,MLP MPT,MPT2
+PAIRS_dsm_conveyor := MIN1 MIN2 MLD1 MLD2
+STACKS_dsm_conveyor := MB0,MSK1,MSK2,MNP MPD,MSRC,MPT
 pair_options = $(if $(1),--pair $(word 1,$(1)) $(word 2,$(1)) $(call pair_options,$(wordlist 3,$(words $(1)),$(1))))
 stack_options = $(foreach group,$(1),--interdigitated $(subst $(comma), ,$(group)))
 check-layout: layout

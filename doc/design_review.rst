@@ -19,9 +19,9 @@ First review
    * - R1
      - high
      - The electrode was switched between the virtual ground and vcm, so C_WE charged by iin/gm in phase I and discharged uncounted through vcm. M stopped scaling (66%, 52% and 42% of the charge kept at M = 1, 0.5 and 0.25).
-     - A current conveyor (dsm_conveyor) holds the electrode at vcm in every phase, and steering happens at its output.
-     - channel_tran at M = 1, 0.5 and 0.25 through the electrode model
-     - open, with the conveyor and channel
+     - A current conveyor (dsm_conveyor) holds the electrode at vcm in every phase, and steering happens at its output. It is built: its input resistance at 1 kHz is 284 to 585 Ω after extraction, so iin moves by at most 0.18 mV at full scale, and it passes the electrode current within 0.061% (signoff run of the commit that adds it).
+     - conveyor_rin and conveyor_transfer after extraction; channel_tran at M = 1, 0.5 and 0.25 through the electrode model
+     - open, with the channel
    * - R2
      - high
      - In phase II the inverting input moves by I_REF/gm, so the output crossed vmid 2.5 counts late (+2.0 to +3.4 LSB).
@@ -381,9 +381,9 @@ These cases were found by reading the plan. None of their parts is built yet, so
      - not built yet
    * - S2
      - The conveyor's standing source and sink currents differ by their mismatch, and that difference integrates as electrode current (about 2 counts at one sigma for 400 nA and 0.6%).
-     - Each measurement subtracts M times the count taken at zero electrode current, and channel_tran runs on fixed-seed mismatch samples with that correction.
-     - miss:conveyor_offset
-     - not built yet
+     - Each measurement subtracts M times the count taken at zero electrode current, and channel_tran runs on fixed-seed mismatch samples with that correction. The built conveyor's standing difference has a sigma of 3.26 nA over 40 extracted samples at tt (2.20 nA predicted), about 2.8 counts at one sigma over T1 = 25.6 µs, and −0.34 nA to −2.29 nA without mismatch at the five corners.
+     - miss:conveyor_offset; conveyor_offset (stretch)
+     - conveyor built, channel rule not built yet
    * - S3
      - A stepped sine drives C_WE in spikes of 4 µs after each step, so the charge collected is not proportional to M, and each 9.8 mV step drives about 1 µA.
      - RE is driven with a sine smoothed between the 64 points, so iin stays nearly constant over T1 and within ±300 nA, in the FRA loop and in one transistor-level run.

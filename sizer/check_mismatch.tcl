@@ -20,6 +20,8 @@ namespace eval ::dsz::spread {
             copies 40 seed 100201 devices {MT1A MT2 MTL MK1M MB3}}
         dsm_iref {fixture benches/iref_spread.sp subckt iref_spread_fixture corners {tt ff_cold}
             copies 40 seed 100301 devices {MN1_1 MN2_1 MP0_1 MP1_1 MPB_1 MNT_1}}
+        dsm_conveyor {fixture benches/conveyor_spread.sp subckt conveyor_spread_fixture corners {tt ff_cold}
+            copies 40 seed 100401 devices {MSK1_1 MSK2_1 MSRC_1 MPD_1 MNP_1 MTL MCN MCP}}
     }
 }
 

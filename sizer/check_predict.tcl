@@ -15,6 +15,7 @@ namespace eval ::dsz::check {
         dsm_ota {deck benches/ota_check.sp figures {gain_db ugf_mhz idd_ua}}
         dsm_comparator {deck benches/comparator_check.sp figures {gain_db idd_ua}}
         dsm_iref {deck benches/iref_check.sp figures {idd_ua}}
+        dsm_conveyor {deck benches/conveyor_check.sp figures {idd_ua}}
     }
 
     # record kinds with their required and numeric keys

@@ -426,6 +426,58 @@ The figures after extraction come from `signoff run signoff/channel.toml` on the
 
 iref_balance (at most 1%) holds in all 200 samples, and iref_mismatch, the untrimmed sigma at tt, is 0.535% against its 1% stretch bound. The kit draws each sample's thresholds in the order of the netlist's devices, so a new extraction draws other samples: the run on c7d70b2, before the rows were folded, gave a worst balance of 0.304% (ss_cold) and an untrimmed sigma of 0.380% at tt, and the run on 7bc7e94, before the layout took aspect 1, 0.339% (ff_cold) and 0.441%. The study predicts an untrimmed sigma of 0.405% at tt, inside the spread of these three draws, and the schematic's 0.44% and make check-mismatch's 15% to 23% on the stacks' own currents read above it, because the study takes the area rule for the stacks (signoff/pending, miss:stack_sigma). Its worst balance over 200 samples, 0.65%, reads about twice the worst of the 40 samples. On the schematic, the same 40 samples give a worst balance of 0.39% at ss_cold and untrimmed sigmas of 0.36% to 0.53% (`signoff sim signoff/channel.toml iref_trim --schematic --corner C --samples 40` on 7bc7e94).
 
+## The current conveyor
+
+dsm_conveyor holds the working electrode iin at vcm in every phase and passes the electrode current, ±300 nA full scale of either sign, to out, which the channel steers to the integrator's virtual ground or to vcm. The signal passes two common-gate devices and no mirror, so its gain is one by Kirchhoff's law. The sink MSK1 draws a standing current from iin, and the NMOS common gate MCN carries that current less the electrode's from d. The source MSRC feeds d with the sum of both standing currents, and the PMOS common gate MCP passes the rest to out, where the sink MSK2 takes its own standing current back. What leaves out is the electrode current plus the difference of the three standing currents, which the channel subtracts as its count at zero electrode current.
+
+| port | description |
+|---|---|
+| vdd, vss | 3.3 V supply and ground |
+| ibias | bias current into the pin, 0.5 µA |
+| iin | working electrode, held at vcm |
+| sense | gate of the regulation amplifier, joined to iin at the electrode |
+| out | output current, at the integrator's virtual ground or at vcm (1.1 V) |
+| vcm | 1.1 V reference |
+
+The regulation amplifier compares sense with vcm and drives MCN's gate g1 near 2.2 V, so that MCN's source holds iin. Its NMOS pair sits with its tail 0.19 V above ground at ss_cold, so the tail mirrors a diode of its own in weak inversion, fed from the PMOS source mirror, and not the strong-inversion stacks. MCP's gate is at vcm, which puts d one gate voltage above it, near 2.4 V. sense is a separate pin so that the loop can be opened at a gate in the benches. MCC, an NMOS gate capacitor under g1, sets the amplifier's bandwidth. It is declared as a switch in the topology, because the sizer has no capacitor statement, and its size comes from the low-VDS rows.
+
+The sizer chooses the standing currents in steps of two units of 0.05 µA, so the source's fingers equal the two sinks' and the standing currents cancel by their finger counts. The mirrors are stacks of eight 20 µm units at gm/ID = 4, because their threshold draws set the offset. The predicted figures are these, at every corner, with the electrode model of conveyor_pm (R_S = 10 kΩ, C_WE = 400 pF) as constants of the topology:
+
+| figure | formula |
+|---|---|
+| rin_ohm | 1 / ((gm + gmb) of MCN × (1 + the amplifier's gain at 1 kHz)) |
+| pm_open_deg | the amplifier's gain-bandwidth with MCN's bootstrapped gate taken out of g1, the mirror pole and its zero, and the follower pole at iin |
+| pm_electrode_deg | the crossing where the follower into R_S and C_WE passes gm R_S / (1 + (gm + gmb) R_S) of g1, found in two fixed-point steps, with the electrode's phase there |
+| transfer_err_pct | MSRC's output conductance times d's fall at −300 nA, ln(I / (I − 300 nA)) over MCP's gm/ID |
+| offset_na | the root sum of each standing current's own threshold draw, the bias diode's cancelling |
+| idd_ua | the source, the source mirror's legs, the amplifier and the bias input |
+
+The topology holds 800 Ω, 0.4%, 62° and 1.8 µA against the rows' 1 kΩ, 0.5%, 60° and 2 µA, 50 nA through each common-gate device at full scale, and an offset sigma of 3 nA. The phase-margin prediction reads within about 6° of conveyor_pm on the sized schematics, in both senses, so the rule keeps a margin of 2° and the bench is the gate.
+
+### Benches
+
+| bench | what it prints | how |
+|---|---|---|
+| conveyor_rin | rin_ohm, rin_100hz_ohm, rin_10khz_ohm | an AC current into iin on 0 A, out held at vcm |
+| conveyor_transfer | err_p30_pct to err_m300_pct, transfer_err_pct, offset_na, idd_ua | one operating point at each of 0, ±30, ±100 and ±300 nA; the output at 0 nA is taken out of each, and printed as offset_na |
+| conveyor_pm | pm_electrode_deg, pm_open_deg, ugf_electrode_khz, ugf_open_khz, pm_deg, dc_loop_db | the loop opened at the sense gate, with the electrode model at iin and with R_S at 1 TΩ, the worse margin printed |
+
+conveyor_pm combines a voltage and a current injection at the break into the loop gain, because with iin open the sense gate's impedance is only about 27 times the iin node's at the crossing, where a voltage injection alone read 2° to 3° high. A case whose operating point leaves iin more than 10 mV from vcm, whose loop never crosses unity, or whose phase at 1 Hz shows a loop of the wrong sign prints no margin. tests/conveyor_benches.test runs each deck on stand-ins of known resistance, gain error, offset and loop gain, and tests/conveyor.test compares the predicted input resistance, transfer error and offset sigma with simulations of the sized netlist.
+
+### Results
+
+The figures after extraction come from `signoff run signoff/channel.toml` on the commit that adds the block, with the cell extracted with its wiring capacitance alone (`parasitics = "c"`), because its RC netlist of 11 MB took over 7 CPU minutes for one run of conveyor_transfer.
+
+| row | corners | result | predicted |
+|---|---|---|---|
+| conveyor_rin | five | 284 to 585 Ω (worst ff_hot) | 240 to 471 Ω |
+| conveyor_transfer | five | 0.058% to 0.061% (worst ss_cold), each at −300 nA | 0.083% to 0.091% |
+| conveyor_pm | five | 60.4° (tt) to 61.1°, with iin open; 67.0° to 77.9° with the electrode | 69.6° to 71.0° open, 65.0° to 77.3° electrode |
+| conveyor_supply | five | 1.639 to 1.649 µA (worst ff_hot) | 1.640 to 1.649 µA |
+| conveyor_offset (stretch) | tt, 40 samples | sigma 3.26 nA, above the 3 nA stretch bound | 2.20 nA |
+
+The phase margin with iin open fell from 69.2° on the schematic to 60.4° after extraction, because the drawn iin carries 142 fF of wiring against the 20 fF allowance that the cell was sized with, which lowers the follower's pole at iin. Over 40 mismatch samples (`signoff sim signoff/channel.toml conveyor_pm --corner ss_hot,ff_cold --samples 40`), that margin falls below 60° in 3 samples at ss_hot and 11 at ff_cold, the least 58.5°, while the electrode case keeps 65.7° or more. The re-size with the drawn wiring (see Wiring) is not done yet, and until it is, dsm_conveyor stays in signoff/pending and out of `make wiring` and `make check-wiring`. Without mismatch, the output at zero electrode current is −0.34 nA to −2.29 nA at the five corners. The cell takes 82,428 µm², most of it the 13,650 µm² of gate in the mirror stacks, whose area the offset sets.
+
 ## Prediction check
 
 `make check-predict` runs each block's check deck (benches/ota_check.sp, benches/comparator_check.sp, benches/iref_check.sp) on the sized netlist at the five signoff corners, with the load and any other condition that predicted.txt records. It compares gm of every saturated device and of every latch device, the drain current of every unit of a biased stack (whose gm is not the stack's), the on-resistance of every closed switch whose gate sits at a rail, and the DC gain (as a ratio of linear gains), unity-gain frequency and supply current, with predicted.txt within 20%, and it requires 100 mV of VDS − VDSAT for every saturated device both in the operating point and in the prediction. It ends with `check-predict: N compared, N failed` and exits non-zero on any failure or unreadable input.
@@ -436,7 +488,7 @@ Each folder under tests/cases/retarget holds a spec.tcl and the limits.toml that
 
 ## Mismatch check
 
-`make check-mismatch` places 40 copies of benches/ota_spread.sp, each an OTA with out held at vmid, in one ngspice run with the kit's mismatch section and seed 100101, once at tt and once at ff_cold, where gm/ID and so the sigma are highest. Every copy draws its own thresholds. The check compares the sample sigma of each listed device's drain current (the tail, the sinks, the pair, the cascodes and the tail's bias mirror) with the predicted sigma in predicted.txt, and fails a device whose ratio lies outside 1 ± 0.35, so a prediction off by a factor of 2 either way fails. It ends with `check-mismatch: N compared, N failed` and exits non-zero on any failure or unreadable input. dsm_iref is checked the same way, with benches/iref_spread.sp and seed 100301, on the first unit of its stacks MN1, MN2, MP0, MP1, MPB and MNT, whose simulated sigma reads 15% to 23% above the predicted (signoff/pending, miss:stack_sigma).
+`make check-mismatch` places 40 copies of benches/ota_spread.sp, each an OTA with out held at vmid, in one ngspice run with the kit's mismatch section and seed 100101, once at tt and once at ff_cold, where gm/ID and so the sigma are highest. Every copy draws its own thresholds. The check compares the sample sigma of each listed device's drain current (the tail, the sinks, the pair, the cascodes and the tail's bias mirror) with the predicted sigma in predicted.txt, and fails a device whose ratio lies outside 1 ± 0.35, so a prediction off by a factor of 2 either way fails. It ends with `check-mismatch: N compared, N failed` and exits non-zero on any failure or unreadable input. dsm_iref is checked the same way, with benches/iref_spread.sp and seed 100301, on the first unit of its stacks MN1, MN2, MP0, MP1, MPB and MNT, whose simulated sigma reads 15% to 23% above the predicted (signoff/pending, miss:stack_sigma). dsm_conveyor is checked with benches/conveyor_spread.sp and seed 100401, at zero electrode current with sense joined to iin, on the first unit of its stacks MSK1, MSK2, MSRC, MPD and MNP and on MTL, MCN and MCP. Its stacks read 8% to 25% above the predicted sigma (`tclsh sizer/check_mismatch.tcl dsm_conveyor` on the sized netlist of the commit that adds the block).
 
 The sized netlist writes `mult` beside `m` on every instance. The kit divides its threshold draw by the square root of l·w·mult, and ngspice does not pass `m` into `mult`, so without it all fingers of an instance share one draw and a mismatch run of the schematic spreads as if each device were one finger. The extracted netlist has one instance a finger and needs no such parameter.
 
@@ -471,6 +523,7 @@ The script exits with status 1 and a message when the file is missing or is not 
 | dsm_ota | 77.010 × 144.105 | 11,097.5 | 1.871 | 1,903.0 | 0.1715 | 1,522.5 |
 | dsm_comparator | 63.995 × 117.135 | 7,496.1 | 1.830 | 384.0 | 0.0512 | 990.5 |
 | dsm_iref | 437.580 × 310.045 | 135,669.5 | 1.411 | 13,638.0 | 0.1005 | 16,710.8 |
+| dsm_conveyor | 280.240 × 294.135 | 82,428.4 | 1.050 | 13,650.0 | 0.1656 | 13,110.6 |
 
 The wiring capacitance is the figure CELL.wiring_fF of `signoff run signoff/channel.toml` on the commit that carries this table, and the box areas equal that run's CELL.area_um2. Drawn in single rows on c7d70b2, the same blocks took 27,310 µm² at aspect 6.2 (dsm_ota, 1,953 fF of wiring), 9,042 µm² (dsm_comparator, 1,163 fF) and 151,331 µm² (dsm_iref, 17,709 fF).
 
@@ -481,6 +534,8 @@ The pictures below are written by layout/report.py (`make layout-report`), so co
 ![dsm_comparator layout](doc/layout/dsm_comparator.png)
 
 ![dsm_iref layout](doc/layout/dsm_iref.png)
+
+![dsm_conveyor layout](doc/layout/dsm_conveyor.png)
 
 ## Planted faults
 
