@@ -22,12 +22,11 @@ wiring flat 20e-15
 
 # standing currents in multiples of ibias, chosen by the search
 # sink flows from iin through MCN and spill from out through MCP, and each
-# must stay above the 300 nA full scale of either sign. Both step in twice
-# the source leg of 0.1 ibias, so every mirror ratio stays a whole number of
-# leg units and the standing currents cancel by their finger counts.
+# must stay above the 300 nA full scale of either sign. Both step in the
+# source leg's 0.2 ibias, so every mirror ratio stays a whole number of leg
+# units and the standing currents cancel by their finger counts.
 branch sink start 1 values {0.8 1 1.2 1.4 1.6}
 branch spill start 0.8 values {0.8 1 1.2 1.4}
-branch tail start 0.3 values {0.3}
 
 # bias diode and its mirror outputs
 device MB0 nfet d ibias g ibias s vss b vss role mirror current 1 vds 0.8 vsb 0
@@ -43,15 +42,17 @@ device MPT pfet d vbt g vbp s vdd b vdd role mirror current 0.2 vds 2.4 vsb 0
 # amplifier tail and its own diode
 # The tail sits near 0.2 V at ss_cold, one gate voltage of the input pair
 # below vcm, so it mirrors a diode in weak inversion instead of the strong
-# inversion stacks, which leaves it a saturation voltage near 0.1 V.
+# inversion stacks, which leaves it a saturation voltage near 0.1 V. It is
+# held at 0.3 ibias, because a larger tail took the amplifier's bandwidth
+# past what the loop with iin open allows and its node below that headroom.
 device MBT nfet d vbt g vbt s vss b vss role mirror current 0.2 vds 0.8 vsb 0
-device MTL nfet d tail g vbt s vss b vss role tail current {tail} vds 0.2 vsb 0
+device MTL nfet d tail g vbt s vss b vss role tail current 0.3 vds 0.2 vsb 0
 
 # regulation amplifier, sense inverting and g1 its output
-device MIN1 nfet d mir g vcm s tail b vss role input current {tail / 2} vds 1.65 vsb 0.4
-device MIN2 nfet d g1 g sense s tail b vss role input current {tail / 2} vds 1.65 vsb 0.4
-device MLD1 pfet d mir g mir s vdd b vdd role load current {tail / 2} vds 1.2 vsb 0
-device MLD2 pfet d g1 g mir s vdd b vdd role load current {tail / 2} vds 1.2 vsb 0
+device MIN1 nfet d mir g vcm s tail b vss role input current 0.15 vds 1.65 vsb 0.4
+device MIN2 nfet d g1 g sense s tail b vss role input current 0.15 vds 1.65 vsb 0.4
+device MLD1 pfet d mir g mir s vdd b vdd role load current 0.15 vds 1.2 vsb 0
+device MLD2 pfet d g1 g mir s vdd b vdd role load current 0.15 vds 1.2 vsb 0
 
 # common-gate pair
 # MCN's source holds iin, and MCP's gate at vcm sets d one gate voltage

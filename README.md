@@ -441,7 +441,7 @@ dsm_conveyor holds the working electrode iin at vcm in every phase and passes th
 
 The regulation amplifier compares sense with vcm and drives MCN's gate g1 near 2.2 V, so that MCN's source holds iin. Its NMOS pair sits with its tail 0.19 V above ground at ss_cold, so the tail mirrors a diode of its own in weak inversion, fed from the PMOS source mirror, and not the strong-inversion stacks. MCP's gate is at vcm, which puts d one gate voltage above it, near 2.4 V. sense is a separate pin so that the loop can be opened at a gate in the benches. MCC, an NMOS gate capacitor under g1, sets the amplifier's bandwidth. It is declared as a switch in the topology, because the sizer has no capacitor statement, and its size comes from the low-VDS rows.
 
-The sizer chooses the standing currents in steps of two units of 0.05 µA, so the source's fingers equal the two sinks' and the standing currents cancel by their finger counts. The mirrors are stacks of eight 20 µm units at gm/ID = 4, because their threshold draws set the offset. The predicted figures are these, at every corner, with the electrode model of conveyor_pm (R_S = 10 kΩ, C_WE = 400 pF) as constants of the topology:
+The sizer chooses the standing currents in steps of 0.1 µA, the current of the source mirror's leg, so the source's fingers equal the two sinks' and the standing currents cancel by their finger counts. The amplifier's tail is held at 0.15 µA. The mirrors are stacks of eight 20 µm units at gm/ID = 4, because their threshold draws set the offset. The predicted figures are these, at every corner, with the electrode model of conveyor_pm (R_S = 10 kΩ, C_WE = 400 pF) as constants of the topology:
 
 | figure | formula |
 |---|---|
