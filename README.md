@@ -331,6 +331,8 @@ dsm_iref holds the integrator's two reference currents. I_REF+ is a cascoded PMO
 
 The sizer writes build/dsm_iref/trim.txt with every code's bits and nominal ratio in comment lines and one card, such as `.param trim_step_pct = 0.158049 trim_nominal = 8`. A code is taken from the error e = (I_REF+ − I_REF−) / 300 nA × 100, measured at code 8 at 27 °C, as clamp(trim_nominal + round(e / trim_step_pct), 0, 15), with halves rounded away from zero. A positive e means that I_REF− is short and asks for a higher code.
 
+After power-up, I_REF+ and I_REF− take milliseconds to settle, because the trim branch charges its stacks of 20 µm units from a few nanoamperes, and until then the pedestal and the trim legs are missing. Wait until both currents have settled before the trim measurement or a conversion.
+
 ### Sizing and trim
 
 The mirror devices are stacks of four 20 µm units near gm/ID = 5, so that a source's error, gm/ID times its threshold shift, is small and moves little with temperature. The trim legs ML1, ML2, ML4 and ML8 (1, 2, 4 and 8 units) and the pedestal MLP (8 units) mirror the diode MNT, which the scaled-down branch MN3, MPT and MPT2 feeds. The pedestal adds 8 units to the PMOS diode MP0, so I_REF+ equals I_REF− at code 8. One unit is 1/(32 · trimdiv) of I_REF, and the trim study sets the branch trimdiv, never the search. The topology's `trim` statement names these parts:
@@ -440,6 +442,8 @@ dsm_conveyor holds the working electrode iin at vcm in every phase and passes th
 | vcm | 1.1 V reference |
 
 The regulation amplifier compares sense with vcm and drives MCN's gate g1 near 2.2 V, so that MCN's source holds iin. Its NMOS pair sits with its tail 0.19 V above ground at ss_cold, so the tail mirrors a diode of its own in weak inversion, fed from the PMOS source mirror, and not the strong-inversion stacks. MCP's gate is at vcm, which puts d one gate voltage above it, near 2.4 V. sense is a separate pin so that the loop can be opened at a gate in the benches. MCC, an NMOS gate capacitor under g1, sets the amplifier's bandwidth. It is declared as a switch in the topology, because the sizer has no capacitor statement, and its size comes from the low-VDS rows.
+
+After power-up, iin sits near 0 V until the bias stacks, which charge from 0.1 µA, have come up, and this takes longer than a conversion. Start converting only after iin has reached vcm.
 
 The sizer chooses the standing currents in steps of 0.1 µA, the current of the source mirror's leg, so the source's fingers equal the two sinks' and the standing currents cancel by their finger counts. The amplifier's tail is held at 0.15 µA. The mirrors are stacks of eight 20 µm units at gm/ID = 4, because their threshold draws set the offset. The predicted figures are these, at every corner, with the electrode model of conveyor_pm (R_S = 10 kΩ, C_WE = 400 pF) as constants of the topology:
 
